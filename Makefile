@@ -43,5 +43,22 @@ iref-ends: tables
 		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.38m,0.42m || exit 1; \
 	done
 
+# the crossings outside CI, recorded in doc/crossings.rst
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m measure.crossings
+
 clean:
 	rm -rf build
+
+# drawn core and its picture, in the kit's Python, which has the klayout module and gdstk
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: gds plots
+
+gds:
+	$(PYTHON_EXE) layout/lna_core.py
+
+plots: gds
+	$(PYTHON_EXE) layout/plot_core.py
+
+signoff: gds

@@ -1,0 +1,70 @@
+SPANLO core transconductance into 50 ohm
+
+.include ip/lna_core.sp
+.include bench/reference.sp
+
+.param irefnom=0.4m
+.csparam irefnom=irefnom
+
+* supply and reference
+VSUPPLY VDD 0 {vdd}
+XREF IREFS VDD 0 reference_vdd
+VIREF IREFS IREF 0
+
+* core, with M2's gate on the supply
+XDUT G BIAS X D IREF VDD 0 lna_core
+
+* gate bias from BIAS through an inductor of Ls1's value, source of 50 ohm through a blocking cap
+LGATE BIAS G 2.04n
+CIN SRC G 100p
+RSOURCE IN SRC 50
+V1 IN 0 dc 0 ac 1
+
+* drain fed through a choke, 50 ohm load at RF through a blocking cap
+LCHOKE VDD D 1u
+COUT D LOAD 100p
+RLOAD LOAD SENSE 50
+VSENSE SENSE 0 0
+
+.control
+set num_threads=1
+
+* trim the reference gate to the nominal IREF
+let low = 0.3
+let high = 1.1
+repeat 18
+  let middle = (low + high)/2
+  alter @v.xref.vset[dc] = $&middle
+  op
+  if i(viref) < irefnom
+    let low = middle
+  else
+    let high = middle
+  end
+  destroy
+end
+let middle = (low + high)/2
+alter @v.xref.vset[dc] = $&middle
+op
+let iref_dc = i(viref)
+let supply_dc = -i(vsupply)
+let g_dc = v(g)
+let x_dc = v(x)
+let d_dc = v(d)
+if abs(iref_dc/irefnom - 1) <= 0.01
+  set trimmed
+end
+echo "core: IREF $&iref_dc A, supply $&supply_dc A, G at $&g_dc V, X at $&x_dc V, D at $&d_dc V"
+
+* transconductance from the gate voltage to the load current
+ac lin 1 6g 6g
+let gm_ms = 1000*abs(i(vsense)/v(g))
+
+* Print no figure when the trim missed by more than 1%, so the row fails.
+if $?trimmed
+  echo "gm_6g_ms = $&gm_ms"
+else
+  echo "core: IREF trim missed"
+end
+.endc
+.end
