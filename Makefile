@@ -1,10 +1,13 @@
 # SPANLO LNA
 
 PYTHON ?= python3
+# the kit's Python, which has the klayout module (and gdstk once .ci/run installs it)
+PYTHON_EXE ?= /opt/eda/bin/python3
 BENCHES := sp stab noise psrr tran loop
 TABLES := build/gmid/sizes.json
+GDS := build/gds/lna_core.gds
 
-.PHONY: all tables sim test signoff iref-ends clean
+.PHONY: all tables gds plots sim test signoff iref-ends crossings clean
 
 all: test
 
@@ -15,8 +18,15 @@ $(TABLES): sizing/gmid.py sizing/size_lna.py
 
 tables: $(TABLES)
 
-# every bench once at the typical corner, then its figures
-sim: tables
+# drawn core and its picture
+gds:
+	$(PYTHON_EXE) layout/lna_core.py
+
+plots: gds
+	$(PYTHON_EXE) layout/plot_core.py
+
+# every bench once at the typical corner, on the extracted core, then its figures
+sim: tables gds
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at typ"; \
 		signoff sim signoff/lna.toml $$bench --corner typ --samples 0 || exit 1; \
@@ -30,7 +40,7 @@ test: tables
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: gds
 	@echo "== pending rows"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -38,27 +48,14 @@ signoff:
 	done
 
 # the ends of IREF's tolerance at slow_cold, outside CI
-iref-ends: tables
+iref-ends: tables gds
 	@for bench in sp stab noise psrr; do \
 		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.38m,0.42m || exit 1; \
 	done
 
 # the crossings outside CI, recorded in doc/crossings.rst
-.PHONY: crossings
-crossings:
+crossings: tables gds
 	$(PYTHON) -m measure.crossings
 
 clean:
 	rm -rf build
-
-# drawn core and its picture, in the kit's Python, which has the klayout module and gdstk
-PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: gds plots
-
-gds:
-	$(PYTHON_EXE) layout/lna_core.py
-
-plots: gds
-	$(PYTHON_EXE) layout/plot_core.py
-
-signoff: gds

@@ -5,6 +5,7 @@ SPANLO core transconductance into 50 ohm
 
 .param irefnom=0.4m
 .csparam irefnom=irefnom
+.csparam supply=vdd
 
 * supply and reference
 VSUPPLY VDD 0 {vdd}
@@ -13,6 +14,10 @@ VIREF IREFS IREF 0
 
 * core, with M2's gate on the supply
 XDUT G BIAS X D IREF VDD 0 lna_core
+
+* Start every op near the bias. The filter node is reached only through Rf's hundreds of
+* kilohms, and from zero Newton on the extracted core can stall in source stepping.
+.nodeset v(iref)=0.75 v(g)=0.75 v(bias)=0.75
 
 * gate bias from BIAS through an inductor of Ls1's value, source of 50 ohm through a blocking cap
 LGATE BIAS G 2.04n
@@ -29,21 +34,29 @@ VSENSE SENSE 0 0
 .control
 set num_threads=1
 
-* trim the reference gate to the nominal IREF
-let low = 0.3
-let high = 1.1
-repeat 18
-  let middle = (low + high)/2
+* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
+* every op starts close to the bias. An op far from it can take a minute on the extracted core.
+let previous = 0.70
+let middle = 0.75
+let previous_error = 0
+let error = 0
+let next = 0
+alter @v.xref.vset[dc] = $&previous
+op
+let previous_error = i(viref) - irefnom
+destroy
+repeat 8
   alter @v.xref.vset[dc] = $&middle
   op
-  if i(viref) < irefnom
-    let low = middle
-  else
-    let high = middle
-  end
+  let error = i(viref) - irefnom
   destroy
+  if abs(error - previous_error) > 1e-12
+    let next = middle - error*(middle - previous)/(error - previous_error)
+    let previous = middle
+    let previous_error = error
+    let middle = max(0.2, min(next, supply - 0.1))
+  end
 end
-let middle = (low + high)/2
 alter @v.xref.vset[dc] = $&middle
 op
 let iref_dc = i(viref)

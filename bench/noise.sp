@@ -15,6 +15,7 @@ SPANLO noise figure into the mixer
 .param irefnom=0.4m
 .param rsource=50
 .csparam irefnom=irefnom
+.csparam supply=vdd
 .csparam rsource=rsource
 
 * supply, package and reference
@@ -25,6 +26,10 @@ VIREF IREFS IREF 0
 
 * amplifier and mixer input
 XDUT RFIN RFOUT IREF VDD VSS lna
+
+* Start every op near the bias. The filter node is reached only through Rf's hundreds of
+* kilohms, and from zero Newton on the extracted core can stall in source stepping.
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
 XMIX RFOUT MIXD VSS mixer_input
 
 * source on the board
@@ -40,21 +45,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* trim the reference gate to the nominal IREF
-let low = 0.3
-let high = 1.1
-repeat 18
-  let middle = (low + high)/2
+* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
+* every op starts close to the bias. An op far from it can take a minute on the extracted core.
+let previous = 0.70
+let middle = 0.75
+let previous_error = 0
+let error = 0
+let next = 0
+alter @v.xref.vset[dc] = $&previous
+op
+let previous_error = i(viref) - irefnom
+destroy
+repeat 8
   alter @v.xref.vset[dc] = $&middle
   op
-  if i(viref) < irefnom
-    let low = middle
-  else
-    let high = middle
-  end
+  let error = i(viref) - irefnom
   destroy
+  if abs(error - previous_error) > 1e-12
+    let next = middle - error*(middle - previous)/(error - previous_error)
+    let previous = middle
+    let previous_error = error
+    let middle = max(0.2, min(next, supply - 0.1))
+  end
 end
-let middle = (low + high)/2
 alter @v.xref.vset[dc] = $&middle
 op
 let iref = i(viref)

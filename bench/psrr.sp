@@ -24,6 +24,10 @@ VIREF IREFS IREF 0
 
 * amplifier and mixer input
 XDUT RFIN RFOUT IREF VDD VSS lna
+
+* Start every op near the bias. The filter node is reached only through Rf's hundreds of
+* kilohms, and from zero Newton on the extracted core can stall in source stepping.
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
 XMIX RFOUT MIXD VSS mixer_input
 
 * quiet source on the board
@@ -39,22 +43,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Trim the reference gate to the nominal IREF. The bisection is reversed from the other
-* benches because IREF falls as vset rises.
-let low = supply - 1.1
-let high = supply - 0.3
-repeat 18
-  let middle = (low + high)/2
+* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
+* every op starts close to the bias. An op far from it can take a minute on the extracted core.
+let previous = supply - 0.70
+let middle = supply - 0.75
+let previous_error = 0
+let error = 0
+let next = 0
+alter @v.xref.vset[dc] = $&previous
+op
+let previous_error = i(viref) - irefnom
+destroy
+repeat 8
   alter @v.xref.vset[dc] = $&middle
   op
-  if i(viref) < irefnom
-    let high = middle
-  else
-    let low = middle
-  end
+  let error = i(viref) - irefnom
   destroy
+  if abs(error - previous_error) > 1e-12
+    let next = middle - error*(middle - previous)/(error - previous_error)
+    let previous = middle
+    let previous_error = error
+    let middle = max(0.2, min(next, supply - 0.1))
+  end
 end
-let middle = (low + high)/2
 alter @v.xref.vset[dc] = $&middle
 op
 let iref = i(viref)

@@ -35,12 +35,22 @@ VIREF IREFS IREF 0
 
 * amplifier and mixer input
 XDUT RFIN RFOUT IREF VDD VSS lna
+
+* Start every op near the bias. The filter node is reached only through Rf's hundreds of
+* kilohms, and from zero Newton on the extracted core can stall in source stepping.
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
 XMIX RFOUT MIXD VSS mixer_input
 
 * Kick and tone in series on the board. Both start at zero, and alter switches each on in turn.
 VKICK RFS RFT dc 0 pulse(0 0 {tkick} 20p 20p 20p 1)
 VTONE RFT 0 dc 0 sin(0 0 {ftone})
 RSOURCE RFS RFB {rsource}
+
+* Pace the solver from the kick onwards. The isolated node's truncation error holds the step
+* under 3 ps after the kick, so the idle 200 ns before it can run with large steps.
+VPACE PACE 0 dc 0 sin(0 1 40g 1)
+CPACE PACE PACEC 1p
+RPACE PACEC 0 1k
 
 * load at the mixer drain on the on-chip ground
 RLOAD MIXD LOAD {rload}
@@ -52,21 +62,29 @@ set wr_singlescale
 set wr_vecnames
 save i(viref) i(vdd) v(vddb) v(xdut.xopen.bias) v(mixd) v(vss)
 
-* trim the reference gate to the nominal IREF
-let low = 0.3
-let high = 1.1
-repeat 18
-  let middle = (low + high)/2
+* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
+* every op starts close to the bias. An op far from it can take a minute on the extracted core.
+let previous = 0.70
+let middle = 0.75
+let previous_error = 0
+let error = 0
+let next = 0
+alter @v.xref.vset[dc] = $&previous
+op
+let previous_error = i(viref) - irefnom
+destroy
+repeat 8
   alter @v.xref.vset[dc] = $&middle
   op
-  if i(viref) < irefnom
-    let low = middle
-  else
-    let high = middle
-  end
+  let error = i(viref) - irefnom
   destroy
+  if abs(error - previous_error) > 1e-12
+    let next = middle - error*(middle - previous)/(error - previous_error)
+    let previous = middle
+    let previous_error = error
+    let middle = max(0.2, min(next, supply - 0.1))
+  end
 end
-let middle = (low + high)/2
 alter @v.xref.vset[dc] = $&middle
 
 * idle operating point
@@ -87,8 +105,9 @@ destroy
 * Kick the source 200 ns into the run. The NQS devices (rfmode=1) start every transient with
 * a small step of their own, which takes about 100 ns to die away.
 alter @vkick[pulse] = [ 0 $&akick $&tkick 20p 20p 20p 1 ]
+alter @vpace[sin] = [ 0 1 40g $&tkick ]
 let tstop = tkick + 41n
-tran 3p $&tstop 0 3p
+tran 3p $&tstop 0 50p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3
   echo Error: the kick run starts at $&start A where the idle op draws $idle A
@@ -118,6 +137,7 @@ save i(viref) i(vdd) v(vddb) v(xdut.xopen.bias) v(mixd) v(vss)
 alter @v.xref.vset[dc] = $&middle
 alter @vdd[pwl] = [ 0 $&supply 1u $&supply ]
 alter @vtone[sin] = [ 0 $&vtone $&ftone ]
+alter @vpace[sin] = [ 0 0 40g 1 ]
 tran 2p 8n 0 2p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3

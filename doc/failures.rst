@@ -120,3 +120,70 @@ Noise temperature of the source resistor
 In this ngspice a resistor with ``temp=16.85`` makes noise at 317 K in ``.noise``, because the
 instance temperature is added to the nominal one. ``noise`` sets the source resistor's ``dtemp``
 against the corner's temperature instead, which gives 290 K at -40, 27 and 85 C.
+
+Margin lost to the estimated extraction loads
+---------------------------------------------
+
+Before the core was drawn, its expected extraction loads were added to the schematic (66 fF
+more at G for the finger-by-finger gate capacitance, 30 fF more at G and at X for wiring and
+15 fF more at D). ``signoff sim`` runs of ``sp`` at the four corners, on a copy of the netlist
+with these loads, gave S21 of 9.69 dB and S11 of -7.08 dB at slow_hot, against the 10.26 dB
+and -9.38 dB of the schematic without them. Three attempts on the schematic with the loads
+did not restore 0.5 dB of S21 margin there:
+
+- a random search over eleven lumped values at the four corners (about 100 runs of ``sp``,
+  ``stab``, ``noise`` and ``loop``), whose best point gave 9.92 dB with S11 of -9.2 dB;
+- the same search with the notch inductance free and a linearised search that held S11, K
+  and both loop gains, which reached 10.26 dB at slow_hot;
+- M1 as 14 instances (1:42) and M2 as 10, which gave 9.81 dB with S11 of -6.44 dB, and K of
+  0.91 at fast_cold.
+
+The core was then drawn and M1's row extracted, and the estimate turned out wrong in both
+directions (see the next entry), so the design was retuned on the extracted core instead.
+
+K below 1 near 10 GHz on the extracted core
+-------------------------------------------
+
+The extraction of the drawn core (``signoff run signoff/lna_core.toml``) put 38.5 fF of
+wiring on G, 79 fF on X and 40.6 fF on D, 27.2 fF of it between X and D, mostly between the
+interleaved source and drain strips inside M2's fingers. M1's row has 351 fF of gate
+capacitance against 346 fF for the schematic instances at the same bias, so the finger-by-finger
+devices added about 2%, not 20%. The estimate was thus 90 fF high at G and about 50 fF and
+25 fF low at X and D. With the lumped values of the schematic, ``signoff sim`` runs of
+``stab`` on the extracted core gave K of 0.93 at slow_cold and 0.99 at fast_cold near
+10.3 GHz, where the primaries resonate with the larger C_D and S21 was still 12 dB.
+
+The lumped parts were retuned on the extracted core by a linearised search over eleven values
+at the four corners with ``sp``, ``stab``, ``noise`` and ``loop``, aiming at S21 of 10.5 dB,
+S11 of -9 dB, K of 1.15 and loop gains below 0.45. Its first point without the loop bench
+raised T2's return ratio to 0.52 at fast_cold, over the project's row, so the loop bench
+was added to the search. T1 is now weaker (k1 = 0.213, n1/k1 = 13.9), Lload larger
+(3.89 nH), the notch inductor 3.77 nH and T2's primary 0.90 nH.
+
+Operating point of a minute on the extracted core
+-------------------------------------------------
+
+On the extracted core every op of the reference trim took up to a minute at slow_cold,
+because Newton failed from zero and fell back on source stepping. A diagnostic copy with Rf's
+kit resistors (rhigh) replaced by plain ones converged in 2 s, so the kit's resistor model on
+the filter node, which Rf alone ties at DC, is the cause. The bisection of the trim made it
+worse, because its early steps set the reference far from the answer. A 1 Tohm shunt on every
+node (``rshunt``) sped up some ops but left one that had not converged after 5 minutes, and
+was dropped. The benches now trim by secant steps that start near the answer, and ``sp`` at
+slow_cold takes 20 s in place of 72 s. That was not enough for ``tran``, whose tighter
+tolerance (reltol of 1e-4) left an op of the trim still in source stepping after 14 minutes at
+slow_cold in the first whole run on the extracted core. Every bench now also gives a nodeset
+of 0.75 V on IREF, G and BIAS, near the bias at every corner. In a diagnostic copy of ``tran``
+at slow_cold, five ops over the trim's range then took 24 s in all.
+
+Transient of twenty minutes on the extracted core
+-------------------------------------------------
+
+``tran`` at typ took 21 minutes on the extracted core, 17 of them in the kick run, whose
+3 ps ceiling held over the idle 200 ns before the kick as well as the 41 ns after it (80,425
+points). ngspice has no way to change the ceiling during a run, and breakpoints from a pulse
+source every 3 ps cut the step far below it (166,004 points in a test). The kick run now has
+a 50 ps ceiling and an isolated node driven by a 40 GHz sine from the kick onwards, whose
+truncation error holds the step under 3 ps after the kick. The post still refuses a run whose
+step exceeds 3 ps from 10 to 40 ns after the kick. On the schematic the kick run fell from
+80,425 to 32,085 points with a largest step of 2.6 ps after the kick.
