@@ -5,9 +5,12 @@ The plan was reviewed before design by readers who had only the specification an
 They worked concrete cases by hand and ran no simulation. A second reading of the plan added
 four cases. Each finding is listed once below, with what the design does about it now and the
 bench, row or test of this project that covers it. Rows named ``t1_loop`` and ``t2_loop`` are
-the project's own rows in ``signoff/lna.toml``. Measured figures are from the schematic, in the
-``signoff run signoff/lna.toml`` whose table is in the README, except the IREF ends, which come
-from ``make iref-ends``.
+the project's own rows in ``signoff/lna.toml``. Measured figures in rows 1 to 19 are from the
+schematic of the first build (the ``signoff run signoff/lna.toml`` of the commit "Aim the T1
+polarity fault at the T1 loop row and update the pending list"), except the IREF ends, which
+come from ``make iref-ends``. Rows 20 to 24 take theirs from the extracted core, in the
+``signoff run`` whose table is in the README. The design has been retuned since the first
+build, so its present figures are those of the README.
 
 Findings on the plan
 --------------------
@@ -232,3 +235,62 @@ The changes to the plan were reviewed by hand from the specification, the plan a
   (2.0 against 2.3 mS). At slow_cold it is about 6 us, so the power-up must run about 37 us (6.2 time
   constants) before the 1% op check. Above the filter, X follows VDD through M2's gate, and Cgd1 (57 fF)
   into about 140 ohm at G gives about -46 dB at 100 MHz.
+
+Review of the layout and model plan
+-----------------------------------
+
+After the first build, the layout, model and fault sections of the plan were read once more
+against the specification, the plan, the built netlists and the sign-off tool's rules, by hand
+and with no simulation. Its findings are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 20
+     - Finger-by-finger devices raise M1's gate capacitance by up to 20%, and with the bus and
+       the route G carries about 96 fF more than the schematic, which takes S21 at slow_hot
+       under the row.
+     - high
+     - The expected loads were put into the schematic first, and no retune of the lumped parts
+       restored 0.5 dB of S21 margin there (the design failures list the three attempts).
+       M1's row was then extracted, and the estimate was wrong in both directions: 351 fF of
+       gate capacitance against 346 fF for the schematic instances, 38.5 fF of wiring on G, but
+       79 fF on X and 40.6 fF on D. The lumped parts were retuned on the extracted core, where
+       S21 at slow_hot is now 10.77 dB.
+     - ``sp``, ``stab``, ``noise`` and ``loop`` on the extracted core, every corner
+   * - 21
+     - A source strap cut at one end of a ring joined at both ends still matches in LVS.
+     - high
+     - The ``core_source_strap`` fault cuts the sources of the first M1 instance from both the
+       Metal1 bar and the Metal2 strap, so they reach VSS only through the substrate, and LVS
+       fails. The strap's resistance (0.116 ohm from its squares, contacts and vias) is held
+       under 0.2 ohm by the layout's own test.
+     - the faults check of ``signoff/lna_core.toml``, ``tests/test_layout.py``
+   * - 22
+     - Once the core is drawn, a fault in ``ip/lna_core.sp`` alone no longer reaches the
+       simulated netlist.
+     - medium
+     - The ``mirror_ratio`` fault patches the schematic and the layout script, and its build
+       step is ``make gds``.
+     - the faults check of ``signoff/lna.toml``
+   * - 23
+     - A model built from a G to X and an X to D two-port counts M2's source admittance twice
+       and reads about 3 dB low.
+     - medium
+     - Not built yet. The model takes the core as one multi-port block at its in-circuit
+       operating point, and is listed in ``signoff/pending`` until it is.
+     - the ``model`` row, once built
+   * - 24
+     - Finger-by-finger devices multiply the work of ``tran`` by about eight.
+     - medium
+     - Measured: ``tran`` took 21 minutes at typ on the extracted core, 17 of them in the kick
+       run. The 3 ps ceiling now holds only from the kick onwards, and the reference trim
+       starts near the answer. ``tran`` at slow_cold, its slowest corner, now takes 8.3 minutes
+       when run alone, and the whole CI time is in the README.
+     - ``tran`` at every corner, the CI run time in the README
