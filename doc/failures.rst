@@ -187,3 +187,16 @@ a 50 ps ceiling and an isolated node driven by a 40 GHz sine from the kick onwar
 truncation error holds the step under 3 ps after the kick. The post still refuses a run whose
 step exceeds 3 ps from 10 to 40 ns after the kick. On the schematic the kick run fell from
 80,425 to 32,085 points with a largest step of 2.6 ps after the kick.
+
+Gain, noise and match at the crossings of the passives
+------------------------------------------------------
+
+``make crossings`` on the extracted core met every binding row at fast_hot and at fast_cold
+with the passives moved either way, and K stayed above 1 at every crossing. It missed at the
+slow corners, where the design has the least Gm. With every lumped L, k and Q and the MIMs 10%
+low against slow_hot, S21 fell to 8.40 dB and NF rose to 6.06 dB, and with k high and the rest
+low to 8.26 dB and 6.09 dB. The Q of 9 at 85 C adds loss at the input and the output, and the
+lower inductances move both high-passes above 3.5 GHz. With L and Q high and k and the MIMs low,
+the input match moved to -6.94 dB at slow_hot and -7.17 dB at slow_cold. These cases are not
+mended yet. Each is listed in ``signoff/pending`` with its figure, and ``doc/crossings.rst``
+holds every figure of the crossings.

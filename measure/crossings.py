@@ -20,7 +20,7 @@ WORKERS = 3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = re.compile(rf"\w+={NUMBER}(?:, \w+={NUMBER})*")
 JUDGED = re.compile(
-    rf"row (?P<row>\w+), (?P<status>met|missed) on the (?P<netlist>[\w ]+): (?P<value>{NUMBER})"
+    rf"row (?P<row>\w+), (?P<status>met|missed)(?: on the (?P<netlist>[\w ]+))?: (?P<value>{NUMBER})"
     rf"(?: \S+)? \([^)]*\) at (?P<corner>\S+?)(?:;.*)?"
 )
 UNMEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.*)")
@@ -70,6 +70,9 @@ def bench_rows(config, bench):
 def build_table(bench, crossing, rows, output, status):
     figures, judged, problems = {}, {}, []
 
+    # signoff names the schematic in each row, and the extracted core only in its last line
+    netlist = "extracted core" if "Configured netlists" in output else None
+
     # read the figure line and the row lines
     for text in output.splitlines():
         if text.startswith(f"{bench} {crossing}: "):
@@ -80,7 +83,8 @@ def build_table(bench, crossing, rows, output, status):
                 problems.append(body)
         elif text.startswith("row "):
             match = JUDGED.fullmatch(text) or UNMEASURED.fullmatch(text)
-            if match is None or match.groupdict().get("corner", crossing) != crossing:
+            if (match is None or match.groupdict().get("corner", crossing) != crossing
+                    or (match.groupdict().get("value") and not (match["netlist"] or netlist))):
                 problems.append(f"unread line: {text}")
             else:
                 judged[match["row"]] = match
@@ -95,7 +99,7 @@ def build_table(bench, crossing, rows, output, status):
             line.status = f"failed: {match['reason']}"
         elif match is not None:
             line.value = f"{match['value']} {row.get('unit', '')}".strip()
-            line.status = f"{match['status']} on the {match['netlist']}"
+            line.status = f"{match['status']} on the {match['netlist'] or netlist}"
             line.failed = False
             if row.get("stretch"):
                 line.status += " (stretch)"
@@ -126,6 +130,7 @@ def run(crossing, bench):
     log = REPO / OUT / crossing / bench / "signoff.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(result.stdout + result.stderr)
+    (log.parent / "status").write_text(f"{result.returncode}\n")
     print(f"crossings: {bench} at {crossing} ended with status {result.returncode}", flush=True)
     return result.stdout + result.stderr, result.returncode
 
@@ -197,14 +202,22 @@ def write_record(corners, results):
     return misses
 
 
-def main():
+def saved(crossing, bench):
+    folder = REPO / OUT / crossing / bench
+    return (folder / "signoff.log").read_text(), int((folder / "status").read_text())
+
+
+def main(arguments):
     config = read_config(CONFIG)
     corners = own_corners()
     jobs = [(corner["name"], bench) for bench in BENCHES for corner in corners]
 
-    # run three signoff processes of one ngspice each
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outputs = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+    # run three signoff processes of one ngspice each, or with --record read their saved logs
+    if arguments == ["--record"]:
+        outputs = {job: saved(*job) for job in jobs}
+    else:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            outputs = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     # build the tables and write the record
     results = {(crossing, bench): build_table(bench, crossing, bench_rows(config, bench), output, status)
@@ -217,4 +230,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -92,3 +92,17 @@ def test_configuration_crosses_every_corner():
         assert set(corner.get("params", {}).values()) <= {0.9, 1.1}
     config = crossings.read_config(crossings.CONFIG)
     assert all(crossings.bench_rows(config, bench) for bench in crossings.BENCHES)
+
+
+def test_extracted_rows_name_the_extracted_core():
+    extracted = [text.replace(" on the schematic", "") for text in (S21, S11, STRETCH)]
+    closing = "Not a sign-off. Configured netlists; runs in build/crossings/fast_hot/sp/spec"
+    lines = table([FIGURES, *extracted, closing])
+    assert lines["s21_min_db"].status == "missed on the extracted core"
+    assert lines["s21_min_db"].missed
+    assert lines["s11_max_db"].status == "met on the extracted core"
+
+
+def test_row_without_netlist_fails_on_a_schematic_run():
+    lines = table([FIGURES, S21, S11.replace(" on the schematic", ""), STRETCH, CLOSING])
+    assert lines["s11_max_db"].failed

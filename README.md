@@ -25,8 +25,8 @@ port 1 -- Lbond --+------ RFIN --- Cin ---+------ G ------------+
                           VSS            Cf -- VSS             M2 (8 x 8 fingers, gate at VDD)
                                                                 | drain
                                                                 D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
-                                                                    (46 ohm       |
-                                                                     across Lp2)  Lload || 235 ohm -- VDD
+                                                                    (48 ohm       |
+                                                                     across Lp2)  Lload || 215 ohm -- VDD
 ```
 
 RFOUT is on the mixer side of Cout, so the mixer's common-gate source connects to RFOUT directly
@@ -40,7 +40,7 @@ and needs no series capacitor of its own.
 | lna | RFOUT | output current to the mixer's common-gate input, AC-coupled inside the IP by Cout |
 | lna | IREF | reference current into the mirror, 0.4 mA with a tolerance of 5%, from the microcontroller's bias generator |
 | lna | VDD, VSS | 1.08 to 1.32 V supply and on-chip ground, each reaching the board through bond wires |
-| lna_core | G BIAS X D IREF VDD VSS | the core to be drawn: M1's gate, the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies |
+| lna_core | G BIAS X D IREF VDD VSS | the drawn core: M1's gate, the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies |
 
 `lna_open` is `lna` with the two loop secondaries brought out on ports of their own (S1 at the
 gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X.
@@ -48,69 +48,101 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 ## Results
 
 The table holds every row of the specification from `signoff run signoff/lna.toml` on the
-schematic of 2026-12-23 (commit "Aim the T1 polarity fault at the T1 loop row and update the
-pending list"), with the typical corner and the worst of the four corners (typ, slow_hot,
-slow_cold, fast_cold). Every figure comes from the transistor schematic with estimated wire
-loads. No layout is extracted yet, and the model rows have no model yet.
+commit "Retune the lumped parts on the extracted core, sign the amplifier off on the drawn core,
+and shorten the trims and the kick run", with the typical corner and the worst of the four
+corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes from the extracted layout of
+the core (Magic's capacitance extraction, with the kit's RF transistors finger by finger), with
+the lumped parts around it and 20 fF on each route from the core to a lumped part. The model
+rows have no model yet.
 
 | Row | Limit | typ | Worst | Worst at |
 |---|---|---|---|---|
-| S21, least from 3.5 to 8 GHz | at least 10 dB | 12.36 dB | 10.26 dB | slow_hot |
-| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -10.67 dB | -9.38 dB | slow_hot |
-| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.02 dB | 3.97 dB | slow_hot |
-| L1 rejection (in-band S21 less S21 at 1.575 GHz) | at least 20 dB | 33.98 dB | 31.57 dB | slow_hot |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.47 | 1.23 | fast_cold |
+| S21, least from 3.5 to 8 GHz | at least 10 dB | 12.63 dB | 10.77 dB | slow_hot |
+| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -10.24 dB | -9.13 dB | slow_hot |
+| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.33 dB | 4.08 dB | slow_hot |
+| L1 rejection (in-band S21 less S21 at 1.575 GHz) | at least 20 dB | 35.93 dB | 35.27 dB | slow_hot |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.34 | 1.97 | slow_cold |
 | \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.89 | 0.92 | fast_cold |
-| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 32.87 dB | 30.59 dB | fast_cold |
+| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 33.21 dB | 30.83 dB | fast_cold |
 | Power, idle after power-up | at most 20 mW (typ only) | 15.85 mW | | |
-| 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 13.74 dB | | |
-| 6 GHz tone gain after power-up, every corner | at least 10 dB | 13.74 dB | 11.70 dB | slow_hot |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | -107.0 dB | -100.4 dB | slow_cold |
-| S21 in 20 mismatch samples at typ | at least 10 dB | | 12.17 dB | sample 17 |
+| 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 14.38 dB | | |
+| 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.38 dB | 12.32 dB | slow_hot |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | -108.0 dB | -100.4 dB | slow_cold |
+| S21 in 20 mismatch samples at typ | at least 10 dB | | 12.40 dB | sample 4 |
 | Model S21 at 6 GHz less the transistors' | within 1 dB | not built | | |
-| S21 to 9.25 GHz (stretch) | at least 10 dB | 11.29 dB | 8.69 dB | slow_hot |
-| NF (stretch) | at most 4.0 dB | 3.02 dB | 3.97 dB | slow_hot |
+| S21 to 9.25 GHz (stretch) | at least 10 dB | 12.26 dB | 9.79 dB (missed) | slow_hot |
+| NF (stretch) | at most 4.0 dB | 3.33 dB | 4.08 dB (missed) | slow_hot |
 | Pulse ringing and group-delay variation (stretch, model) | no limit | not built | | |
-| T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.06 | 0.21 | slow_cold |
-| T2 return ratio, greatest (project row) | at most 0.5 | 0.35 | 0.40 | fast_cold |
+| T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.30 | 0.38 | fast_cold |
+| T2 return ratio, greatest (project row) | at most 0.5 | 0.36 | 0.43 | fast_cold |
 
-After power-up the bias settles to 1% in 26 us at typ and 41 us at slow_cold (`tran`, same run,
-schematic).
-At slow_cold with IREF at 0.38 and 0.42 mA (`make iref-ends`, schematic), S21 is 12.51 and
-12.67 dB, S11 -10.15 and -10.25 dB, NF 2.53 and 2.52 dB, K 1.26 and 1.23, and the supply
-rejection 35.6 and 35.8 dB.
+The run ends SIGNOFF OPEN, because the model row is open and listed in `signoff/pending`, and
+both planted faults are caught. After power-up the bias settles to 1% in 25 us at typ and
+40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
+review are from the schematic of the first build and were not run again on the extracted core.
+
+## Layout
+
+The core (M1, M2, the mirror device MB, Rf and Cf) is drawn by `layout/lna_core.py`, which
+places the kit's PCells and wires them with plain shapes into `build/gds/lna_core.gds`
+(`make gds`). M1's twelve instances form one row with MB's three fingers in its middle and a
+dummy finger at each end, so the 1:36 mirror sees the same neighbourhood as M1. M2 sits
+directly above M1, and X is a set of short vertical straps between the rows. The gate bus runs
+along the far side of M1's row on Metal2, and D leaves on a Metal3 and Metal4 strap at the
+opposite edge. M1's sources are strapped to a ptap ring on Metal1 and Metal2 (0.116 ohm from
+squares, contacts and vias, held under 0.2 ohm by `tests/test_layout.py`). Rf is six straight
+25 um rhigh segments and Cf two equal MIM units.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+`signoff run signoff/lna_core.toml` checks the core alone: DRC in the kit's KLayout deck, LVS
+with Magic and netgen, capacitance extraction, and its transconductance into 50 ohm at 6 GHz
+(`bench/core.sp`, at least 60 mS at every corner). Its `signoff run` ends SIGNOFF PASS,
+with a core of 226 by 52 um (11,827 um² of area, Magic's `lna_core.area_um2`), 194 fF of
+extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of 64.5 mS at
+slow_hot and 80.6 mS at typ (extracted). The planted source-strap fault fails its LVS.
 
 ## Tools
 
-You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with NumPy, SciPy,
-scikit-rf, Matplotlib and pytest, and `signoff`, the project's sign-off command. `signoff` runs
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, netgen and KLayout, Python
+3.11 with NumPy, SciPy, scikit-rf, Matplotlib and pytest, gdstk in the Python that has the
+klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `signoff` runs
 every testbench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
 ## Use
 
-`make sim` builds the gm/ID tables, runs every testbench once at the typical corner and prints
-the figures. `make test` builds the tables, runs the tests and then `signoff run` on every
-configuration in `signoff/`. CI runs `.ci/run`, which installs the packages and calls
-`make test`. `make iref-ends` runs the ends of IREF's tolerance at slow_cold.
+`make gds` draws the core and `make plots` renders its picture. `make sim` runs every testbench
+once at the typical corner on the extracted core and prints the figures. `make test` builds the
+tables, runs the tests, draws the core and then runs `signoff run` on every configuration in
+`signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`. One run of
+`.ci/run` in a fresh clone with an empty HOME took 17.5 minutes on 8 cores, with three other
+ngspice runs (`make crossings`) sharing the machine. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
+corners that CI leaves out (see `doc/crossings.rst`), whose record
+`python3 -m measure.crossings --record` rebuilds from the saved logs without running again.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `ip/` | the IP: `lna.sp` (top level), `lna_core.sp` (M1, M2, MB, Rf, Cf), `transformer.sp`, `inductor.sp`, `notch.sp` |
-| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `tran`, `loop`, and the package, mixer input and reference current |
-| `measure/` | the post scripts that turn each testbench's data into figures (`python3 -m measure.post BENCH`) |
+| `layout/` | the core's layout script and the script of its picture |
+| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `tran`, `loop` and `core`, and the package, mixer input and reference current |
+| `measure/` | the post scripts that turn each testbench's data into figures (`python3 -m measure.post BENCH`), and the crossings record |
 | `sizing/` | gm/ID tables from ngspice (`gmid.py`) and the device sizes (`size_lna.py`) |
-| `signoff/` | `lna.toml`, the locked limits it includes, and the pending list |
+| `signoff/` | `lna.toml` (the amplifier), the locked limits it includes, `lna_core.toml` (the drawn core) and the pending list |
+| `crossings/` | the configuration of the corners that CI leaves out |
 | `tests/` | tests of the sizing and the measurements, their cases, and the planted faults |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures, the crossings record and the layout picture |
 
 ## Open items
 
-`signoff/pending` lists what is not built yet: the Python model, the drawn and extracted core
-with its layout fault, and the crossings that CI leaves out. The planted T1 polarity fault is
-caught by the T1 loop row. At typ the reversed loop does not ring (the kick decays by 62 dB), and
-at fast_cold it oscillates at full swing, so the ringdown row would catch it only there and at a
-cost of about 10 minutes of CPU.
+`signoff/pending` lists what is not met yet. The Python model of gain and noise, with its
+agreement row and the pulse figures, is not built. `make crossings` missed six binding figures
+at the slow corners with every passive moved by 10% (S21 down to 8.26 dB, NF up to 6.09 dB and
+S11 up to -6.94 dB, extracted core), which are listed there with their figures and described
+in `doc/failures.rst`. The stretch rows miss narrowly on the extracted core (S21 to 9.25 GHz
+9.79 dB and NF 4.08 dB at slow_hot). The planted T1 polarity fault is caught by the T1 loop
+row. The crossing with the reference PMOS's gate held from VSS is covered by `psrr` at every
+corner, which holds the gate that way.
