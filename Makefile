@@ -5,7 +5,6 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCHES := sp stab noise psrr tran loop
 TABLES := build/gmid/sizes.json
-GDS := build/gds/lna_core.gds
 
 .PHONY: all tables gds plots sim test signoff iref-ends crossings clean
 
