@@ -1,0 +1,1 @@
+"""SPANLO small-signal model of gain and noise."""
