@@ -200,3 +200,14 @@ lower inductances move both high-passes above 3.5 GHz. With L and Q high and k a
 the input match moved to -6.94 dB at slow_hot and -7.17 dB at slow_cold. These cases are not
 mended yet. Each is listed in ``signoff/pending`` with its figure, and ``doc/crossings.rst``
 holds every figure of the crossings.
+
+Model 5 to 10 dB off the transistors below 2 GHz
+------------------------------------------------
+
+The first run of the model bench at typ (extracted core) gave S21 within 0.1 dB of the
+transistors from 2 to 20 GHz but 5 to 11 dB high from 1.4 to 1.8 GHz, around the notch. The
+core block held VDD at AC ground, so M2's gate was taken as grounded. On the die the supply
+bond wires (250 pH) and the 34 pF decoupling capacitor resonate near 1.4 GHz, and there M2's
+gate moves with VDD. The core block now has VDD as a fifth port beside G, BIAS, X and D, and
+the model follows the transistors within 0.17 dB from 0.5 to 20 GHz, the notch included
+(model bench, typ).
