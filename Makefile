@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 BENCHES := sp stab noise psrr tran loop
 TABLES := build/gmid/sizes.json
 
-.PHONY: all tables gds plots sim test signoff iref-ends crossings clean
+.PHONY: all tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity clean
 
 all: test
 
@@ -55,6 +55,23 @@ iref-ends: tables gds
 # the crossings outside CI, recorded in doc/crossings.rst
 crossings: tables gds
 	$(PYTHON) -m measure.crossings
+
+CORNERS := typ slow_hot slow_cold fast_cold
+
+# Touchstone views of the transistors and the model at every corner, from the model bench
+views: tables gds
+	signoff sim signoff/lna.toml model --samples 0 --out build/views/runs -j 4
+	@for corner in $(CORNERS); do \
+		cp build/views/runs/spec/model/$$corner/transistors.s2p build/views/lna_$$corner.s2p || exit 1; \
+		cp build/views/runs/spec/model/$$corner/model.s2p build/views/lna_$${corner}_model.s2p || exit 1; \
+	done
+	@ls build/views/*.s2p
+
+# datasheet curves at the four corners, then the characteristics of the last whole sign-off run
+datasheet: tables gds
+	signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out build/datasheet -j 4
+	$(PYTHON) -m measure.datasheet build/datasheet
+	$(PYTHON) -m measure.datasheet --table build/signoff/lna
 
 clean:
 	rm -rf build

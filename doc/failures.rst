@@ -211,3 +211,14 @@ bond wires (250 pH) and the 34 pF decoupling capacitor resonate near 1.4 GHz, an
 gate moves with VDD. The core block now has VDD as a fifth port beside G, BIAS, X and D, and
 the model follows the transistors within 0.17 dB from 0.5 to 20 GHz, the notch included
 (model bench, typ).
+
+Fault build broken by another build at the same time
+----------------------------------------------------
+
+The first ``signoff run signoff/lna.toml`` with two planted core faults (mirror_ratio and
+cascode_instances) built both at once, and mirror_ratio's ``make gds`` stopped in the kit's
+PCell library with ``FileNotFoundError: /tmp/bondpad_code_pre.py``. The library writes each
+preprocessed module under a fixed name in the temporary folder and deletes it after loading,
+so the second build deleted the first one's file. The layout script now points Python's
+temporary folder at a private one before it loads the library, and two ``make gds`` runs in
+separate copies at the same time both finished.

@@ -242,6 +242,11 @@ def kit_cells(requests):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
     import pya
+
+    # The kit's library writes its preprocessed modules under one fixed name in the temporary
+    # folder and deletes them, so two builds at once break each other. Give each its own folder.
+    private = tempfile.mkdtemp(prefix="lna_core_pycell_")
+    tempfile.tempdir = private
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
     cells = {}
@@ -263,6 +268,7 @@ def kit_cells(requests):
             device.flatten()
             device.remove(*device.labels)
             cells[name] = device
+    os.rmdir(private)
     return cells
 
 
