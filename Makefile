@@ -73,5 +73,15 @@ datasheet: tables gds
 	$(PYTHON) -m measure.datasheet build/datasheet
 	$(PYTHON) -m measure.datasheet --table build/signoff/lna
 
+# the mismatch yield outside CI, recorded in doc/yield.rst
+yield: tables gds
+	-signoff sim signoff/lna.toml sp --corner typ --samples 200 --out build/records/yield -j 3
+	$(PYTHON) -m measure.records yield build/records/yield
+
+# compression and intercept at 6 GHz outside CI, recorded in doc/linearity.rst
+linearity: tables gds
+	-signoff sim records/lna.toml linearity --corner typ --samples 0 --at pin=-40,-37.5,-35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0 --out build/records/linearity -j 3
+	$(PYTHON) -m measure.records linearity build/records/linearity
+
 clean:
 	rm -rf build

@@ -1,0 +1,139 @@
+SPANLO compression and intermodulation at 6 GHz
+
+.include ip/inductor.sp
+.include ip/transformer.sp
+.include ip/notch.sp
+.include ip/lna_core.sp
+.include ip/lna.sp
+.include bench/package.sp
+.include bench/mixer_input.sp
+.include bench/reference.sp
+
+.options method=gear reltol=1e-4
+
+* Both tone pairs fall on a 200 MHz grid, so the last 5 ns hold whole periods of every tone
+* and of both third-order products (5.4 and 6.6 GHz).
+.param irefnom=0.4m
+.param rsource=50
+.param rload=50
+.param pin=-30
+.param ftone=6g
+.param flow=5.8g
+.param fhigh=6.2g
+.param tstop=8n
+.param tmax=2.5p
+.param vtone={sqrt(8*rsource*1e-3*pow(10, pin/10))}
+.csparam irefnom=irefnom
+.csparam supply=vdd
+.csparam rsource=rsource
+.csparam rload=rload
+.csparam pin=pin
+.csparam ftone=ftone
+.csparam flow=flow
+.csparam fhigh=fhigh
+.csparam tstop=tstop
+.csparam tmax=tmax
+.csparam vtone=vtone
+
+* supply, package and reference
+VDD VDDB 0 {vdd}
+XPKG RFB RFIN VDDB VDD 0 VSS package
+XREF IREFS VDD VSS reference_vdd
+VIREF IREFS IREF 0
+
+* amplifier and mixer input
+XDUT RFIN RFOUT IREF VDD VSS lna
+
+* Start every op near the bias. The filter node is reached only through Rf's hundreds of
+* kilohms, and from zero Newton on the extracted core can stall in source stepping.
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
+XMIX RFOUT MIXD VSS mixer_input
+
+* Two tone sources in series on the board. Both start at zero, and alter sets each run's tones.
+VLOW RFS RFT dc 0 sin(0 0 {flow})
+VHIGH RFT 0 dc 0 sin(0 0 {fhigh})
+RSOURCE RFS RFB {rsource}
+
+* load at the mixer drain on the on-chip ground
+RLOAD MIXD LOAD {rload}
+VLOAD LOAD VSS {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(viref) i(vdd) v(mixd) v(vss)
+
+* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
+* every op starts close to the bias. An op far from it can take a minute on the extracted core.
+let previous = 0.70
+let middle = 0.75
+let previous_error = 0
+let error = 0
+let next = 0
+alter @v.xref.vset[dc] = $&previous
+op
+let previous_error = i(viref) - irefnom
+destroy
+repeat 8
+  alter @v.xref.vset[dc] = $&middle
+  op
+  let error = i(viref) - irefnom
+  destroy
+  if abs(error - previous_error) > 1e-12
+    let next = middle - error*(middle - previous)/(error - previous_error)
+    let previous = middle
+    let previous_error = error
+    let middle = max(0.2, min(next, supply - 0.1))
+  end
+end
+alter @v.xref.vset[dc] = $&middle
+
+* idle operating point
+op
+let iref = i(viref)
+let iref_target = irefnom
+let isupply = -i(vdd)
+let pin = pin
+let vtone = vtone
+let ftone = ftone
+let flow = flow
+let fhigh = fhigh
+let rsource = rsource
+let rload = rload
+wrdata op.dat iref iref_target isupply pin vtone ftone flow fhigh rsource rload
+set idle = $&isupply
+destroy
+
+* single tone at 6 GHz
+alter @vlow[sin] = [ 0 $&vtone $&ftone ]
+tran $&tmax $&tstop 0 $&tmax
+rusage trantime
+let start = -i(vdd)[0]
+if abs(start/$idle - 1) > 1e-3
+  echo Error: the single-tone run starts at $&start A where the idle op draws $idle A
+else
+  let vout = v(mixd) - v(vss)
+  wrdata single.dat vout
+end
+destroy
+
+* two equal tones
+* Reset before the second run, because an op that starts from the end of a transient can
+* settle on a false point. A reset also restores the sources, so the trim is applied again.
+reset
+save i(viref) i(vdd) v(mixd) v(vss)
+alter @v.xref.vset[dc] = $&middle
+alter @vlow[sin] = [ 0 $&vtone $&flow ]
+alter @vhigh[sin] = [ 0 $&vtone $&fhigh ]
+tran $&tmax $&tstop 0 $&tmax
+rusage trantime
+let start = -i(vdd)[0]
+if abs(start/$idle - 1) > 1e-3
+  echo Error: the two-tone run starts at $&start A where the idle op draws $idle A
+else
+  let vout = v(mixd) - v(vss)
+  wrdata twotone.dat vout
+end
+.endc
+.end

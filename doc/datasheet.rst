@@ -1,0 +1,291 @@
+================
+SPANLO datasheet
+================
+
+SPANLO is a low-noise amplifier for the 3.5 to 8 GHz band of an ultra-wideband receiver, on
+IHP SG13G2 at 1.2 V. It gives at least 10 dB of power gain into the common-gate input of the
+mixer on the same die, and a notch at its input holds GPS L1 (1.575 GHz) at least 20 dB below
+the in-band gain. The gain comes from one cascode. A weakly coupled transformer (T1) feeds the
+output current back to the gate as a negative loop, which sets the 50 ohm input match. A second
+transformer (T2) closes a positive loop around the input device alone, which raises its
+transconductance with no extra current. The input device is biased from your reference current
+by a 1:36 mirror, through an RC filter that keeps supply ripple off its gate.
+
+Block diagram
+=============
+
+The bond wire (Lbond) and the pad capacitance (Cpad) belong to the package and are not part of
+the IP. Every figure in this datasheet is taken with a 500 pH bond wire and a 150 fF pad in
+place, and with the mixer's common-gate input device as the load.
+
+::
+
+                         pad node                    gate
+   port 1 -- Lbond --+------ RFIN --- Cin ---+------ G ------------+
+    50 ohm          Cpad      |              |                     |
+                     |      Lnotch          Ls1 (T1 secondary)    M1 (12 x 9 fingers) -- VSS
+                    VSS       |              |                     | drain
+                            Cnotch          BIAS -- Rf -- MB       X -- Ls2 (T2 secondary) -- Cb2 -- VSS
+                              |              |        (IREF)       |
+                             VSS            Cf -- VSS             M2 (8 x 8 fingers, gate at VDD)
+                                                                   | drain
+                                                                   D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
+                                                                       (48 ohm       |
+                                                                        across Lp2)  Lload || 215 ohm -- VDD
+
+Ports
+=====
+
+The IP is the subcircuit ``lna`` (RFIN RFOUT IREF VDD VSS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 24 52
+
+   * - Port
+     - Direction
+     - DC level
+     - Description
+   * - RFIN
+     - input
+     - 0 V, set outside
+     - RF input at the pad node. Cin and the notch capacitor block DC, so the IP draws no DC
+       current here and needs no bias at the pad.
+   * - RFOUT
+     - output
+     - that of the mixer input
+     - Output current into the mixer's common-gate input, AC-coupled inside the IP by Cout.
+       Connect the mixer device's source to RFOUT directly, with no series capacitor of its own.
+   * - IREF
+     - current input
+     - one gate-source voltage of MB above VSS
+     - Reference current into the mirror device MB, 0.4 mA, sourced from VDD by the
+       microcontroller's bias generator.
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - Supply of the load, the cascode's gate and the decoupling capacitor. It reaches the
+       board through bond wires.
+   * - VSS
+     - ground
+     - 0 V
+     - On-chip ground of M1's sources, the mirror, the notch and the decoupling capacitor. It
+       reaches the board through bond wires.
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+     -
+   * - Reference current IREF
+     - 0.38
+     - 0.4
+     - 0.42
+     - mA
+     - 5% tolerance
+   * - Source impedance
+     -
+     - 50
+     -
+     - ohm
+     - through the bond wire and pad
+
+The load is the mixer's common-gate input on the same die, an sg13_lv_nmos biased for an input
+resistance of about 50 ohm and referenced to the LNA's on-chip VSS.
+
+The amplifier is signed off at four corners. The resistors, MIM capacitors and bipolar devices
+of the PDK take their own worst-case (wcs) or best-case (bcs) models at the slow and fast
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - Passives
+   * - typ
+     - tt
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 °C
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 °C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 °C
+     - bcs
+
+The ends of IREF's tolerance were run only at slow_cold, on the schematic of the first build
+(``make iref-ends``), and were not run again on the extracted core. Note that the corners
+outside sign-off are not all met. With the lumped inductors, couplings and Q and the MIMs moved
+by 10% in their worst directions at the slow corners, S21 falls to 8.26 dB, NF rises to
+6.09 dB and S11 rises to -6.94 dB on the extracted core (``make crossings``). These cases are open and are listed with their causes in
+the Crossings record.
+
+Electrical characteristics
+==========================
+
+Every figure in the table comes from a whole ``signoff run signoff/lna.toml``. The source
+column names what was simulated. The extracted core is Magic's capacitance extraction of the
+drawn core (M1, M2, MB, Rf and Cf), with the kit's RF transistors finger by finger, the lumped
+parts around it, and 20 fF on each route from the core to a lumped part. Stretch rows are
+printed and gate nothing. You regenerate the table after a whole sign-off run with
+``python3 -m measure.datasheet --table build/signoff/lna``.
+
+The generated table (``characteristics.rst``) is not in this edition. The last whole run, on
+the commit that added the model, met every binding row at the four corners, and its figures are
+in the README.
+
+Typical curves
+==============
+
+The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr --samples 0 --out
+build/datasheet -j 2`` on the commit "Give the core testbench's gate inductor the retuned Ls1
+value and drop an unused Makefile variable", on the extracted core at the four corners. They
+are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make datasheet`` runs
+both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
+limits.
+
+S-parameters
+------------
+
+S21 and S11 from the sp testbench, with port 1 on the board behind the package and port 2 at
+the mixer device's drain (extracted core). The dotted line marks GPS L1.
+
+.. image:: datasheet_sp.png
+   :alt: S21 and S11 from 0.5 to 20 GHz at the four corners, extracted core
+
+Noise figure
+------------
+
+Noise figure from .noise in the noise testbench, with the source resistor at 290 K and the
+mixer device's own noise included (extracted core). The dotted line is the stretch limit of
+4.0 dB. NF rises steeply below 3.5 GHz, where the input match and the gain fall off.
+
+.. image:: datasheet_nf.png
+   :alt: noise figure from 1.5 to 10 GHz at the four corners, extracted core
+
+Stability
+---------
+
+Rollett's K of the amplifier alone, with 50 ohm at RFOUT, from the stab testbench (extracted
+core). K and \|Δ\| come from an AC analysis, so they would also pass for a circuit that
+oscillates inside. The loop testbench (the T1 and T2 return ratios) and the transient kick
+(the ringdown row) are what show that neither loop oscillates.
+
+.. image:: datasheet_stability.png
+   :alt: Rollett K from 0.5 to 20 GHz at the four corners, extracted core
+
+Supply rejection
+----------------
+
+Rejection from the bench supply to M1's gate, from the psrr testbench (extracted core). The
+reference PMOS's gate is held from VSS in this testbench, so supply ripple also reaches IREF
+through the PMOS. The RC filter (Rf, Cf) is sized to give the rejection on its own from 1 MHz
+up, because the rejection of your reference is not known to the IP.
+
+.. image:: datasheet_psrr.png
+   :alt: supply to gate rejection from 1 to 100 MHz at the four corners, extracted core
+
+Start-up
+========
+
+After the supply is applied, the bias settles to 1% of its final value in 25 us at typ and in
+40 us at slow_cold (tran testbench, 1 us supply ramp, extracted core, in the ``signoff run
+signoff/lna.toml`` on the commit "Retune the lumped parts on the extracted core, sign the
+amplifier off on the drawn core, and shorten the trims and the kick run"). The time is set by
+the bias filter, so you must allow it before you rely on the gain. The same testbench then
+measures the gain of a 6 GHz tone at every corner (the function rows of the table).
+
+Model
+=====
+
+The Python model (``model/``, run as the ``model`` testbench of ``signoff/lna.toml``) solves the
+amplifier's small-signal network with both transformer loops. At each corner it first runs the
+whole circuit (the ``sp`` testbench on the extracted core) and saves the operating point of the
+core's pins. Then it simulates the blocks alone at that point:
+
+- the extracted core as a five-port at G, BIAS, X, D and VDD, whose port admittances come from AC
+  runs and whose port noise currents, with their correlations, come from 25 noise runs;
+- the mixer input as a two-port at its input and drain;
+- every MIM capacitor and rppd resistor of the IP, for its value at the corner.
+
+The inductors, transformers, bond wires and pads are written as their equations, with the
+values read from the IP's and the testbenches' netlists, so a change of a value there moves the
+model too. The network is wired from the same netlists and solved by nodal analysis for S21,
+S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
+
+At 6 GHz the model's S21 lies within 0.05 dB of the transistors' at every corner (model
+testbench on the extracted core, ``signoff sim signoff/lna.toml model``), and from 0.5 to 20 GHz
+S21, S11, NF and K follow the transistors' curves within 0.2 dB. The model row of the table
+holds this agreement within 1 dB, and the model's own S21 at 6 GHz must be at least 10 dB at
+every corner. The planted fault with two of M2's eight instances takes that figure to 2.4 dB at
+slow_hot, because the cascode node falls below M1's saturation voltage, and the row fails.
+
+The model also applies its S21 to a 3 to 11 GHz pulse with a Hann-shaped spectrum. The
+ringing row is the largest envelope peak after the main lobe, against the main lobe, and the
+group-delay row is the spread of the group delay from 3.5 to 8 GHz. Neither gates sign-off.
+At typ the group delay falls from 233 ps at 3.5 GHz to 81 ps at 8 GHz, most of it near the band's lower edge, where the input network's high-pass and the notch turn the phase. ``make views`` writes
+the model's and the transistors' S-parameters at every corner as Touchstone files
+(``build/views/lna_CORNER_model.s2p`` and ``build/views/lna_CORNER.s2p``).
+
+The plots of the model against the transistors and of the pulse response are not in this
+edition, because ``make datasheet`` has not been run with the model yet.
+
+Long records
+============
+
+Two records are too long for CI. They run as make targets on the extracted core at typ, and
+each names its own run.
+
+.. include:: yield.rst
+
+.. include:: linearity.rst
+
+Layout
+======
+
+The core (M1, M2, the mirror device MB, Rf and Cf) is drawn, and is signed off on its own by
+``signoff run signoff/lna_core.toml``: DRC in the kit's KLayout deck, LVS with Magic and
+netgen, and its transconductance into 50 ohm at 6 GHz. That run ended SIGNOFF PASS with a core
+of 226 by 52 um (11,827 um² from Magic, ``lna_core.area_um2``) and 194 fF of extracted wiring
+capacitance. The drawn core is the subcircuit ``lna_core`` (G BIAS X D IREF VDD VSS: M1's gate,
+the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies).
+
+The transformers, the load inductor, the notch and the MIM capacitors outside the core are
+lumped parts with a stated Q and are not drawn, so their area is not in this figure.
+
+.. image:: lna_core_layout.png
+   :alt: layout of lna_core

@@ -48,8 +48,8 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 ## Results
 
 The table holds every row of the specification from `signoff run signoff/lna.toml` on the
-commit "Retune the lumped parts on the extracted core, sign the amplifier off on the drawn core,
-and shorten the trims and the kick run", with the typical corner and the worst of the four
+commit "Plant the cascode-instance fault in the core, caught by the model's S21 row, and note
+the model's supply-resonance miss", with the typical corner and the worst of the four
 corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes from the extracted layout of
 the core (Magic's capacitance extraction, with the kit's RF transistors finger by finger), with
 the lumped parts around it and 20 fF on each route from the core to a lumped part. The model
@@ -69,15 +69,20 @@ rows have no model yet.
 | 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.38 dB | 12.32 dB | slow_hot |
 | Ringdown 10 to 40 ns after a kick | at most -20 dB | -108.0 dB | -100.4 dB | slow_cold |
 | S21 in 20 mismatch samples at typ | at least 10 dB | | 12.40 dB | sample 4 |
-| Model S21 at 6 GHz less the transistors' | within 1 dB | not built | | |
+| Model S21 at 6 GHz less the transistors' | within 1 dB | 0.05 dB | 0.05 dB | slow_hot |
+| Model S21 at 6 GHz (project row) | at least 10 dB | 14.46 dB | 12.41 dB | slow_hot |
 | S21 to 9.25 GHz (stretch) | at least 10 dB | 12.26 dB | 9.79 dB (missed) | slow_hot |
 | NF (stretch) | at most 4.0 dB | 3.33 dB | 4.08 dB (missed) | slow_hot |
-| Pulse ringing and group-delay variation (stretch, model) | no limit | not built | | |
+| Pulse ringing after the main lobe (stretch, model) | no limit | -27.9 dB | -26.9 dB | fast_cold |
+| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 151 ps | 160 ps | fast_cold |
 | T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.30 | 0.38 | fast_cold |
 | T2 return ratio, greatest (project row) | at most 0.5 | 0.36 | 0.43 | fast_cold |
 
-The run ends SIGNOFF OPEN, because the model row is open and listed in `signoff/pending`, and
-both planted faults are caught. After power-up the bias settles to 1% in 25 us at typ and
+Every binding row is met. In that run the fault mirror_ratio could not be built, because two
+fault builds ran the kit's PCell library at once (see `doc/failures.rst`). After the fix,
+`signoff run signoff/lna.toml --only faults` caught all three planted faults (t1_polarity,
+mirror_ratio, cascode_instances) and ended SIGNOFF PARTIAL, as `--only` does. A whole run
+after the fix has not been made yet, so this README does not claim SIGNOFF PASS. After power-up the bias settles to 1% in 25 us at typ and
 40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
 review are from the schematic of the first build and were not run again on the extracted core.
 
@@ -134,15 +139,22 @@ corners that CI leaves out (see `doc/crossings.rst`), whose record
 | `signoff/` | `lna.toml` (the amplifier), the locked limits it includes, `lna_core.toml` (the drawn core) and the pending list |
 | `crossings/` | the configuration of the corners that CI leaves out |
 | `tests/` | tests of the sizing and the measurements, their cases, and the planted faults |
-| `doc/` | the design review, the design failures, the crossings record and the layout picture |
+| `model/` | the Python model of gain and noise (`python3 -m model`, the `model` testbench) |
+| `records/` | the configuration of the long records (`make yield`, `make linearity`) |
+| `doc/` | the datasheet with its plots and long records, the design review, the design failures, the crossings record and the layout picture |
 
 ## Open items
 
-`signoff/pending` lists what is not met yet. The Python model of gain and noise, with its
-agreement row and the pulse figures, is not built. `make crossings` missed six binding figures
+`signoff/pending` lists what is not met yet. `make crossings` missed six binding figures
 at the slow corners with every passive moved by 10% (S21 down to 8.26 dB, NF up to 6.09 dB and
 S11 up to -6.94 dB, extracted core), which are listed there with their figures and described
 in `doc/failures.rst`. The stretch rows miss narrowly on the extracted core (S21 to 9.25 GHz
 9.79 dB and NF 4.08 dB at slow_hot). The planted T1 polarity fault is caught by the T1 loop
 row. The crossing with the reference PMOS's gate held from VSS is covered by `psrr` at every
 corner, which holds the gate that way.
+
+The long records at typ on the extracted core: `make yield` met every limit in all 200 mismatch
+samples (S21 12.40 dB least), and `make linearity` gave an input 1 dB compression point of
+-12.35 dBm and an IIP3 of -6.57 dBm at 6 GHz (see `doc/datasheet.rst`). `make views` and
+`make datasheet` with the model curves have not been run yet, the datasheet's characteristics
+table is not generated yet, and `.ci/run` has not been run since the model was added.
