@@ -148,3 +148,30 @@ def write_table(path, scale, columns):
 def write_scalars(path, values, scale="yes"):
     """Write scalar vectors as wrdata does from the op plot, one row under an arbitrary scale."""
     write_table(path, scale, {scale: [1.0], **{vector: [value] for vector, value in values.items()}})
+
+
+NETLIST_LINE = re.compile(r"\* lna_core, (?P<how>.+)")
+
+
+def read_netlist(folder):
+    """How signoff netlisted lna_core for a run, from the head of its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"cells.spice is missing in {folder}, so the netlist of the core is unknown")
+    for line in path.read_text(errors="replace").splitlines()[:5]:
+        match = NETLIST_LINE.fullmatch(line.strip())
+        if match:
+            if match["how"] == "extracted by Magic":
+                return "extracted core"
+            if "schematic" in match["how"]:
+                return "schematic"
+            raise MeasureError(f"cells.spice in {folder} names lna_core as '{match['how']}'")
+    raise MeasureError(f"cells.spice in {folder} does not name the netlist of lna_core")
+
+
+def one_netlist(netlists):
+    kinds = sorted(set(netlists))
+    if len(kinds) != 1:
+        raise MeasureError(f"the runs used more than one netlist: {', '.join(kinds) or 'none read'}")
+    return kinds[0]
+

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .data import MeasureError, read_scalars, read_table  # noqa: E402
+from .data import MeasureError, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
 from .spectrum import db20, noise_factor, rejection_db, require_cover, rollett  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
@@ -36,7 +36,6 @@ L1_HZ = 1.575e9
 DPI = 100
 WIDTH_IN = 6.4
 COLOURS = ("black", "tab:red", "tab:blue", "tab:orange", "tab:green", "tab:purple")
-NETLIST_LINE = re.compile(r"\* lna_core, (?P<how>.+)")
 
 
 def note(text):
@@ -107,27 +106,8 @@ def corner_runs(run, bench, corners):
     return runs
 
 
-def read_netlist(folder):
-    """How signoff netlisted lna_core for a run, from the head of its cells.spice."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise MeasureError(f"cells.spice is missing in {shown(folder)}, so the netlist of the core is unknown")
-    for line in path.read_text(errors="replace").splitlines()[:5]:
-        match = NETLIST_LINE.fullmatch(line.strip())
-        if match:
-            if match["how"] == "extracted by Magic":
-                return "extracted core"
-            if "schematic" in match["how"]:
-                return "schematic"
-            raise MeasureError(f"cells.spice in {shown(folder)} names lna_core as '{match['how']}'")
-    raise MeasureError(f"cells.spice in {shown(folder)} does not name the netlist of lna_core")
-
-
-def one_netlist(runs):
-    kinds = sorted({read_netlist(folder) for folder in runs.values()})
-    if len(kinds) != 1:
-        raise MeasureError(f"the runs used more than one netlist: {', '.join(kinds)}")
-    return kinds[0]
+def run_netlist(runs):
+    return one_netlist(read_netlist(folder) for folder in runs.values())
 
 
 def read_sparameters(folder, name):
@@ -225,7 +205,7 @@ def limits_of(config):
 
 def plot_sparameters(run, corners, path, limits):
     runs = corner_runs(run, "sp", corners)
-    source = one_netlist(runs)
+    source = run_netlist(runs)
     figure, (axis,) = start(height=3.8)
     mark_band([axis])
     for colour, (corner, folder) in zip(COLOURS, runs.items()):
@@ -247,7 +227,7 @@ def plot_sparameters(run, corners, path, limits):
 
 def plot_noise(run, corners, path, limits):
     runs = corner_runs(run, "noise", corners)
-    source = one_netlist(runs)
+    source = run_netlist(runs)
     figure, (axis,) = start()
     mark_band([axis], l1=False)
     for colour, (corner, folder) in zip(COLOURS, runs.items()):
@@ -266,7 +246,7 @@ def plot_noise(run, corners, path, limits):
 
 def plot_stability(run, corners, path, limits):
     runs = corner_runs(run, "stab", corners)
-    source = one_netlist(runs)
+    source = run_netlist(runs)
     figure, (axis,) = start()
     mark_band([axis], l1=False)
     for colour, (corner, folder) in zip(COLOURS, runs.items()):
@@ -286,7 +266,7 @@ def plot_stability(run, corners, path, limits):
 
 def plot_supply(run, corners, path, limits):
     runs = corner_runs(run, "psrr", corners)
-    source = one_netlist(runs)
+    source = run_netlist(runs)
     figure, (axis,) = start()
     axis.grid(True, which="both", linewidth=0.4, color="0.85")
     for colour, (corner, folder) in zip(COLOURS, runs.items()):
@@ -307,7 +287,7 @@ def plot_supply(run, corners, path, limits):
 
 def plot_model(run, corners, path, limits):
     runs = corner_runs(run, "model", corners)
-    source = f"model against the transistors ({one_netlist(runs)})"
+    source = f"model against the transistors ({run_netlist(runs)})"
     noise_runs = corner_runs(run, "noise", corners)
     figure, axes = start(rows=3, height=7.2)
     mark_band(axes, l1=False)
@@ -349,7 +329,7 @@ def centred(time, *signals):
 
 def plot_pulse(run, corners, path, limits):
     runs = corner_runs(run, "model", corners)
-    source = f"model ({one_netlist(runs)} blocks)"
+    source = f"model ({run_netlist(runs)} blocks)"
     figure, axes = start(rows=2, height=5.0)
     for axis in axes:
         axis.grid(True, linewidth=0.4, color="0.8")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, read_table
+from .data import MeasureError, one_netlist, read_netlist, read_table
 from .post import operating_point
 from .transient import seconds, tone_amplitude, transducer_gain_db
 
@@ -38,7 +38,6 @@ SLOPE_TOLERANCE = 0.1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"(?P<name>\w+) = (?P<value>{NUMBER})")
 SEED_LINE = re.compile(r"\.option seed=(?P<seed>\d+)\s*")
-NETLIST_LINE = re.compile(r"\* lna_core, (?P<how>.+)")
 TRAN_TIME_LINE = re.compile(rf"Transient analysis time = (?P<value>{NUMBER})")
 RUN_FOLDER = re.compile(rf"typ_pin_(?P<pin>{NUMBER})")
 
@@ -105,29 +104,6 @@ def read_seed(folder):
         if match:
             return int(match["seed"])
     raise MeasureError(f"run.sp in {folder} sets no seed")
-
-
-def read_netlist(folder):
-    # signoff names the core's netlist in the second line of each run's cells.spice
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise MeasureError(f"cells.spice is missing in {folder}")
-    for line in path.read_text(errors="replace").splitlines()[:5]:
-        match = NETLIST_LINE.fullmatch(line.strip())
-        if match:
-            if match["how"] == "extracted by Magic":
-                return "extracted core"
-            if "schematic" in match["how"]:
-                return "schematic"
-            raise MeasureError(f"cells.spice in {folder} names lna_core as '{match['how']}'")
-    raise MeasureError(f"cells.spice in {folder} does not name the netlist of lna_core")
-
-
-def one_netlist(netlists):
-    kinds = sorted(set(netlists))
-    if len(kinds) != 1:
-        raise MeasureError(f"the runs used more than one netlist: {', '.join(kinds) or 'none read'}")
-    return kinds[0]
 
 
 # Yield
