@@ -248,8 +248,9 @@ model too. The network is wired from the same netlists and solved by nodal analy
 S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
 
 At 6 GHz the model's S21 lies within 0.05 dB of the transistors' at every corner (model
-testbench on the extracted core, ``signoff sim signoff/lna.toml model``), and from 0.5 to 20 GHz
-S21, S11, NF and K follow the transistors' curves within 0.2 dB. The model row of the table
+testbench on the extracted core, ``signoff sim signoff/lna.toml model``). At typ, from 0.5 to
+20 GHz, S21 and S11 follow the transistors' curves within 0.17 dB, and NF and K follow the noise
+and stab testbenches within 0.003 dB and 0.0001. The other corners were compared at 6 GHz only. The model row of the table
 holds this agreement within 1 dB, and the model's own S21 at 6 GHz must be at least 10 dB at
 every corner. The planted fault with two of M2's eight instances takes that figure to 2.4 dB at
 slow_hot, because the cascode node falls below M1's saturation voltage, and the row fails.

@@ -61,8 +61,8 @@ def ringing_db(time, signal):
     end = peak
     while end + 1 < len(envelope) and envelope[end + 1] <= envelope[end]:
         end += 1
-    tail = (time > time[end]) & (time <= time[peak] + TAIL_S) if end < len(envelope) - 1 else np.zeros(len(time), bool)
-    if not tail.any():
+    tail = (time > time[end]) & (time <= time[peak] + TAIL_S)
+    if end == len(envelope) - 1 or not tail.any():
         raise PulseError("the main lobe runs to the end of the window")
     return float(20 * np.log10(envelope[tail].max() / envelope[peak]))
 
