@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .data import limit_text
+
 REPO = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/lna.toml"
 RECORD = REPO / "doc" / "crossings.rst"
@@ -49,17 +51,6 @@ def read_config(path):
 
 def own_corners(path=CONFIG):
     return tomllib.loads((REPO / path).read_text())["corner"]
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if "unit" in row else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}{unit}"
-    if "min" in row:
-        return f"at least {row['min']}{unit}"
-    if "max" in row:
-        return f"at most {row['max']}{unit}"
-    return "none"
 
 
 def bench_rows(config, bench):

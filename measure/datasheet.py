@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .data import MeasureError, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
+from .data import MeasureError, limit_text, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
 from .spectrum import db20, noise_factor, rejection_db, require_cover, rollett  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
@@ -82,16 +82,6 @@ def read_config(path=CONFIG):
     if len({row["name"] for row in rows}) != len(rows):
         raise MeasureError(f"{path.name} names a row twice")
     return Config(corners, rows, layout)
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    if "max" in row:
-        return f"at most {row['max']:g}"
-    return "no limit"
 
 
 # Run folders
@@ -522,7 +512,7 @@ def characteristics(config, values, reasons=None, pending=None):
             parameter += " (stretch)"
         elif row.get("project"):
             parameter += " (project row)"
-        line = Line(parameter, limit_text(row), "", "", "", row.get("unit", ""), "")
+        line = Line(parameter, limit_text(row, with_unit=False), "", "", "", row.get("unit", ""), "")
         found = values.get(row["name"], [])
 
         # mark a row with no figure

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, one_netlist, read_netlist, read_table
+from .data import MeasureError, limit_text, one_netlist, read_netlist, read_table, unit_of
 from .post import operating_point
 from .transient import seconds, tone_amplitude, transducer_gain_db
 
@@ -53,22 +53,10 @@ def read_rows(names, path=LIMITS):
     missing = [name for name in names if name not in rows]
     if missing:
         raise MeasureError(f"{Path(path).name} has no row {', '.join(missing)}")
+    unlimited = [name for name in names if "min" not in rows[name] and "max" not in rows[name]]
+    if unlimited:
+        raise MeasureError(f"row {', '.join(unlimited)} has no limit, so a sample can't be judged")
     return [rows[name] for name in names]
-
-
-def unit_of(row):
-    return f" {row['unit']}" if "unit" in row else ""
-
-
-def limit_text(row):
-    unit = unit_of(row)
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    raise MeasureError(f"row {row['name']} has no limit")
 
 
 def meets(row, value):

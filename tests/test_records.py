@@ -231,6 +231,13 @@ def test_yield_limits_come_from_the_locked_rows():
     assert rows["notch"]["figure"] == "sp.notch_rejection_db" and rows["notch"]["min"] == 20
 
 
+def test_row_without_a_limit_raises(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "sp.s21_min_db"\n')
+    with pytest.raises(MeasureError, match="no limit"):
+        records.read_rows(["gain"], limits)
+
+
 def test_garbled_post_log_fails_its_sample(tmp_path):
     samples = [sample_figures(12.5, -10.1, 35.8), sample_figures(12.6, -10.2, 35.9)]
     write_yield_run(tmp_path, samples, garbled=2)
