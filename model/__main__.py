@@ -43,13 +43,14 @@ def touchstone(path, frequency, sparameters, comment):
 
 
 def figures(frequency, model, measured, nf_db, k, delta, time, output):
+    """The printed figures, and the model's S21 and S11 in dB for model.csv."""
     s21_db = db20(model[:, 1, 0], frequency, "model S21")
     s11_db = db20(model[:, 0, 0], frequency, "model S11")
     measured_db = db20(measured[:, 1, 0], frequency, "transistors' S21")
     inside = band(frequency, 3.5e9, 8e9)
     model_6g = at_frequency(frequency, s21_db, CHECK_HZ)
     measured_6g = at_frequency(frequency, measured_db, CHECK_HZ)
-    return [
+    results = [
         ("s21_6g_db", model_6g),
         ("transistors_s21_6g_db", measured_6g),
         ("s21_error_db", model_6g - measured_6g),
@@ -61,6 +62,7 @@ def figures(frequency, model, measured, nf_db, k, delta, time, output):
         ("ringing_db", ringing_db(time, output)),
         ("group_delay_variation_ps", delay_variation_ps(frequency, model[:, 1, 0])),
     ]
+    return results, s21_db, s11_db
 
 
 def main():
@@ -108,9 +110,7 @@ def main():
     # figures
     nf_db = 10 * np.log10(factor)
     time, source, output = pulse(frequency, model[:, 1, 0])
-    s21_db = db20(model[:, 1, 0], frequency, "model S21")
-    s11_db = db20(model[:, 0, 0], frequency, "model S11")
-    results = figures(frequency, model, measured, nf_db, k, delta, time, output)
+    results, s21_db, s11_db = figures(frequency, model, measured, nf_db, k, delta, time, output)
 
     # files for the views and the datasheet
     folder = setting.folder

@@ -272,7 +272,7 @@ def figure_inputs(dip_low):
 
 @pytest.mark.parametrize("dip_low", [True, False])
 def test_worst_values_are_picked_in_either_order(dip_low):
-    values = dict(figures(*figure_inputs(dip_low)))
+    values = dict(figures(*figure_inputs(dip_low))[0])
     print(values)
     assert values["s21_min_db"] == pytest.approx(20 * np.log10(3.0))
     assert values["s11_max_db"] == pytest.approx(20 * np.log10(0.5))
