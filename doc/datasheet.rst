@@ -157,25 +157,25 @@ the Crossings record.
 Electrical characteristics
 ==========================
 
-Every figure in the table comes from a whole ``signoff run signoff/lna.toml``. The source
-column names what was simulated. The extracted core is Magic's capacitance extraction of the
-drawn core (M1, M2, MB, Rf and Cf), with the kit's RF transistors finger by finger, the lumped
-parts around it, and 20 fF on each route from the core to a lumped part. Stretch rows are
-printed and gate nothing. You regenerate the table after a whole sign-off run with
-``python3 -m measure.datasheet --table build/signoff/lna``.
+Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` started on the
+commit "Say which corners the model's curves were compared at, and read the pulse tail in one
+test", which ended SIGNOFF PASS (every binding row met at the four corners and all three planted
+faults caught). The source column names what was simulated. The extracted core is Magic's
+capacitance extraction of the drawn core (M1, M2, MB, Rf and Cf), with the kit's RF
+transistors finger by finger, the lumped parts around it, and 20 fF on each route from the core
+to a lumped part. Stretch rows are printed and gate nothing. You regenerate the table after a
+whole sign-off run with ``python3 -m measure.datasheet --table build/signoff/lna``.
 
-The generated table (``characteristics.rst``) is not in this edition. The last whole run, on
-the commit that added the model, met every binding row at the four corners, and its figures are
-in the README.
+.. include:: characteristics.rst
 
 Typical curves
 ==============
 
-The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr --samples 0 --out
-build/datasheet -j 2`` on the commit "Give the core testbench's gate inductor the retuned Ls1
-value and drop an unused Makefile variable", on the extracted core at the four corners. They
-are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make datasheet`` runs
-both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
+The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out
+build/datasheet -j 4`` on the commit "Compute the model's S21 and S11 curves once, in
+figures()", on the extracted core at the four corners, whose figures equal those of the sign-off
+run above. They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
+datasheet`` runs both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
 limits.
 
 S-parameters
@@ -262,8 +262,20 @@ At typ the group delay falls from 233 ps at 3.5 GHz to 81 ps at 8 GHz, most of i
 the model's and the transistors' S-parameters at every corner as Touchstone files
 (``build/views/lna_CORNER_model.s2p`` and ``build/views/lna_CORNER.s2p``).
 
-The plots of the model against the transistors and of the pulse response are not in this
-edition, because ``make datasheet`` has not been run with the model yet.
+The first plot sets the model (dashed) over the transistors (solid) at the four corners: S21
+and S11 from the sp testbench and NF from the noise testbench, all on the extracted core. At
+this scale the two lines lie on each other.
+
+.. image:: datasheet_model.png
+   :alt: model against the transistors, S21, S11 and NF from 0.5 to 20 GHz at the four corners
+
+The second plot is the pulse: the 3 to 11 GHz input with a peak of 1, and the output through
+the modelled S21 at each corner. The ringing after the main lobe is -27.9 dB at typ and -26.9 dB
+at worst (fast_cold), and the group delay varies by 151 ps at typ and 160 ps at worst
+(fast_cold), in the sign-off run above.
+
+.. image:: datasheet_pulse.png
+   :alt: 3 to 11 GHz pulse and the modelled output at the four corners
 
 Long records
 ============

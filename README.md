@@ -47,13 +47,15 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 
 ## Results
 
-The table holds every row of the specification from `signoff run signoff/lna.toml` on the
-commit "Plant the cascode-instance fault in the core, caught by the model's S21 row, and note
-the model's supply-resonance miss", with the typical corner and the worst of the four
-corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes from the extracted layout of
+The table holds every row of the specification from the whole `signoff run signoff/lna.toml`
+started on the commit "Say which corners the model's curves were compared at, and read the
+pulse tail in one test", which ended SIGNOFF PASS in 1140 s, with the typical corner and the
+worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Two refactors of the model's
+and the records' code were committed while it ran; the datasheet's `signoff sim` of sp, stab,
+noise, psrr and model on the later commit gave the same figures at every corner. Every figure comes from the extracted layout of
 the core (Magic's capacitance extraction, with the kit's RF transistors finger by finger), with
-the lumped parts around it and 20 fF on each route from the core to a lumped part. The model
-rows have no model yet.
+the lumped parts around it and 20 fF on each route from the core to a lumped part, except the
+model rows, which come from the Python model of that extracted core.
 
 | Row | Limit | typ | Worst | Worst at |
 |---|---|---|---|---|
@@ -78,11 +80,10 @@ rows have no model yet.
 | T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.30 | 0.38 | fast_cold |
 | T2 return ratio, greatest (project row) | at most 0.5 | 0.36 | 0.43 | fast_cold |
 
-Every binding row is met. In that run the fault mirror_ratio could not be built, because two
-fault builds ran the kit's PCell library at once (see `doc/failures.rst`). After the fix,
-`signoff run signoff/lna.toml --only faults` caught all three planted faults (t1_polarity,
-mirror_ratio, cascode_instances) and ended SIGNOFF PARTIAL, as `--only` does. A whole run
-after the fix has not been made yet, so this README does not claim SIGNOFF PASS. After power-up the bias settles to 1% in 25 us at typ and
+Every binding row is met, and the run caught all three planted faults (t1_polarity,
+mirror_ratio, cascode_instances). `signoff run signoff/lna_core.toml` on the same tree, the
+drawn core alone, also ended SIGNOFF PASS. Both verdicts are for the sign-off corners only:
+the crossings below are outside them and are open. After power-up the bias settles to 1% in 25 us at typ and
 40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
 review are from the schematic of the first build and were not run again on the extracted core.
 
@@ -126,6 +127,12 @@ tables, runs the tests, draws the core and then runs `signoff run` on every conf
 ngspice runs (`make crossings`) sharing the machine. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
 corners that CI leaves out (see `doc/crossings.rst`), whose record
 `python3 -m measure.crossings --record` rebuilds from the saved logs without running again.
+`make views` writes the S-parameters of the transistors and of the model at each corner as
+Touchstone files (`build/views/lna_CORNER.s2p` and `build/views/lna_CORNER_model.s2p`).
+`make datasheet` runs the datasheet's testbenches at the four corners, draws its plots and
+writes its characteristics table from the last whole `signoff run signoff/lna.toml` in
+`build/signoff/lna`. `make yield` (200 mismatch samples of sp at typ) and `make linearity`
+(compression and IIP3 at 6 GHz at typ) write the long records in `doc/`.
 
 ## Files
 
@@ -155,6 +162,8 @@ corner, which holds the gate that way.
 
 The long records at typ on the extracted core: `make yield` met every limit in all 200 mismatch
 samples (S21 12.40 dB least), and `make linearity` gave an input 1 dB compression point of
--12.35 dBm and an IIP3 of -6.57 dBm at 6 GHz (see `doc/datasheet.rst`). `make views` and
-`make datasheet` with the model curves have not been run yet, the datasheet's characteristics
-table is not generated yet, and `.ci/run` has not been run since the model was added.
+-12.35 dBm and an IIP3 of -6.57 dBm at 6 GHz (see `doc/datasheet.rst`). The datasheet's plots and
+its characteristics table were written by the steps of `make datasheet` (its `signoff sim`, then
+`python3 -m measure.datasheet`), run one by one on the tree of that run, and `make views`
+writes the Touchstone views of the transistors and the model at each corner into
+`build/views/` (built, not committed).
