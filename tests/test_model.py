@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
@@ -304,3 +305,16 @@ def test_delay_variation_of_a_known_phase():
     variation = delay_variation_ps(FREQUENCY, np.exp(1j * phase))
     print(f"delay variation {variation:.2f} ps against 50 ps")
     assert variation == pytest.approx(50, abs=0.5)
+
+
+def test_touchstone_file_says_what_it_holds(tmp_path):
+    from model.__main__ import touchstone
+
+    frequency = np.array([1e9, 2e9])
+    sparameters = np.zeros((2, 2, 2), complex)
+    sparameters[:, 1, 0] = 3.0
+    touchstone(tmp_path / "view.s2p", frequency, sparameters, [" first line", " second line"])
+    text = (tmp_path / "view.s2p").read_text()
+    assert text.startswith("! first line\n! second line\n")
+    network = skrf.Network(str(tmp_path / "view.s2p"))
+    assert np.allclose(network.s[:, 1, 0], 3.0)
