@@ -123,8 +123,9 @@ failed is on the pending list in `signoff/pending`.
 once at the typical corner on the extracted core and prints the figures. `make test` builds the
 tables, runs the tests, draws the core and then runs `signoff run` on every configuration in
 `signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`. One run of
-`.ci/run` in a fresh clone with an empty HOME took 17.5 minutes on 8 cores, with three other
-ngspice runs (`make crossings`) sharing the machine. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
+`.ci/run` in a fresh clone with an empty HOME took 21 minutes (1261 s) on 8 cores, on the
+commit "Write what each Touchstone view holds, its corner, ports, netlist and generator, into
+its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
 corners that CI leaves out (see `doc/crossings.rst`), whose record
 `python3 -m measure.crossings --record` rebuilds from the saved logs without running again.
 `make views` writes the S-parameters of the transistors and of the model at each corner as
