@@ -222,3 +222,17 @@ preprocessed module under a fixed name in the temporary folder and deletes it af
 so the second build deleted the first one's file. The layout script now points Python's
 temporary folder at a private one before it loads the library, and two ``make gds`` runs in
 separate copies at the same time both finished.
+
+Model at the crossings with the passives at their nominal values
+-----------------------------------------------------------------
+
+The first run of the model bench at a crossing (slow_hot_passives_low, extracted core) gave a
+model S21 at 6 GHz 0.27 dB below its own transistor run, and that transistor run 0.34 dB above
+the crossing's sp testbench. signoff gives a crossing's multipliers of L, k and Q as ``.param``
+lines in the header, and the model's decks included the header first and the design files
+after it, whose own ``.param scale_l=1`` lines won. The model also took the multipliers from
+environment variables that signoff does not set. The decks now repeat the header's ``.param``
+lines after the design files, and the network takes the multipliers from the header. The
+model bench at that crossing then gave the crossing's sp figure (12.005 dB at 6 GHz) and an
+error of 0.050 dB, and at typ its figures did not change. The sign-off corners have no
+multipliers, so no sign-off figure was touched.

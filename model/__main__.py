@@ -85,7 +85,7 @@ def main():
     )
 
     # blocks
-    gain_design = read_design(root, GAIN_BENCH)
+    gain_design = read_design(root, GAIN_BENCH, setting.header)
     kit = simulate_kit_parts(setting, kit_parts(gain_design))
     for name, values in kit.items():
         note(f"{name}: " + ", ".join(f"{key} {number:.5g}" for key, number in values.items()))
@@ -103,7 +103,7 @@ def main():
     factor = network.noise_factor(*ports)
 
     # stability of the amplifier alone
-    stability_design = read_design(root, STABILITY_BENCH)
+    stability_design = read_design(root, STABILITY_BENCH, setting.header)
     alone, alone_ports = build(stability_design, frequency, setting.temp, kit, core, mixer)
     alone_s = alone.sparameters(alone_ports)
     k, delta = rollett(alone_s[:, 0, 0], alone_s[:, 1, 0], alone_s[:, 0, 1], alone_s[:, 1, 1])

@@ -1,6 +1,5 @@
 # Amplifier network from the design files
 
-import os
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -60,17 +59,18 @@ def file_params(path):
     return found
 
 
-def read_design(root, testbench):
+def read_design(root, testbench, header=None):
     paths = [root / name for name in DESIGN_FILES]
     subckts = read_subckts(*paths)
 
-    # corner multipliers of the lumped parts, moved by a corner's params
+    # corner multipliers of the lumped parts, 1 in the design files and moved by the params of a
+    # corner's header
     scales = {}
     for name in ("ip/inductor.sp", "ip/transformer.sp"):
         scales.update(file_params(root / name))
-    for key in list(scales):
-        if key.startswith("scale_") and os.environ.get(f"SIGNOFF_{key.upper()}"):
-            scales[key] = value(os.environ[f"SIGNOFF_{key.upper()}"], f"SIGNOFF_{key.upper()}=")
+    if header is not None:
+        moved = file_params(header)
+        scales.update({key: number for key, number in moved.items() if key in scales})
 
     # the testbench's instances, shorts and ports
     top, shorts, ports = [], [], {}

@@ -88,6 +88,12 @@ def header_lines(setting):
     return [f".include {setting.header}", f".include {setting.netlist}"]
 
 
+def header_params(setting):
+    """The corner's .param lines. A deck repeats them after its design files, whose own .param
+    lines set the lumped parts' multipliers to 1, because the last .param of a name wins."""
+    return [line.strip() for line in setting.header.read_text().splitlines() if line.strip().lower().startswith(".param")]
+
+
 # whole circuit
 
 BIAS_VECTORS = ("vg", "vbias", "vx", "vd", "vvdd", "vout", "iref")
@@ -103,14 +109,18 @@ def whole_deck(setting):
     if sum(line.strip() == ".include ip/lna_core.sp" for line in lines) != 1:
         raise SimulationError(f"{source} must include ip/lna_core.sp once")
 
-    # swap the schematic core for the netlist under test
+    # swap the schematic core for the netlist under test, and repeat the corner's params after
+    # the last design file
+    last_include = max(number for number, line in enumerate(lines) if line.split()[:1] == [".include"])
     deck = [lines[0], *header_lines(setting)]
-    for line in lines[1:]:
+    for number, line in enumerate(lines[1:], start=1):
         words = line.split()
         if words[:1] == [".include"]:
-            if words[1] == "ip/lna_core.sp":
-                continue
-            line = f".include {setting.root / words[1]}"
+            if words[1] != "ip/lna_core.sp":
+                deck.append(f".include {setting.root / words[1]}")
+            if number == last_include:
+                deck += header_params(setting)
+            continue
         deck.append(line)
         if line.strip() == anchor:
             deck += [
@@ -186,7 +196,7 @@ def ac_runs(ports, block):
 
 def block_deck(setting, title, instance, sources, ports, block, includes=()):
     noise_lines, noise_control, names = noise_runs(ports, ports[0])
-    lines = [title, *header_lines(setting), *(f".include {setting.root / path}" for path in includes)]
+    lines = [title, *header_lines(setting), *(f".include {setting.root / path}" for path in includes), *header_params(setting)]
     lines += [".options sparse", *sources, instance, *noise_lines, ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     lines += [f"let i_{port} = -i(V{port})" for port in ports]
     lines += [f"wrdata {block}_op.dat {' '.join(f'i_{port}' for port in ports)}"]

@@ -15,7 +15,15 @@ from measure.data import MeasureError, write_table  # noqa: E402
 from model import blocks  # noqa: E402
 from model.__main__ import figures  # noqa: E402
 from model.amplifier import Block, build, kit_parts, read_design  # noqa: E402
-from model.blocks import QUADRATURE_HZ, Setting, SimulationError, correlation, read_block  # noqa: E402
+from model.blocks import (  # noqa: E402
+    QUADRATURE_HZ,
+    Setting,
+    SimulationError,
+    block_deck,
+    correlation,
+    read_block,
+    whole_deck,
+)
 from model.network import Network, NetworkError  # noqa: E402
 from model.parts import Stamp, resistor_part, transformer_part  # noqa: E402
 from model.pulse import PulseError, delay_variation_ps, ringing_db  # noqa: E402
@@ -231,6 +239,36 @@ def test_a_changed_value_moves_the_model(tmp_path):
     change = np.max(np.abs(20 * np.log10(np.abs(after / before))))
     print(f"largest change of S21 with Lload 15% up: {change:.3f} dB")
     assert change > 0.5
+
+
+HEADER = """* a crossing
+.temp 85
+.param vdd=1.08
+.param scale_l=0.9
+.param scale_k=1.1
+.param scale_q=0.9
+"""
+
+
+def test_a_crossing_header_moves_the_lumped_parts(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    design = read_design(REPO, "bench/sp.sp", header)
+    assert design.scales == {"scale_l": 0.9, "scale_k": 1.1, "scale_q": 0.9}
+    assert read_design(REPO, "bench/sp.sp").scales == {"scale_l": 1.0, "scale_k": 1.0, "scale_q": 1.0}
+
+
+def test_decks_repeat_the_crossing_params_after_the_design_files(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* lna_core, extracted by Magic\n")
+    text = whole_deck(setting(tmp_path))
+    lines = text.splitlines()
+    last_include = max(number for number, line in enumerate(lines) if line.startswith(".include"))
+    assert lines[last_include + 1:last_include + 5] == [".param vdd=1.08", ".param scale_l=0.9", ".param scale_k=1.1", ".param scale_q=0.9"]
+    assert "ip/lna_core.sp" not in text
+    deck, _ = block_deck(setting(tmp_path), "title", "Xmixer in drain 0 mixer_input", [], ("in", "drain"), "mixer", ("ip/inductor.sp",))
+    lines = deck.splitlines()
+    assert lines.index(".param scale_l=0.9") > lines.index(f".include {REPO / 'ip/inductor.sp'}")
 
 
 def test_unknown_part_fails(tmp_path):
