@@ -152,7 +152,7 @@ The ends of IREF's tolerance were run only at slow_cold, on the schematic of the
 outside sign-off are not all met. With the lumped inductors, couplings and Q and the MIMs moved
 by 10% in their worst directions at the slow corners, S21 falls to 8.26 dB, NF rises to
 6.09 dB and S11 rises to -6.94 dB on the extracted core (``make crossings``). These cases are open and are listed with their causes in
-the Crossings record.
+the Crossings record. Two attempts to mend them by retuning the lumped parts did not meet them.
 
 Electrical characteristics
 ==========================

@@ -198,8 +198,42 @@ low against slow_hot, S21 fell to 8.40 dB and NF rose to 6.06 dB, and with k hig
 low to 8.26 dB and 6.09 dB. The Q of 9 at 85 C adds loss at the input and the output, and the
 lower inductances move both high-passes above 3.5 GHz. With L and Q high and k and the MIMs low,
 the input match moved to -6.94 dB at slow_hot and -7.17 dB at slow_cold. These cases are not
-mended yet. Each is listed in ``signoff/pending`` with its figure, and ``doc/crossings.rst``
+mended. Each is listed in ``signoff/pending`` with its figure, and ``doc/crossings.rst``
 holds every figure of the crossings.
+
+Two attempts to mend them by retuning the lumped parts alone are recorded here; neither was
+taken into the design. Both came from a coordinate search over the lumped values on the
+model's saved block simulations at all 17 corners and crossings (``signoff sim
+crossings/lna.toml model``, extracted core), whose aim was the least margin over S21, S11,
+NF, L1 rejection, K and \|Δ\|, with 0.5 dB kept at the four sign-off corners. The search was a
+scratch script outside the project. Each result was then simulated on the transistors with
+``signoff sim crossings/lna.toml sp noise stab loop --corner C`` on a scratch copy of the
+tree with the values below (extracted core).
+
+- Attempt 1, every lumped value free: Cin 0.81 pF (23.27 um square), T1's primary 0.177 nH,
+  T2 with k 0.85, 1.050 nH and 3.943 nH, Lload 7.23 nH, Cout 37.05 um square, Lnotch 3.47 nH,
+  Rdamp and Rdp at l = 1.230 um and 0.996 um. On the transistors S21 rose to 10.16 dB
+  (slow_hot_passives_low) and 10.11 dB (slow_hot_k_high_l_low), NF fell only to 5.22 dB and
+  5.25 dB, S11 at slow_hot_l_high_k_low rose only to -7.70 dB, L1 rejection fell to 20.33 dB
+  at slow_cold_k_high_l_low, and T2's return ratio rose to 0.60 at fast_cold, which misses
+  the project row's 0.5 at a sign-off corner. Rejected.
+- Attempt 2, T2 kept: Cin 23.27 um square, T1's primary 0.164 nH, Lload 4.73 nH, Cout 42.02 um
+  square, Lnotch 3.60 nH (with the notch MIM at 43.47 um square to stay at L1), Rdamp and Rdp
+  at l = 1.284 um and 1.522 um. On the transistors every sign-off row was met at typ,
+  slow_hot, slow_cold and fast_cold, but S11 at slow_hot fell to -8.16 dB (0.16 dB of margin,
+  against 1.13 dB now). The crossings moved the right way and still missed: S21 9.73 dB and
+  9.62 dB, NF 5.25 dB and 5.27 dB, S11 -7.61 dB at slow_hot_l_high_k_low.
+  slow_cold_l_high_k_low was not simulated on the transistors in either attempt (the model
+  gave -8.14 dB for attempt 1 and -8.04 dB for attempt 2).
+  Not taken, because it missed all the same rows and cut the sign-off margin of S11 from
+  1.13 dB to 0.16 dB.
+
+The search did not find a set of lumped values that meets every row at the crossings: its
+best least margin stayed between -0.21 and -0.31 dB in three runs with different freedoms.
+What is left is the NF and S21 at the band's lower edge with the inductors low at slow_hot,
+and S11 at the upper edge with L high and k low, which pull Cin and Ls1 in opposite
+directions. A third attempt needs more transconductance in M1 at slow_hot (a larger mirror
+ratio, within the 20 mW power limit at typ), which changes the drawn core.
 
 Model 5 to 10 dB off the transistors below 2 GHz
 ------------------------------------------------
