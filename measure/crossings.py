@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .data import limit_text
+from .rst import limit_text, list_table
 
 REPO = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/lna.toml"
@@ -131,14 +131,6 @@ def describe(corner):
     params = corner.get("params", {})
     scales = ", ".join(f"{params.get(f'scale_{name}', 1)}" for name in ("l", "k", "q"))
     return [corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", passives, scales]
-
-
-def list_table(header, rows, widths):
-    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for cells in [header, *rows]:
-        text.append(f"   * - {cells[0]}".rstrip())
-        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return text + [""]
 
 
 def write_record(corners, results):

@@ -174,20 +174,3 @@ def one_netlist(netlists):
     if len(kinds) != 1:
         raise MeasureError(f"the runs used more than one netlist: {', '.join(kinds) or 'none read'}")
     return kinds[0]
-
-
-
-def unit_of(row):
-    return f" {row['unit']}" if "unit" in row else ""
-
-
-def limit_text(row, with_unit=True):
-    """A specification row's limit in words, for example 'at least 10 dB'."""
-    unit = unit_of(row) if with_unit else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return "no limit"

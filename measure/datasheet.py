@@ -17,7 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .data import MeasureError, limit_text, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
+from .data import MeasureError, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
+from .rst import limit_text  # noqa: E402
 from .spectrum import db20, noise_factor, rejection_db, require_cover, rollett  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]

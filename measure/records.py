@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, limit_text, one_netlist, read_netlist, read_table, unit_of
+from .data import MeasureError, one_netlist, read_netlist, read_table
 from .post import operating_point
+from .rst import limit_text, list_table, unit_of
 from .transient import seconds, tone_amplitude, transducer_gain_db
 
 REPO = Path(__file__).resolve().parents[1]
@@ -186,14 +187,6 @@ def summarise(samples, rows):
 
 def wrap(paragraph):
     return textwrap.wrap(paragraph, width=98) + [""]
-
-
-def list_table(header, rows, widths):
-    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for cells in [header, *rows]:
-        text.append(f"   * - {cells[0]}".rstrip())
-        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return text + [""]
 
 
 def statistics(summary):
