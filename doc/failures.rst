@@ -270,3 +270,12 @@ lines after the design files, and the network takes the multipliers from the hea
 model bench at that crossing then gave the crossing's sp figure (12.005 dB at 6 GHz) and an
 error of 0.050 dB, and at typ its figures did not change. The sign-off corners have no
 multipliers, so no sign-off figure was touched.
+
+Touchstone views without their comment lines
+--------------------------------------------
+
+The first ``make views`` wrote Touchstone files that did not say what they held: the model gave
+scikit-rf its comment as a list, and scikit-rf writes only a string's lines as comments. The
+model now joins its lines into one string, and each file names the lna, its corner, its ports,
+the netlist of the core and its generator (model bench at typ, extracted core). A test reads a
+written file back for its comment lines and its S21.

@@ -157,7 +157,7 @@ writes its characteristics table from the last whole `signoff run signoff/lna.to
 at the slow corners with every passive moved by 10% (S21 down to 8.26 dB, NF up to 6.09 dB and
 S11 up to -6.94 dB, extracted core), which are listed there with their figures and described
 in `doc/failures.rst`. Two recorded attempts to mend them by retuning the lumped parts alone,
-simulated on the transistors at the slow_hot crossings, moved those figures the right way and
+simulated on the transistors at the slow_hot crossings (extracted core), moved those figures the right way and
 still missed (attempt 2: S21 9.62 dB, NF 5.27 dB, S11 -7.61 dB; the slow_cold crossing was not
 simulated on the transistors), and one of them broke T2's return-ratio row
 at fast_cold, so neither was taken into the design. The stretch rows miss narrowly on the extracted core (S21 to 9.25 GHz
