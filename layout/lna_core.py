@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -17,6 +18,7 @@ M2_INSTANCES = 8
 M2_FINGERS = 8
 M2_FINGER_WIDTH = 3.28
 MB_FINGERS = 3
+MB_DUMMIES = 3
 DUMMY_FINGERS = 1
 GATE_LENGTH = 0.13
 RF_SEGMENTS = 6
@@ -26,10 +28,15 @@ CF_UNITS = 2
 CF_UNIT_WIDTH = 75.0
 CF_SIDE_SCHEMATIC = 81.65
 
-# Worst-case Metal1 sheet resistance and contact resistance on nSD, from the SG13G2 Process
-# Specification, Rev. 1.2, sections 2.13 (RSMET1) and 2.14 (RCM1NSD), maximum column.
+# Worst-case sheet, contact and via resistances, from the SG13G2 Process Specification, Rev. 1.2,
+# sections 2.13 (RSMET1, RSMET2, RSMET3, RSTM1) and 2.14 (RCM1NSD, RVIA1, RVIA2), maximum column
 METAL1_SHEET = 0.135
+METAL2_SHEET = 0.103
+METAL3_SHEET = 0.103
+TOPMETAL1_SHEET = 0.021
 CONTACT_RESISTANCE = 22.0
+VIA1_RESISTANCE = 20.0
+VIA2_RESISTANCE = 20.0
 
 # nmos PCell geometry and the rules the rows are drawn to
 GRID = 0.005
@@ -51,29 +58,42 @@ G_BUS = (-1.90, -0.52)
 G_FEED = (-1.55, -0.75)
 IREF_BAR = (-1.06, -0.80)
 IREF_VIA = -2.40
-CROSSBAR = (-3.60, -2.80)
+# The crossbar's Metal2 and Metal3 stop short of its upper edge, away from the G bus on Metal2.
+CROSSBAR = (-6.80, -2.80)
+CROSSBAR_STACK = (CROSSBAR[0], CROSSBAR[1] - 1.0)
+CROSSBAR_GAP_MARGIN = 0.5
 SOURCE_STRAP = (0.30, M1_FINGER_WIDTH - 0.30)
 X_BAR = (M1_FINGER_WIDTH + 0.36, M1_FINGER_WIDTH + 1.16)
 M2_BOTTOM = X_BAR[1] + 0.46
-D_EXIT_WIDTH = 1.2
+M2_TOP = M2_BOTTOM + M2_FINGER_WIDTH
+CASCODE_SOURCE_CONTACTS = 5
+VDD_BAR = (M2_TOP - GATE_PAD[1], M2_TOP - GATE_PAD[1] + 1.0)
+D_STRAP = (VDD_BAR[1] + 0.3, VDD_BAR[1] + 2.3)
+D_EXIT_WIDTH = 3.0
+LABEL_WIDTH = 1.0
 
 # bias: Rf below the middle of the input row, Cf beside the rows
-RF_ORIGIN = (2.6, -4.5)
+RF_ORIGIN = (2.6, CROSSBAR[0] - 0.9)
 RF_BOTTOM = RF_ORIGIN[1] - 2 * (RF_SEGMENTS - 1) - RF_WIDTH - 0.2
 BIAS_LINE = (RF_BOTTOM - 1.0, RF_BOTTOM - 0.4)
 BIAS_ISLAND = (BIAS_LINE[0] - 0.2, BIAS_LINE[1] + 0.8)
+BIAS_STRAP_WIDTH = 12.0
 CF_BOTTOM = BIAS_ISLAND[1] + 1.4
 CF_GAP = 1.5
 CF_SPACE = 1.8
+# cmim PCell: the top plate on TopMetal1 starts this far above the cell's origin
+CF_PLATE_INSET = 0.17
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NoMetFiller": (160, 0),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+FILL_BLOCKS = ("NoMetFiller",)
 
 
 def snap(value):
@@ -103,11 +123,22 @@ def via_rows(bottom, top, pitch):
     return [bottom + 0.05 + row * pitch for row in range(count)]
 
 
-# input row: dummy, half of M1, MB, the other half mirrored, dummy
+def via_grid(x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
+    # columns, rows and the lower left via of an array centred in a box
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    columns = int((x1 - x0 - 2 * margin + space) // (size + space) + 1e-9)
+    rows = int((y1 - y0 - 2 * margin + space) // (size + space) + 1e-9)
+    left = snap((x0 + x1) / 2 - (columns * (size + space) - space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * (size + space) - space) / 2)
+    return columns, rows, left, bottom
+
+
+# input row: dummy, half of M1, MB with its dummies, the other half mirrored, dummy
 def input_row():
     half = M1_INSTANCES // 2
     kinds = ["dummy"] + ["m1"] * half + ["mb"] + ["m1"] * (M1_INSTANCES - half) + ["dummy"]
-    fingers = {"dummy": DUMMY_FINGERS, "m1": M1_FINGERS, "mb": MB_FINGERS}
+    fingers = {"dummy": DUMMY_FINGERS, "m1": M1_FINGERS, "mb": MB_FINGERS + 2 * MB_DUMMIES}
     devices = []
     x = 0.0
     for index, kind in enumerate(kinds):
@@ -129,6 +160,31 @@ def role(device, k):
     return "source" if position % 2 == 0 else "drain"
 
 
+def mirror_net(k):
+    # MB's fingers sit between strips MB_DUMMIES and MB_DUMMIES + MB_FINGERS. The dummies on
+    # each side take the net of MB's end strip beside them, gate included, so LVS drops them as
+    # shorted. With three fingers the right-hand end strip is IREF, so those dummies sit at IREF:
+    # an odd finger count can't have VSS at both ends.
+    first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
+    position = min(max(k, first), last) - first
+    return "VSS" if position % 2 == 0 else "IREF"
+
+
+def mirror_gates():
+    # gate bars of the mirror diffusion as (first finger, last finger, net), neighbours of one
+    # net merged
+    first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
+    groups = [(0, first - 1, "VSS"), (first, last - 1, "IREF"),
+              (last, last + MB_DUMMIES - 1, mirror_net(last))]
+    bars = [list(groups[0])]
+    for group in groups[1:]:
+        if group[2] == bars[-1][2]:
+            bars[-1][1] = group[1]
+        else:
+            bars.append(list(group))
+    return [tuple(bar) for bar in bars]
+
+
 def cascode_row():
     pitch = activ_width(M2_FINGERS) + ACTIV_SPACE
     start = -(M2_INSTANCES * pitch - ACTIV_SPACE) / 2
@@ -136,13 +192,40 @@ def cascode_row():
             for index in range(M2_INSTANCES)]
 
 
+def mirror():
+    return next(device for device in input_row() if device["kind"] == "mb")
+
+
 def iref_x():
-    # MB's last drain strip carries IREF down past the G bus
-    mb = next(device for device in input_row() if device["kind"] == "mb")
-    return max(strip_x(mb["x0"], k) for k in range(mb["ng"] + 1) if role(mb, k) == "drain")
+    # MB's last drain strip carries IREF down past the G bus, clear of Rf's far terminal
+    mb = mirror()
+    last = MB_DUMMIES + MB_FINGERS
+    return max(strip_x(mb["x0"], k) for k in range(last + 1) if mirror_net(k) == "IREF")
 
 
-# source strap: each source strip of M1 runs down on Metal1 into the ptap crossbar
+# outline of the core, from the rows, Rf and Cf
+def frame():
+    devices = input_row()
+    m1 = [device for device in devices if device["kind"] == "m1"]
+    row_left, row_right = devices[0]["x0"], devices[-1]["x0"] + activ_width(devices[-1]["ng"])
+    width, length = cf_unit()
+    left = row_left - CLEARANCE - TAP_WIDTH
+    column = max(row_right, RF_ORIGIN[0] + RF_SEGMENT_LENGTH + 0.6) + CLEARANCE
+    cf_left = column + TAP_WIDTH + CF_GAP
+    pitch = width + 1.2 + CF_SPACE
+    cf_right = cf_left + (CF_UNITS - 1) * pitch + width
+    return {
+        "row_left": row_left, "row_right": row_right,
+        "m1_left": m1[0]["x0"], "m1_right": m1[-1]["x0"] + activ_width(m1[-1]["ng"]),
+        "left": left, "column": column, "cf_left": cf_left, "cf_pitch": pitch,
+        "cf_right": cf_right, "right": cf_right + 0.6 + CLEARANCE + TAP_WIDTH,
+        "bottom": BIAS_LINE[0] - 1.4 - TAP_WIDTH,
+        "top": CF_BOTTOM + length + 0.6 + CLEARANCE + TAP_WIDTH,
+    }
+
+
+# source path: each source strip of M1 runs down on Metal1 into the ptap crossbar, which is
+# Metal1 to Metal3 and carries the VSS labels
 def source_strips():
     strips = []
     for device in input_row():
@@ -152,7 +235,7 @@ def source_strips():
             if role(device, k) == "source":
                 # current enters along the strip, so count from the middle of the diffusion
                 length = M1_FINGER_WIDTH / 2 - CROSSBAR[1]
-                strips.append({"width": STRIP_WIDTH, "length": length,
+                strips.append({"x": strip_x(device["x0"], k), "width": STRIP_WIDTH, "length": length,
                                "contacts": contacts_per_strip(M1_FINGER_WIDTH)})
     return strips
 
@@ -164,6 +247,61 @@ def strap_ohm(strips, sheet=METAL1_SHEET, contact=CONTACT_RESISTANCE):
         squares = strip["length"] / strip["width"]
         conductance += 1 / (squares * sheet + contact / strip["contacts"])
     return 1 / conductance
+
+
+def crossbar_pieces():
+    # Metal2 and Metal3 of the crossbar, left and right of the gap where G and IREF cross it
+    outline = frame()
+    gap = (min(G_FEED[0], iref_x() - 0.13) - CROSSBAR_GAP_MARGIN,
+           max(G_FEED[1], iref_x() + 0.13) + CROSSBAR_GAP_MARGIN)
+    return [(outline["left"], gap[0]), (gap[1], outline["column"])]
+
+
+def vss_labels():
+    # one VSS label over the crossbar at the middle of every M1 instance
+    return [device["x0"] + activ_width(device["ng"]) / 2 for device in input_row() if device["kind"] == "m1"]
+
+
+def crossbar_ohm(pieces, labels, strips, width=CROSSBAR_STACK[1] - CROSSBAR_STACK[0]):
+    # Via1 and Via2 arrays of the pieces in parallel, then the spread along the bar: the current
+    # enters evenly over the row and leaves at the labels, so the source farthest from a label,
+    # h away, sits at sheet * h^2 / (2 * width * length) per ampere of the whole row. The three
+    # metals are joined by vias every 0.48 um, so their sheets add in parallel.
+    via1 = via2 = 0
+    for x0, x1 in pieces:
+        columns, rows, _, _ = via_grid(x0, CROSSBAR_STACK[0], x1, CROSSBAR_STACK[1])
+        via1 += columns * rows
+        via2 += columns * rows
+    sheet = 1 / (1 / METAL1_SHEET + 1 / METAL2_SHEET + 1 / METAL3_SHEET)
+    xs = [strip["x"] for strip in strips]
+    reach = max(min(abs(x - label) for label in labels) for x in xs)
+    length = max(xs) - min(xs)
+    return {"via1": via1, "via2": via2, "reach": reach, "length": length,
+            "vias_ohm": VIA1_RESISTANCE / via1 + VIA2_RESISTANCE / via2,
+            "spread_ohm": sheet * reach ** 2 / (2 * width * length)}
+
+
+def source_path_ohm():
+    strips = source_strips()
+    crossbar = crossbar_ohm(crossbar_pieces(), vss_labels(), strips)
+    strap = strap_ohm(strips)
+    return {"strips": len(strips), "strap_ohm": strap, **crossbar,
+            "total_ohm": strap + crossbar["vias_ohm"] + crossbar["spread_ohm"]}
+
+
+# BIAS: a TopMetal1 strap from the pin at the lower edge up into both of Cf's top plates
+def bias_strap():
+    outline = frame()
+    width, _ = cf_unit()
+    centre = outline["cf_left"] + width + (outline["cf_pitch"] - width) / 2
+    return (centre - BIAS_STRAP_WIDTH / 2, outline["bottom"], centre + BIAS_STRAP_WIDTH / 2, CF_BOTTOM + 3.0)
+
+
+def bias_path_ohm():
+    x0, bottom, x1, _ = bias_strap()
+    length = CF_BOTTOM + CF_PLATE_INSET - (bottom + TAP_WIDTH)
+    squares = length / (x1 - x0)
+    return {"length": length, "width": x1 - x0, "squares": squares, "total_ohm": squares * TOPMETAL1_SHEET}
 
 
 # drawing helpers, which need gdstk
@@ -182,14 +320,9 @@ class Drawing:
                                           datatype=purpose if datatype is None else datatype))
 
     def vias(self, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        columns = int((x1 - x0 - 2 * margin + space) // (size + space) + 1e-9)
-        rows = int((y1 - y0 - 2 * margin + space) // (size + space) + 1e-9)
+        columns, rows, left, bottom = via_grid(x0, y0, x1, y1, size, space, margin)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
-        left = snap((x0 + x1) / 2 - (columns * (size + space) - space) / 2)
-        bottom = snap((y0 + y1) / 2 - (rows * (size + space) - space) / 2)
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * (size + space), bottom + row * (size + space)
@@ -230,6 +363,10 @@ class Drawing:
         self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         self.vias("Cont", x0, y0, x1, y1, size=0.16, space=0.20, margin=0.12)
 
+    def no_fill(self, x0, y0, x1, y1):
+        for layer in FILL_BLOCKS:
+            self.box(layer, x0, y0, x1, y1)
+
     def write(self, path):
         self.top.flatten()
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -244,31 +381,35 @@ def kit_cells(requests):
     import pya
 
     # The kit's library writes its preprocessed modules under one fixed name in the temporary
-    # folder and deletes them, so two builds at once break each other. Give each its own folder.
+    # folder and deletes them, so two builds at once break each other. Give each its own folder,
+    # and remove it whole, because Python may leave __pycache__ in it.
     private = tempfile.mkdtemp(prefix="lna_core_pycell_")
+    shared = tempfile.tempdir
     tempfile.tempdir = private
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        cells = {}
+        with tempfile.TemporaryDirectory() as folder:
+            for name, (pcell, parameters) in requests.items():
+                print(f"lna_core: PCell {pcell} {parameters}", flush=True)
+                layout = pya.Layout()
+                cell = layout.create_cell(pcell, "SG13_dev", parameters)
+                if cell is None or cell.bbox().empty():
+                    raise RuntimeError(f"the kit drew nothing for {pcell} {parameters}")
+                path = Path(folder) / f"{name}.gds"
+                layout.write(str(path))
+                found = gdstk.read_gds(str(path)).top_level()
+                if len(found) != 1:
+                    raise RuntimeError(f"{pcell} gave {len(found)} top cells")
 
-    cells = {}
-    with tempfile.TemporaryDirectory() as folder:
-        for name, (pcell, parameters) in requests.items():
-            print(f"lna_core: PCell {pcell} {parameters}", flush=True)
-            layout = pya.Layout()
-            cell = layout.create_cell(pcell, "SG13_dev", parameters)
-            if cell is None or cell.bbox().empty():
-                raise RuntimeError(f"the kit drew nothing for {pcell} {parameters}")
-            path = Path(folder) / f"{name}.gds"
-            layout.write(str(path))
-            found = gdstk.read_gds(str(path)).top_level()
-            if len(found) != 1:
-                raise RuntimeError(f"{pcell} gave {len(found)} top cells")
-
-            # Drop the PCell's texts, so that no device name becomes a net name.
-            device = found[0].copy(f"lna_core_{name}", deep_copy=True)
-            device.flatten()
-            device.remove(*device.labels)
-            cells[name] = device
-    os.rmdir(private)
+                # Drop the PCell's texts, so that no device name becomes a net name.
+                device = found[0].copy(f"lna_core_{name}", deep_copy=True)
+                device.flatten()
+                device.remove(*device.labels)
+                cells[name] = device
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private)
     return cells
 
 
@@ -285,12 +426,52 @@ def device_cells():
     width, length = cf_unit()
     return {
         "m1": nmos(M1_FINGERS, M1_FINGER_WIDTH),
-        "mb": nmos(MB_FINGERS, M1_FINGER_WIDTH),
+        "mb": nmos(MB_FINGERS + 2 * MB_DUMMIES, M1_FINGER_WIDTH),
         "dummy": nmos(DUMMY_FINGERS, M1_FINGER_WIDTH),
         "m2": nmos(M2_FINGERS, M2_FINGER_WIDTH),
         "rf": ("rhigh", {"w": f"{RF_WIDTH}u", "l": f"{RF_SEGMENT_LENGTH}u", "NumberOfSegments": RF_SEGMENTS}),
         "cf": ("cmim", {"w": f"{width}u", "l": f"{length}u"}),
     }
+
+
+def gate_contact(drawing, x):
+    drawing.box("Cont", x - 0.08, GATE_CONTACT[0], x + 0.08, GATE_CONTACT[1])
+
+
+def source_vias(drawing, x):
+    for y in via_rows(SOURCE_STRAP[0] + 0.05, SOURCE_STRAP[1] - 0.05, 0.55):
+        drawing.via_pad(x, y)
+
+
+# mirror diffusion: MB's fingers in the middle, dummies with shorted source and drain beside them
+def draw_mirror(drawing, device):
+    x0, ng = device["x0"], device["ng"]
+    first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
+    top = M1_FINGER_WIDTH
+
+    # IREF strips down to the IREF bar, VSS strips to the Metal2 strap and, outside MB, the crossbar
+    for k in range(ng + 1):
+        x = strip_x(x0, k)
+        if mirror_net(k) == "IREF":
+            drawing.strip(x, IREF_BAR[0], top)
+            continue
+        drawing.strip(x, 0.0 if first < k < last else CROSSBAR[1] - 0.1, top)
+        source_vias(drawing, x)
+
+    # gate bars below the diffusion, each contacted where a strip of its own net crosses it
+    for start, end, net in mirror_gates():
+        drawing.box("GatPoly", finger_x(x0, start), GATE_BAR[0], finger_x(x0, end) + GATE_LENGTH, GATE_BAR[1])
+        contacts = [k for k in range(start + 1, end + 1) if mirror_net(k) == net]
+        if not contacts:
+            raise ValueError(f"the mirror's {net} gate bar over fingers {start} to {end} has no contact")
+        for k in contacts:
+            gate_contact(drawing, strip_x(x0, k))
+
+    # join the IREF strips and take IREF down past the G bus
+    irefs = [strip_x(x0, k) for k in range(ng + 1) if mirror_net(k) == "IREF"]
+    drawing.box("Metal1", min(irefs) - STRIP_WIDTH / 2, IREF_BAR[0], max(irefs) + STRIP_WIDTH / 2, IREF_BAR[1])
+    drawing.strip(iref_x(), IREF_VIA, IREF_BAR[0])
+    drawing.via_pad(iref_x(), IREF_VIA)
 
 
 # input row: sources down to the crossbar, drains up to the X bar, gates to the G bus below
@@ -302,22 +483,20 @@ def draw_input_row(drawing, cells):
 
     for device in devices:
         x0, ng, kind = device["x0"], device["ng"], device["kind"]
+        if kind == "mb":
+            draw_mirror(drawing, device)
+            continue
 
         # run each strip to its net
         for k in range(ng + 1):
             x = strip_x(x0, k)
-            drain = role(device, k) == "drain" and kind != "dummy"
-            if drain and kind == "mb":
-                drawing.strip(x, IREF_BAR[0], top)
-            elif drain:
+            if role(device, k) == "drain" and kind == "m1":
                 drawing.strip(x, 0.0, X_BAR[1])
             else:
-                # MB's sources reach VSS through the Metal2 strap, to leave room for IREF
-                drawing.strip(x, 0.0 if kind == "mb" else CROSSBAR[1] - 0.1, top)
-                for y in via_rows(SOURCE_STRAP[0] + 0.05, SOURCE_STRAP[1] - 0.05, 0.55):
-                    drawing.via_pad(x, y)
+                drawing.strip(x, CROSSBAR[1] - 0.1, top)
+                source_vias(drawing, x)
 
-        # tie the dummy's gate to its source and drain
+        # tie the end dummy's gate to its source and drain
         if kind == "dummy":
             x = finger_x(x0, 0) + GATE_LENGTH / 2
             drawing.box("GatPoly", x - 0.15, GATE_BAR[0], x + 0.15, GATE_BAR[1])
@@ -332,60 +511,72 @@ def draw_input_row(drawing, cells):
             if role(device, k) != "drain":
                 continue
             x = strip_x(x0, k)
-            drawing.box("Cont", x - 0.08, GATE_CONTACT[0], x + 0.08, GATE_CONTACT[1])
-            if kind == "m1":
-                drawing.box("Metal1", x - 0.105, GATE_PAD[0], x + 0.105, GATE_PAD[1])
-                drawing.box("Via1", x - 0.095, GATE_VIA, x + 0.095, GATE_VIA + 0.19)
-
-        # join MB's drains to its gate and take IREF down past the G bus
-        if kind == "mb":
-            drains = [strip_x(x0, k) for k in range(ng + 1) if role(device, k) == "drain"]
-            drawing.box("Metal1", min(drains) - STRIP_WIDTH / 2, IREF_BAR[0],
-                        max(drains) + STRIP_WIDTH / 2, IREF_BAR[1])
-            drawing.strip(iref_x(), IREF_VIA, IREF_BAR[0])
-            drawing.via_pad(iref_x(), IREF_VIA)
+            gate_contact(drawing, x)
+            drawing.box("Metal1", x - 0.105, GATE_PAD[0], x + 0.105, GATE_PAD[1])
+            drawing.box("Via1", x - 0.095, GATE_VIA, x + 0.095, GATE_VIA + 0.19)
 
     # G bus and X bar along the row
-    m1 = [device for device in devices if device["kind"] == "m1"]
-    left, right = m1[0]["x0"], m1[-1]["x0"] + activ_width(m1[-1]["ng"])
+    outline = frame()
+    left, right = outline["m1_left"], outline["m1_right"]
     drawing.box("Metal2", left, G_BUS[0], right, G_BUS[1])
     drawing.stack("Metal1", "Metal2", left, X_BAR[0], right, X_BAR[1])
-    return devices[0]["x0"], devices[-1]["x0"] + activ_width(devices[-1]["ng"])
 
 
-# cascode row: sources down to the X bar, drains up to the D strap, gates to VDD above
+def split_cascode(cell):
+    # M2's sources keep the lower contacts of their strips and its drains the upper ones, so no
+    # D strip faces an X strip. The PCell's full-length Metal1 strips put about 22 fF between
+    # D and X. The silicided diffusion carries each finger's current along the strip.
+    contacts = sorted({round(polygon.bounding_box()[0][1], 3) for polygon in cell.polygons
+                       if (polygon.layer, polygon.datatype) == LAYERS["Cont"]})
+    kept = []
+    for polygon in cell.polygons:
+        key = (polygon.layer, polygon.datatype)
+        if polygon.layer == LAYERS["Metal1"][0]:
+            continue
+        if key == LAYERS["Cont"]:
+            (x0, y0), (x1, _) = polygon.bounding_box()
+            k = round(((x0 + x1) / 2 - ACTIV_END) / FINGER_PITCH)
+            lower = contacts.index(round(y0, 3)) < CASCODE_SOURCE_CONTACTS
+            if lower != (k % 2 == 0):
+                continue
+        kept.append(polygon)
+    cell.remove(*cell.polygons)
+    cell.add(*kept)
+
+    # ends of the strips, from the lower edge of the diffusion, with the PCell's end enclosure
+    source_top = contacts[CASCODE_SOURCE_CONTACTS - 1] + 0.16 + 0.07
+    drain_bottom = contacts[CASCODE_SOURCE_CONTACTS] - 0.07
+    return source_top, drain_bottom
+
+
+# cascode row: sources down to the X bar, drains up past the gates to the D strap
 def draw_cascode_row(drawing, cells):
+    source_top, drain_bottom = split_cascode(cells["m2"])
     devices = cascode_row()
-    top = M2_BOTTOM + M2_FINGER_WIDTH
     drains = []
     for device in devices:
         x0, ng = device["x0"], device["ng"]
         drawing.place(cells["m2"], (x0, M2_BOTTOM))
-        drawing.box("GatPoly", finger_x(x0, 0), top - GATE_BAR[1], finger_x(x0, ng - 1) + GATE_LENGTH,
-                    top - GATE_BAR[0])
+        drawing.box("GatPoly", finger_x(x0, 0), M2_TOP - GATE_BAR[1], finger_x(x0, ng - 1) + GATE_LENGTH,
+                    M2_TOP - GATE_BAR[0])
         for k in range(ng + 1):
             x = strip_x(x0, k)
             if role(device, k) == "source":
-                drawing.strip(x, X_BAR[0], top)
+                drawing.strip(x, X_BAR[0], M2_BOTTOM + source_top)
             else:
-                rows = via_rows(M2_BOTTOM + 0.35, top - 0.24, 0.6)
-                drawing.box("Metal2", x - 0.105, rows[0] - 0.05, x + 0.105, rows[-1] + 0.24)
+                # Drains stop at Metal2, which runs up over the VDD bar, so no D metal lies over X.
+                drawing.strip(x, M2_BOTTOM + drain_bottom, M2_TOP)
+                rows = via_rows(M2_BOTTOM + drain_bottom, M2_TOP - 0.24, 0.6)
                 for y in rows:
-                    drawing.via_pad(x, y, top="Metal4")
+                    drawing.via_pad(x, y)
+                drawing.box("Metal2", x - 0.105, rows[0] - 0.05, x + 0.105, D_STRAP[1])
                 drains.append(x)
             if 1 <= k < ng:
-                drawing.box("Cont", x - 0.08, top - GATE_CONTACT[1], x + 0.08, top - GATE_CONTACT[0])
+                drawing.box("Cont", x - 0.08, M2_TOP - GATE_CONTACT[1], x + 0.08, M2_TOP - GATE_CONTACT[0])
 
-    # VDD bar over the gate contacts
-    left, right = devices[0]["x0"], devices[-1]["x0"] + activ_width(devices[-1]["ng"])
-    vdd = (top - GATE_PAD[1], top - GATE_PAD[1] + 0.56)
-    drawing.box("Metal1", left, vdd[0], right, vdd[1])
-
-    # D strap on Metal3 and Metal4
-    strap = (rows[0] - 0.05, rows[-1] + 0.24)
-    for metal in ("Metal3", "Metal4"):
-        drawing.box(metal, min(drains) - 0.105, strap[0], max(drains) + 0.105, strap[1])
-    return left, right, vdd, strap
+    # D strap beyond the finger ends, on Metal2 and Metal3
+    drawing.stack("Metal2", "Metal3", min(drains) - 0.105, D_STRAP[0], max(drains) + 0.105, D_STRAP[1])
+    return devices[0]["x0"], devices[-1]["x0"] + activ_width(devices[-1]["ng"])
 
 
 def rf_terminals():
@@ -400,7 +591,7 @@ def rf_terminals():
     return first, (end + 0.15, y + last - 0.48, end + 0.41, y + last - 0.02)
 
 
-def draw_bias(drawing, cells, bottom, cf_left):
+def draw_bias(drawing, cells, outline):
     drawing.place(cells["rf"], RF_ORIGIN, rotation=-math.pi / 2)
     iref_end, bias_end = rf_terminals()
 
@@ -408,53 +599,56 @@ def draw_bias(drawing, cells, bottom, cf_left):
     x = iref_x()
     drawing.box("Metal1", x - 0.105, iref_end[1], iref_end[2], iref_end[3])
     drawing.via_pad(x, iref_end[1] + 0.135)
-    drawing.box("Metal2", x - 0.13, bottom, x + 0.13, IREF_VIA + 0.24)
+    drawing.box("Metal2", x - 0.13, outline["bottom"], x + 0.13, IREF_VIA + 0.24)
 
-    # BIAS from Rf's last terminal along Metal3 to an island under Cf, up to Cf's top plates
+    # Cf units in a row, top plates joined on TopMetal1, bottom plates on Metal5
     width, length = cf_unit()
+    cf_left, cf_right = outline["cf_left"], outline["cf_right"]
+    for unit in range(CF_UNITS):
+        drawing.place(cells["cf"], (cf_left + unit * outline["cf_pitch"], CF_BOTTOM))
+    drawing.box("Metal5", cf_left - 0.6, CF_BOTTOM - 0.6, cf_right + 0.6, CF_BOTTOM + length + 0.6)
+    drawing.box("TopMetal1", cf_left + 1.0, CF_BOTTOM + length / 2 - 1.5, cf_right - 1.0,
+                CF_BOTTOM + length / 2 + 1.5)
+
+    # BIAS strap from the lower edge into the top plates
+    strap = bias_strap()
+    drawing.box("TopMetal1", *strap)
+
+    # Rf's far end along Metal3 to an island under the strap, which carries only Rf's DC
+    centre = (strap[0] + strap[2]) / 2
     landing = (bias_end[0] - 0.6, bias_end[1], bias_end[2], bias_end[3])
-    island = (cf_left + 1.0, BIAS_ISLAND[0], cf_left + 4.0, BIAS_ISLAND[1])
+    island = (centre - 1.5, BIAS_ISLAND[0], centre + 1.5, BIAS_ISLAND[1])
     drawing.stack("Metal1", "Metal3", *landing)
     drawing.box("Metal3", landing[0], BIAS_LINE[0], landing[2], landing[3])
     drawing.box("Metal3", landing[0], BIAS_LINE[0], island[2], BIAS_LINE[1])
     drawing.stack("Metal3", "Metal5", island[0], BIAS_LINE[0], island[2], BIAS_LINE[1])
     drawing.box("Metal5", *island)
     drawing.vias("TopVia1", *island, size=0.42, space=0.42, margin=0.1)
-    drawing.box("TopMetal1", island[0] - 0.42, island[1] - 0.42, island[2] + 0.42, CF_BOTTOM + 3.0)
-
-    # Cf units in a row, top plates joined on TopMetal1, bottom plates on Metal5
-    pitch = width + 1.2 + CF_SPACE
-    for unit in range(CF_UNITS):
-        drawing.place(cells["cf"], (cf_left + unit * pitch, CF_BOTTOM))
-    right = cf_left + (CF_UNITS - 1) * pitch + width
-    drawing.box("Metal5", cf_left - 0.6, CF_BOTTOM - 0.6, right + 0.6, CF_BOTTOM + length + 0.6)
-    drawing.box("TopMetal1", cf_left + 1.0, CF_BOTTOM + length / 2 - 1.5, right - 1.0, CF_BOTTOM + length / 2 + 1.5)
-    return right + 0.6, (landing[0], landing[2] + 1.0)
+    return strap
 
 
 # ptap ring around the whole core, with a column beside Cf and a crossbar under the input row
-def draw_ring(drawing, left, right, bottom, top, column):
+def draw_ring(drawing, outline):
+    left, right, bottom, top, column = (outline[key] for key in ("left", "right", "bottom", "top", "column"))
     drawing.ptap(left, bottom, right, bottom + TAP_WIDTH)
     drawing.ptap(left, top - TAP_WIDTH, right, top)
     for x in (left, column, right - TAP_WIDTH):
         drawing.ptap(x, bottom + TAP_WIDTH, x + TAP_WIDTH, top - TAP_WIDTH)
     drawing.ptap(left + TAP_WIDTH, CROSSBAR[0], column, CROSSBAR[1])
 
+    # crossbar up to Metal3, open where G and IREF cross it on Metal2
+    for x0, x1 in crossbar_pieces():
+        drawing.stack("Metal1", "Metal3", x0, CROSSBAR_STACK[0], x1, CROSSBAR_STACK[1])
+
 
 def draw_core(drawing, cells):
-    row_left, row_right = draw_input_row(drawing, cells)
-    m2_left, m2_right, vdd, d_strap = draw_cascode_row(drawing, cells)
-
-    # outline
-    width, length = cf_unit()
-    left = row_left - CLEARANCE - TAP_WIDTH
-    column = max(row_right, RF_ORIGIN[0] + RF_SEGMENT_LENGTH + 0.6) + CLEARANCE
-    cf_left = column + TAP_WIDTH + CF_GAP
-    bottom = BIAS_LINE[0] - 1.4 - TAP_WIDTH
-    top = CF_BOTTOM + length + 0.6 + CLEARANCE + TAP_WIDTH
-    cf_right, bias_exit = draw_bias(drawing, cells, bottom, cf_left)
-    right = cf_right + CLEARANCE + TAP_WIDTH
-    draw_ring(drawing, left, right, bottom, top, column)
+    outline = frame()
+    left, right, bottom, top, column = (outline[key] for key in ("left", "right", "bottom", "top", "column"))
+    cf_left, cf_right = outline["cf_left"], outline["cf_right"]
+    draw_input_row(drawing, cells)
+    m2_left, m2_right = draw_cascode_row(drawing, cells)
+    strap = draw_bias(drawing, cells, outline)
+    draw_ring(drawing, outline)
 
     # Cf's bottom plates down to the ring
     drawing.box("Metal5", column, BIAS_LINE[1] + 1.0, cf_left, top - TAP_WIDTH)
@@ -469,23 +663,35 @@ def draw_core(drawing, cells):
     # G from the middle of its bus to the lower edge
     drawing.box("Metal2", G_FEED[0], bottom, G_FEED[1], G_BUS[1])
 
-    # X and VDD to the left edge, D to the upper edge, BIAS to the lower edge
-    drawing.box("Metal2", left, X_BAR[0], row_left + 2.0, X_BAR[1])
-    drawing.box("Metal2", left, vdd[0], m2_right, vdd[1])
-    drawing.vias("Via1", m2_left, vdd[0], m2_right, vdd[1])
-    drawing.stack("Metal3", "Metal4", -D_EXIT_WIDTH / 2, d_strap[0], D_EXIT_WIDTH / 2, top)
-    drawing.box("Metal3", bias_exit[0], bottom, bias_exit[1], BIAS_LINE[1])
+    # VDD bar over M2's gate contacts on Metal1, which D crosses on Metal2, out to the left edge on Metal2
+    vdd_left = left + TAP_WIDTH + 0.6
+    drawing.box("Metal1", vdd_left, VDD_BAR[0], m2_right, VDD_BAR[1])
+    drawing.stack("Metal1", "Metal2", vdd_left, VDD_BAR[0], vdd_left + 1.0, VDD_BAR[1])
+    drawing.box("Metal2", left, VDD_BAR[0], vdd_left + 1.0, VDD_BAR[1])
 
-    # port labels at the edge
+    # X to the left edge, D to the upper edge
+    drawing.box("Metal2", left, X_BAR[0], outline["row_left"] + 2.0, X_BAR[1])
+    drawing.stack("Metal3", "Metal4", -D_EXIT_WIDTH / 2, D_STRAP[0], D_EXIT_WIDTH / 2, top)
+
+    # port labels, VSS along the crossbar
     edge = TAP_WIDTH
     x = iref_x()
     drawing.label("Metal2", "G", G_FEED[0], bottom, G_FEED[1], bottom + edge)
     drawing.label("Metal2", "IREF", x - 0.13, bottom, x + 0.13, bottom + edge)
-    drawing.label("Metal3", "BIAS", bias_exit[0], bottom, bias_exit[1], bottom + edge)
-    drawing.label("Metal1", "VSS", left, bottom, left + edge, bottom + edge)
+    drawing.label("TopMetal1", "BIAS", strap[0], bottom, strap[2], bottom + edge)
     drawing.label("Metal2", "X", left, X_BAR[0], left + edge, X_BAR[1])
-    drawing.label("Metal2", "VDD", left, vdd[0], left + edge, vdd[1])
+    drawing.label("Metal2", "VDD", left, VDD_BAR[0], left + edge, VDD_BAR[1])
     drawing.label("Metal4", "D", -D_EXIT_WIDTH / 2, top - edge, D_EXIT_WIDTH / 2, top)
+    for centre in vss_labels():
+        drawing.label("Metal3", "VSS", centre - LABEL_WIDTH / 2, CROSSBAR_STACK[0], centre + LABEL_WIDTH / 2,
+                      CROSSBAR_STACK[1])
+
+    # keep the kit's filler off the rows and the RF routes
+    drawing.no_fill(outline["row_left"] - CLEARANCE, CROSSBAR[0], outline["row_right"] + CLEARANCE, D_STRAP[1])
+    drawing.no_fill(G_FEED[0] - 1.0, bottom, G_FEED[1] + 1.0, CROSSBAR[0])
+    drawing.no_fill(left, X_BAR[0] - 1.0, outline["row_left"], X_BAR[1] + 1.0)
+    drawing.no_fill(-D_EXIT_WIDTH / 2 - 1.0, D_STRAP[1], D_EXIT_WIDTH / 2 + 1.0, top)
+    drawing.no_fill(strap[0] - 1.0, bottom, strap[2] + 1.0, strap[3])
     return left, right, bottom, top
 
 
@@ -494,7 +700,9 @@ def main():
     drawing = Drawing("lna_core")
     left, right, bottom, top = draw_core(drawing, cells)
     drawing.write(GDS)
-    print(f"lna_core: {right - left:.2f} by {top - bottom:.2f} um, source strap {strap_ohm(source_strips()):.3f} ohm")
+    source, bias = source_path_ohm(), bias_path_ohm()
+    print(f"lna_core: {right - left:.2f} by {top - bottom:.2f} um")
+    print(f"lna_core: source to VSS {source['total_ohm']:.3f} ohm, BIAS to Cf {bias['total_ohm']:.3f} ohm")
     print(f"lna_core: wrote {GDS.relative_to(ROOT)}")
 
 

@@ -1,4 +1,4 @@
-# Core layout script: source strap and sizes
+# Core layout script: series resistances, mirror and sizes
 
 import importlib.util
 from pathlib import Path
@@ -33,16 +33,54 @@ def schematic_devices():
     return devices
 
 
-def test_source_strap_is_under_0_2_ohm():
-    # Metal1 135 mohm/sq and 22 ohm a contact are the maxima of the SG13G2 Process
-    # Specification, Rev. 1.2, sections 2.13 (RSMET1) and 2.14 (RCM1NSD).
+def test_kit_resistances():
+    # maxima of the SG13G2 Process Specification, Rev. 1.2, sections 2.13 (RSMET1, RSMET2,
+    # RSMET3, RSTM1) and 2.14 (RCM1NSD, RVIA1, RVIA2)
     assert layout.METAL1_SHEET == pytest.approx(0.135)
+    assert layout.METAL2_SHEET == pytest.approx(0.103)
+    assert layout.METAL3_SHEET == pytest.approx(0.103)
+    assert layout.TOPMETAL1_SHEET == pytest.approx(0.021)
     assert layout.CONTACT_RESISTANCE == pytest.approx(22.0)
-    strips = layout.source_strips()
-    resistance = layout.strap_ohm(strips)
-    print(f"source strap: {len(strips)} strips, {resistance * 1e3:.1f} mohm")
-    assert len(strips) == layout.M1_INSTANCES * (layout.M1_FINGERS + 1) // 2
-    assert resistance < 0.2
+    assert layout.VIA1_RESISTANCE == pytest.approx(20.0)
+    assert layout.VIA2_RESISTANCE == pytest.approx(20.0)
+
+
+def test_source_path_is_under_0_2_ohm():
+    path = layout.source_path_ohm()
+    print(f"source path: {path['strips']} strips {path['strap_ohm'] * 1e3:.1f} mohm, "
+          f"{path['via1']} Via1 and {path['via2']} Via2 {path['vias_ohm'] * 1e3:.1f} mohm, "
+          f"spread over {path['reach']:.3f} um {path['spread_ohm'] * 1e3:.2f} mohm, "
+          f"total {path['total_ohm'] * 1e3:.1f} mohm")
+
+    # Strips: 60 sources, each 1.09 + 2.80 = 3.89 um of 0.16 um Metal1 (24.3125 squares,
+    # 3.2822 ohm) and six contacts (3.6667 ohm), 6.9489 ohm a strip, 0.11581 ohm in parallel.
+    assert path["strips"] == 60
+    assert path["strap_ohm"] == pytest.approx(6.9489 / 60, rel=1e-4)
+
+    # Crossbar: 846 Via1 and 846 Via2 at 20 ohm, 0.04728 ohm. Spread: Metal1 to Metal3 in
+    # parallel is 0.037282 ohm/sq, 3.0 um wide, the farthest source 2.295 um from a label over a
+    # 65.79 um row: 0.037282 * 2.295^2 / (2 * 3.0 * 65.79) = 0.000497 ohm.
+    assert (path["via1"], path["via2"]) == (846, 846)
+    assert path["vias_ohm"] == pytest.approx(2 * 20 / 846, rel=1e-4)
+    assert path["reach"] == pytest.approx(2.295, abs=1e-6)
+    assert path["spread_ohm"] == pytest.approx(0.037282 * 2.295 ** 2 / (2 * 3.0 * 65.79), rel=1e-3)
+
+    # whole path: 0.11581 + 0.04728 + 0.00050 = 0.16359 ohm
+    assert path["total_ohm"] == pytest.approx(0.16359, rel=1e-3)
+    assert path["total_ohm"] <= 0.2
+
+
+def test_bias_path_is_under_0_5_ohm():
+    path = layout.bias_path_ohm()
+    print(f"BIAS to Cf: {path['length']:.3f} by {path['width']:.1f} um of TopMetal1, "
+          f"{path['total_ohm'] * 1e3:.2f} mohm")
+
+    # 4.37 um from the pin's upper edge to the plates' lower edge, 12 um wide:
+    # 0.36417 squares at 0.021 ohm/sq, 0.0076475 ohm
+    assert path["length"] == pytest.approx(4.37, abs=1e-6)
+    assert path["width"] == pytest.approx(12.0)
+    assert path["total_ohm"] == pytest.approx(4.37 / 12.0 * 0.021, rel=1e-6)
+    assert path["total_ohm"] <= 0.5
 
 
 def test_strap_arithmetic_known_answer():
@@ -56,6 +94,42 @@ def test_strap_arithmetic_known_answer():
     # one strip of 20 squares and four contacts: 2.7 + 5.5 ohm, which fails if width and length swap
     single = layout.strap_ohm([{"width": 0.2, "length": 4.0, "contacts": 4}])
     assert single == pytest.approx(8.2, abs=1e-9)
+
+
+def test_crossbar_arithmetic_known_answer():
+    # A 4.9 um piece holds 10 by 6 vias on each level: 2 * 20 / 60 = 0.66667 ohm. Sources at
+    # 0 and 4 um with one label at 0: 0.037282 * 4^2 / (2 * 3.0 * 4) = 0.024855 ohm.
+    crossbar = layout.crossbar_ohm([(0.0, 4.9)], [0.0], [{"x": 0.0}, {"x": 4.0}])
+    print(f"known answer: {crossbar['vias_ohm']:.5f} and {crossbar['spread_ohm']:.6f} ohm")
+    assert (crossbar["via1"], crossbar["via2"]) == (60, 60)
+    assert crossbar["vias_ohm"] == pytest.approx(0.66667, rel=1e-4)
+    assert crossbar["spread_ohm"] == pytest.approx(0.024855, rel=1e-3)
+
+
+def test_mirror_sits_in_the_middle_between_shorted_dummies():
+    # each finger of the mirror diffusion as (source, gate, drain)
+    gates = {}
+    for start, end, net in layout.mirror_gates():
+        gates.update({finger: net for finger in range(start, end + 1)})
+    mb = layout.mirror()
+    fingers = [(layout.mirror_net(j), gates[j], layout.mirror_net(j + 1)) for j in range(mb["ng"])]
+    print(f"mirror diffusion: {fingers}")
+
+    assert mb["ng"] == layout.MB_FINGERS + 2 * layout.MB_DUMMIES == 9
+    active = [j for j, (source, _, drain) in enumerate(fingers) if source != drain]
+    assert active == list(range(layout.MB_DUMMIES, layout.MB_DUMMIES + layout.MB_FINGERS))
+    for j, (source, gate, drain) in enumerate(fingers):
+        if j in active:
+            assert gate == "IREF" and {source, drain} == {"IREF", "VSS"}
+        else:
+            assert source == gate == drain
+    assert all(net == "VSS" for net in fingers[0])
+
+    # MB in the middle of M1's row
+    devices = layout.input_row()
+    index = devices.index(next(device for device in devices if device["kind"] == "mb"))
+    assert [device["kind"] for device in devices[:index]].count("m1") == layout.M1_INSTANCES // 2
+    assert mb["x0"] + layout.activ_width(mb["ng"]) / 2 == pytest.approx(0.0, abs=layout.GRID)
 
 
 def test_script_sizes_match_schematic():
