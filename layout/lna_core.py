@@ -93,6 +93,8 @@ LAYERS = {
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
 
+# NoMetFiller keeps every metal's fill away. The kit's nofill datatypes are left out, because
+# Magic reads them as obstructions that erase the transistors or change the extracted capacitance.
 FILL_BLOCKS = ("NoMetFiller",)
 
 
