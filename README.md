@@ -91,22 +91,56 @@ review are from the schematic of the first build and were not run again on the e
 
 The core (M1, M2, the mirror device MB, Rf and Cf) is drawn by `layout/lna_core.py`, which
 places the kit's PCells and wires them with plain shapes into `build/gds/lna_core.gds`
-(`make gds`). M1's twelve instances form one row with MB's three fingers in its middle and a
-dummy finger at each end, so the 1:36 mirror sees the same neighbourhood as M1. M2 sits
-directly above M1, and X is a set of short vertical straps between the rows. The gate bus runs
-along the far side of M1's row on Metal2, and D leaves on a Metal3 and Metal4 strap at the
-opposite edge. M1's sources are strapped to a ptap ring on Metal1 and Metal2 (0.116 ohm from
-squares, contacts and vias, held under 0.2 ohm by `tests/test_layout.py`). Rf is six straight
-25 um rhigh segments and Cf two equal MIM units.
+(`make gds`). M1's twelve instances form one row with a dummy finger at each end. MB sits in the
+middle of that row, as the three middle fingers of a 9-finger diffusion with three dummy fingers
+on each side, so the 1:36 mirror sees the same neighbourhood as M1. Every dummy has its gate,
+source and drain on one net, which LVS drops. The dummies left of MB are at VSS and those on its
+right are at IREF, because an odd finger count leaves IREF on MB's right-hand strip.
+
+M2 sits directly above M1, and X is a set of short vertical straps between the rows. In M2's
+row the sources keep the lower five contacts of each strip and the drains the upper four, so no
+D strip faces an X strip. The drains go up on Metal2 only, over the VDD bar on Metal1, to a
+Metal2 and Metal3 strap beyond the gate ends, and D leaves that strap on Metal3 and Metal4. The
+G bus runs along the far side of M1's row on Metal2.
+
+M1's sources run down on Metal1 into a ptap crossbar under the row, 4 um wide on Metal1 and
+3 um wide on Metal2 and Metal3, with a VSS label over it at every M1 instance. Rf is six
+straight 25 um rhigh segments and Cf two equal MIM units. BIAS leaves from Cf's top plates on a
+12 um TopMetal1 strap, and the Metal3 line from Rf to Cf carries only DC. The kit's NoMetFiller
+layer keeps metal fill off the rows and the RF routes. The kit's nofill layers are not drawn,
+because Magic reads them as obstructions, which erase the transistors (Activ) or change the
+extracted capacitance (GatPoly and the metals). The filler rules keep active and poly fill
+1.1 um from the devices in any case.
+
+| Port | Metal | Place |
+|---|---|---|
+| G | Metal2 | lower edge |
+| IREF | Metal2 | lower edge |
+| BIAS | TopMetal1 | lower edge, under the gap between Cf's units |
+| X | Metal2 | left edge |
+| VDD | Metal2 | left edge |
+| D | Metal4 | upper edge |
+| VSS | Metal3 | twelve labels along the crossbar |
+
+`tests/test_layout.py` computes the series resistances from the drawn squares and vias with the
+maximum sheet, contact and via resistances of the SG13G2 Process Specification (Rev. 1.2,
+sections 2.13 and 2.14).
+
+| Path | Computed | Limit |
+|---|---|---|
+| M1's sources to the VSS labels (strips and contacts 0.116, Via1 and Via2 0.047, along the crossbar 0.0005) | 0.164 ohm | 0.2 ohm |
+| BIAS pin to Cf's top plates | 0.008 ohm | 0.5 ohm |
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 `signoff run signoff/lna_core.toml` checks the core alone: DRC in the kit's KLayout deck, LVS
 with Magic and netgen, capacitance extraction, and its transconductance into 50 ohm at 6 GHz
 (`bench/core.sp`, at least 60 mS at every corner). Its `signoff run` ends SIGNOFF PASS,
-with a core of 226 by 52 um (11,827 um² of area, Magic's `lna_core.area_um2`), 194 fF of
-extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of 64.5 mS at
-slow_hot and 80.6 mS at typ (extracted). The planted source-strap fault fails its LVS.
+with a core of 229 by 52 um (11,987 um² of area, Magic's `lna_core.area_um2`), 182 fF of
+extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of 64.3 mS at
+slow_hot and 80.2 mS at typ (extracted). The planted source-strap fault fails its LVS. In the
+same extraction (`signoff extract signoff/lna_core.toml lna_core`) the wiring holds 40.6 fF on
+G, 55.2 fF on X, 18.7 fF on D and 39.0 fF on BIAS, 3.8 fF of it between D and X.
 
 ## Tools
 
