@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the specification and the plan.
-They worked concrete cases by hand and ran no simulation. A second reading of the plan added
-four cases. Each finding is listed once below, with what the design does about it now and the
-bench, row or test of this project that covers it. Rows named ``t1_loop`` and ``t2_loop`` are
+Before design, the plan was checked against the specification alone. Concrete cases were
+worked from the plan with arithmetic on lumped networks, and no circuit was simulated. A
+second check of the plan added four cases. Each finding is listed once below, with what the
+design does about it now and the bench, row or test of this project that covers it. Rows named ``t1_loop`` and ``t2_loop`` are
 the project's own rows in ``signoff/lna.toml``. Measured figures in rows 1 to 19 are from the
 schematic of the first build (the ``signoff run signoff/lna.toml`` of the commit "Aim the T1
 polarity fault at the T1 loop row and update the pending list"), except the IREF ends, which
@@ -90,8 +90,8 @@ Findings on the plan
      - The mirror fault halves MB, which doubles M1's current, and must fail the power row.
      - the ``mirror_ratio`` fault
 
-Cases from the second reading
------------------------------
+Cases from the second check
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Cases from the second reading
 Review of the design changes
 ----------------------------
 
-The changes to the plan were reviewed by hand from the specification, the plan and the list of changes, with no circuit simulation. Figures marked as estimates come from a hand small-signal network of the amplifier with the parasitics stated in the rows, and they are not testbench results.
+The changes to the plan were worked from the specification, the plan and the list of changes with arithmetic on lumped networks, and no circuit was simulated. Figures marked as estimates come from a lumped small-signal network of the amplifier, solved with the parasitics stated in the rows, and they are not testbench results.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The changes to the plan were reviewed by hand from the specification, the plan a
 - T2 loop gain. In band it is k2/n2 (0.324) times the share of the D current in Lp2 (0.96 at 3.5 GHz and
   0.85 at 8 GHz with the 70 ohm resistor) times the share into M2's source (about 0.92), which gives 0.25
   to 0.29. At the Ls2 and Cb2 resonance (0.35 GHz) it is about ωM/(1/gm2 + R), or 3.8/(13.5 + 3) = 0.23.
-  Above 10 GHz it was not resolved by hand and is left to the ``loop`` testbench.
+  Above 10 GHz the lumped network did not settle it, and it is left to the ``loop`` testbench.
 - T1 loop. In the estimate its phase does not reach zero below 20 GHz, where its gain is 0.12 or less.
 - L1 rejection. The notch leaves about 4 ohm at resonance (18 to 21 dB with the MIMs at ±10%), the Cin and
   Ls1 high-pass adds about 11 dB and the Cout and Lload high-pass about 1.6 dB against 3.5 GHz, and Ls1 with
@@ -239,9 +239,10 @@ The changes to the plan were reviewed by hand from the specification, the plan a
 Review of the layout and model plan
 -----------------------------------
 
-After the first build, the layout, model and fault sections of the plan were read once more
-against the specification, the plan, the built netlists and the sign-off tool's rules, by hand
-and with no simulation. Its findings are numbered on from the table above.
+After the first build, the layout, model and fault sections of the plan were checked once
+more against the specification, the rest of the plan, the built netlists and the sign-off
+tool's rules, with arithmetic on lumped networks and no simulation. The findings are numbered
+on from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -283,9 +284,15 @@ and with no simulation. Its findings are numbered on from the table above.
      - A model built from a G to X and an X to D two-port counts M2's source admittance twice
        and reads about 3 dB low.
      - medium
-     - Not built yet. The model takes the core as one multi-port block at its in-circuit
-       operating point, and is listed in ``signoff/pending`` until it is.
-     - the ``model`` row, once built
+     - Built. The model (``model/``, the ``model`` testbench of ``signoff/lna.toml``)
+       simulates the extracted core as one five-port at G, BIAS, X, D and VDD at its in-circuit
+       operating point, with its port noise currents and their correlations, and the mixer
+       input as a second block at the corner, so X is counted once. Its S21 at 6 GHz lies
+       within 0.05 dB of the transistors' at every corner. A model of the design's own
+       relations is not built, because the model reads the lumped parts from the netlists and
+       solves the whole network node by node (row 29).
+     - ``model.s21_error_db`` at every corner, in the ``signoff run`` whose table is in the
+       README
    * - 24
      - Finger-by-finger devices multiply the work of ``tran`` by about eight.
      - medium
@@ -294,3 +301,91 @@ and with no simulation. Its findings are numbered on from the table above.
        starts near the answer. ``tran`` at slow_cold, its slowest corner, now takes 8.3 minutes
        when run alone, and the whole CI time is in the README.
      - ``tran`` at every corner, the CI run time in the README
+
+Review of the drawn core and the model as built
+-----------------------------------------------
+
+Once the core was drawn and the model had landed, the core's layout (rendered as pictures),
+its extracted netlist, ``model/`` and ``measure/`` were checked against the plan, and the
+model's tests were run with deliberate changes made to the model's code. No circuit was
+changed or simulated for this check. Row 31 comes from a later check of the plan's CI time,
+worked from the measured run times. Rows 25 to 28 are to be repaired in the layout script's
+second pass. None of these fixes was in the tree when the rows were written, so the last cell
+of each row names the test or run that will show the fix, not a result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 25
+     - ``tests/test_layout.py`` counts 0.116 ohm for the source strap, but M1's sources reach
+       the core's one VSS label through the ptap crossbar, which is Metal1 0.8 um wide and
+       about 67.5 um long (about 11 ohm from end to end). The whole source path is then about
+       0.4 ohm, which degenerates gm1 by about 4%.
+     - medium
+     - Widen the crossbar and stack it on Metal1 to Metal3, label VSS along its length, and
+       count the whole path from every source to the VSS pin, at most 0.2 ohm.
+     - ``tests/test_layout.py``, counting the path to the pin, with a case of known answer
+   * - 26
+     - BIAS leaves the core at Rf's far end, so the RF current of T1's secondary reaches Cf
+       through 38 um of Metal3 0.6 um wide. That is about 6 ohm and 40 pH, about the loss of
+       the secondary winding itself, and a capacitance-only extraction cannot show it.
+     - medium
+     - Take BIAS out of the core from Cf's top plate, with at most 0.5 ohm between the BIAS
+       pin and Cf.
+     - ``tests/test_layout.py``, counting the squares and vias from the BIAS pin to Cf
+   * - 27
+     - M2's drain via stacks rise to Metal4, and a D plate runs over the cascode row, so the
+       extracted netlist carries 27.2 fF from D to X, a path around M2 from the output node
+       back into the cascode node.
+     - medium
+     - Stop the drain stacks at Metal2, run D's strap beyond the finger ends, and draw no D
+       metal over X, for at most 10 fF from D to X.
+     - the D to X capacitance in the extracted netlist of the rebuilt core (``signoff extract
+       signoff/lna_core.toml lna_core``), at most 10 fF
+   * - 28
+     - MB's three fingers sit alone in their own diffusion, two of them at its edges, while
+       M1's fingers are mostly inner ones, so the 1:36 mirror ratio depends on the edge of the
+       diffusion.
+     - medium
+     - Place MB in the middle of a diffusion of nine fingers, with three dummy fingers on each
+       side.
+     - LVS of the rebuilt core in ``signoff/lna_core.toml``, and the 20 mismatch samples at typ
+       (``s21_mismatch``)
+   * - 29
+     - The model reads every subcircuit from the netlists and solves the nodal network again,
+       so its agreement within 0.05 dB only shows that it repeats the simulator. Its tests
+       still passed with the core block's admittance doubled, the sign of k2 reversed, the
+       noise doubled and the mixer block doubled.
+     - high
+     - Rewrite the model as the design's own relations, fed with the parameters of the
+       simulated blocks, and test it with worked cases that each fail under one of those four
+       changes. Not done: ``model/`` is still a netlist reader and a nodal solver of the
+       small-signal network.
+     - the model's tests, which must fail under each of the four changes, then
+       ``model.s21_error_db`` at every corner with the rewritten model
+   * - 30
+     - With PYTHONDONTWRITEBYTECODE unset, as on a fresh machine, the kit's modules write
+       ``__pycache__`` into the layout script's private temporary folder, ``os.rmdir`` then
+       raises on a folder that is not empty, and ``make gds`` stops.
+     - medium
+     - The layout script removes its private folder together with its contents.
+     - a build with the variable unset, ``env -u PYTHONDONTWRITEBYTECODE make gds``, which
+       must write the GDS
+   * - 31
+     - The fine window of ``tran`` (steps of 3 ps or less over the 30 ns of the ringdown)
+       keeps ``tran`` at about 540 s a corner on the extracted core, so CI needs about 50 CPU-minutes for
+       the drawn core even with the ``mirror_ratio`` fault on a short testbench. Aimed at the
+       power row of ``tran``, as it is now, the fault reruns ``tran`` at every corner on top of
+       that.
+     - high
+     - Hold CI to 55 CPU-minutes for the design as it stands. The ``mirror_ratio`` fault moves
+       from ``tran`` to a short idle testbench, and ``tran`` keeps its fine step only as long
+       as the ringdown and the 6 GHz tone need.
+     - ``/usr/bin/time`` of ``.ci/run`` on a fresh clone, whose user and system time together
+       must stay within 55 minutes
