@@ -242,9 +242,10 @@ core's pins. Then it simulates the blocks alone at that point:
 - the mixer input as a two-port at its input and drain;
 - every MIM capacitor and rppd resistor of the IP, for its value at the corner.
 
-The inductors, transformers, bond wires and pads are written as their equations, with the
-values read from the IP's and the testbenches' netlists, so a change of a value there moves the
-model too. The network is wired from the same netlists and solved by nodal analysis for S21,
+The model is a netlist reader and a nodal solver, not a set of the design's own relations. It
+reads the IP's and the testbenches' netlists and turns each inductor, transformer, bond wire and
+pad into the admittance of its subcircuit's elements, so a change of a value in a netlist moves
+the model too. The network is wired from the same netlists and solved by nodal analysis for S21,
 S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
 
 At 6 GHz the model's S21 lies within 0.05 dB of the transistors' at every corner (model
