@@ -235,6 +235,89 @@ and S11 at the upper edge with L high and k low, which pull Cin and Ls1 in oppos
 directions. A third attempt needs more transconductance in M1 at slow_hot (a larger mirror
 ratio, within the 20 mW power limit at typ), which changes the drawn core.
 
+Sensitivity at the worst crossings
+----------------------------------
+
+Before the third attempt, each multiplier of the two worst crossings was put back to its
+sign-off value one at a time, to find which part of the 10% move costs each row most. The
+runs were ``signoff sim crossings/lna.toml sp noise --corner C --at scale_x=1`` for L, k and Q,
+and ``signoff sim signoff/lna.toml sp noise --corner slow_hot`` with the crossing's three
+multipliers for the MIMs (which puts the MIMs back at slow_hot's own wcs). They ran on the
+first drawn core (extracted) with the lumped parts and IREF of the design as it then stood.
+Each figure is at the band edge where the row fails, 3.5 GHz for S21 and NF and 8 GHz for S11.
+
+.. list-table:: slow_hot with k 10% high and L, Q and the MIMs 10% low (S21 and NF worst)
+   :header-rows: 1
+
+   * - Case
+     - S21 at 3.5 GHz
+     - NF at 3.5 GHz
+     - S21 at 8 GHz
+   * - slow_hot, every part nominal
+     - 10.77 dB
+     - 4.08 dB
+     - 11.24 dB
+   * - the crossing
+     - 8.26 dB
+     - 6.09 dB
+     - 11.07 dB
+   * - L put back
+     - 9.46 dB
+     - 5.20 dB
+     - 10.88 dB
+   * - k put back
+     - 8.34 dB
+     - 6.07 dB
+     - 10.95 dB
+   * - Q put back
+     - 8.70 dB
+     - 5.77 dB
+     - 11.34 dB
+   * - MIMs put back
+     - 9.51 dB
+     - 4.91 dB
+     - 11.26 dB
+
+.. list-table:: slow_hot with L and Q 10% high and k and the MIMs 10% low (S11 worst)
+   :header-rows: 1
+
+   * - Case
+     - S11 at 8 GHz
+     - S11 at 3.5 GHz
+     - S21, least from 3.5 to 8 GHz
+   * - slow_hot, every part nominal
+     - -9.13 dB
+     - -12.71 dB
+     - 10.77 dB
+   * - the crossing
+     - -6.94 dB
+     - -12.84 dB
+     - 10.77 dB
+   * - L put back
+     - -7.78 dB
+     - -11.04 dB
+     - 10.44 dB
+   * - k put back
+     - -7.49 dB
+     - -12.91 dB
+     - 10.98 dB
+   * - Q put back
+     - -7.17 dB
+     - -13.37 dB
+     - 10.55 dB
+   * - MIMs put back
+     - -7.31 dB
+     - -12.05 dB
+     - 11.04 dB
+
+Both failures sit at one band edge each. S21 and NF fail together at 3.5 GHz, and they are
+set by the L and C of the input high-pass (L or the MIMs alone recover 1.2 dB of S21 and 0.9
+to 1.2 dB of NF, Q 0.4 dB, k almost nothing). The lever there is to move the Cin and Ls1
+high-pass down, so that a 10% rise of its corner stays below 3.5 GHz. S11 fails at 8 GHz,
+where L counts most (0.84 dB) and k next (0.55 dB, through Rin = n1/(k1·Gm)). The lever there
+is a lower nominal Rin at the slow corners, from more Gm, with the match's upper edge moved up.
+NF at slow_hot with every part nominal (4.08 dB, the stretch row) also peaks at 3.5 GHz.
+
 Model 5 to 10 dB off the transistors below 2 GHz
 ------------------------------------------------
 
