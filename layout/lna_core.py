@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -268,7 +269,9 @@ def kit_cells(requests):
             device.flatten()
             device.remove(*device.labels)
             cells[name] = device
-    os.rmdir(private)
+    # Remove the folder with its contents, because the kit's modules leave __pycache__ in it
+    # wherever Python may write bytecode.
+    shutil.rmtree(private)
     return cells
 
 
