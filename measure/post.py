@@ -103,13 +103,11 @@ def psrr(folder):
     return [("psrr_min_db", float(rejection.min()))]
 
 
-def tran(folder):
-    op = operating_point(folder, "tran", ("isupply", "tkick", "vtone", "ftone", "rsource", "rload"))
-
+def settled_supply(folder, bench, op):
     # settled supply and bias after power-up
     powerup = read_table(folder / "powerup.dat", "time", real=("isupply", "vsupply", "vbias"))
     time = powerup["time"]
-    note("tran", f"powerup.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")
+    note(bench, f"powerup.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")
     isupply = settled(time, powerup["isupply"])
     vsupply = settled(time, powerup["vsupply"])
     vbias = settled(time, powerup["vbias"])
@@ -128,7 +126,23 @@ def tran(folder):
         raise MeasureError(
             f"the .op draws {op['isupply'] * 1e3:.4g} mA where the power-up settles at {isupply * 1e3:.4g} mA"
         )
-    note("tran", f"supply {vsupply:.4g} V, {isupply * 1e3:.4g} mA, matching the .op")
+    note(bench, f"supply {vsupply:.4g} V, {isupply * 1e3:.4g} mA, matching the .op")
+    return isupply, vsupply, settle_us
+
+
+def idle(folder):
+    op = operating_point(folder, "idle", ("isupply",))
+    isupply, vsupply, settle_us = settled_supply(folder, "idle", op)
+    return [
+        ("power_mw", vsupply * isupply * 1e3),
+        ("isupply_ma", isupply * 1e3),
+        ("bias_settle_us", settle_us),
+    ]
+
+
+def tran(folder):
+    op = operating_point(folder, "tran", ("isupply", "tkick", "vtone", "ftone", "rsource", "rload"))
+    isupply, vsupply, settle_us = settled_supply(folder, "tran", op)
 
     # ringing after the kick
     kick = read_table(folder / "kick.dat", "time", real=("vout",))
@@ -170,7 +184,7 @@ def loop(folder):
     return [("t1_gain_at_zero_phase", gain), ("t2_gain_max", float(np.abs(ratios[2]).max()))]
 
 
-BENCHES = {"sp": sp, "stab": stab, "noise": noise, "psrr": psrr, "tran": tran, "loop": loop}
+BENCHES = {"sp": sp, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "tran": tran, "loop": loop}
 
 
 def main(arguments):

@@ -21,16 +21,16 @@ VTONE = 0.02
 FTONE = 6e9
 
 
-def run_post(monkeypatch, capsys, folder):
+def run_post(monkeypatch, capsys, folder, bench="tran"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
-    status = post.main(["tran"])
+    status = post.main([bench])
     captured = capsys.readouterr()
     figures = [line.split(" = ") for line in captured.out.splitlines()]
     if status != 0:
         assert figures == [], "a failing bench printed figures"
     print(earlier, end="")
-    print(f"tran: status {status}, {figures or captured.err.strip().splitlines()[-1]}")
+    print(f"{bench}: status {status}, {figures or captured.err.strip().splitlines()[-1]}")
     return status, [(name, float(value)) for name, value in figures], captured.err
 
 
@@ -159,6 +159,53 @@ def test_supply_current_of_wrong_sign_fails(tmp_path, monkeypatch, capsys):
     status, _, error = run_post(monkeypatch, capsys, tmp_path)
     assert status == 1
     assert "drawn from the supply" in error
+
+
+def write_idle(folder, isupply_op=5e-3):
+    time, columns = powerup()
+    write_table(folder / "powerup.dat", "time", {"time": time, **columns})
+    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": isupply_op})
+
+
+def test_idle_power_through_post(tmp_path, monkeypatch, capsys):
+    write_idle(tmp_path)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "idle")
+    assert status == 0
+    assert [name for name, _ in figures] == ["power_mw", "isupply_ma", "bias_settle_us"]
+    values = dict(figures)
+    assert values["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    assert values["isupply_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert values["bias_settle_us"] == pytest.approx(TAU_BIAS * math.log(100) * 1e6, abs=1e-3)
+
+
+def test_idle_agrees_with_tran(tmp_path, monkeypatch, capsys):
+    write_tran(tmp_path)
+    _, tran, _ = run_post(monkeypatch, capsys, tmp_path)
+    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 5e-3})
+    _, idle, _ = run_post(monkeypatch, capsys, tmp_path, "idle")
+    assert dict(idle)["power_mw"] == dict(tran)["power_mw"]
+
+
+@pytest.mark.parametrize("isupply_op, passes", [(5.03e-3, True), (5.1e-3, False), (-5e-3, False)])
+def test_idle_checks_the_operating_point(tmp_path, monkeypatch, capsys, isupply_op, passes):
+    write_idle(tmp_path, isupply_op=isupply_op)
+    status, _, error = run_post(monkeypatch, capsys, tmp_path, "idle")
+    assert status == (0 if passes else 1)
+    if not passes:
+        assert "the .op draws" in error
+
+
+def test_idle_unsettled_or_missing_fails(tmp_path, monkeypatch, capsys):
+    write_idle(tmp_path)
+    time, columns = powerup(lambda t: 0.6 * (1 - np.exp(-t / 20e-6)))
+    write_table(tmp_path / "powerup.dat", "time", {"time": time, **columns})
+    status, _, error = run_post(monkeypatch, capsys, tmp_path, "idle")
+    assert status == 1
+    assert "bias not settled" in error
+    (tmp_path / "powerup.dat").unlink()
+    status, _, error = run_post(monkeypatch, capsys, tmp_path, "idle")
+    assert status == 1
+    assert "powerup.dat is missing" in error
 
 
 def test_missing_tone_file_fails_the_whole_bench(tmp_path, monkeypatch, capsys):
