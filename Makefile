@@ -1,39 +1,64 @@
 # SPANLO LNA
 
 PYTHON ?= python3
-# the kit's Python, which has the klayout module (and gdstk once .ci/run installs it)
+# the kit's Python, which has the klayout module (and gdstk once make setup installs it)
 PYTHON_EXE ?= /opt/eda/bin/python3
-BENCHES := sp stab noise psrr tran loop
+PDK_ROOT ?= /opt/pdk
+BENCHES := sp stab noise psrr idle tran loop
 TABLES := build/gmid/sizes.json
 
-.PHONY: all tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity clean
+.PHONY: all setup tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity clean
 
 all: test
 
+# Python packages and tools that the targets use
+PACKAGES := numpy scipy scikit-rf matplotlib pytest
+MODULES := numpy scipy skrf matplotlib pytest
+TOOLS := ngspice signoff magic netgen klayout
+PIP := -m pip install --no-cache-dir --disable-pip-version-check -q
+
+# Look the modules up without importing them, so that a machine that has them all
+# passes in a fraction of a second.
+setup:
+	@$(PYTHON) -c "import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))" $(MODULES) \
+		|| { echo "== installing $(PACKAGES) into $(PYTHON)"; $(PYTHON) $(PIP) $(PACKAGES); }
+	@$(PYTHON_EXE) -c "import importlib.util, sys; sys.exit(importlib.util.find_spec('gdstk') is None)" \
+		|| { echo "== installing gdstk into $(PYTHON_EXE)"; $(PYTHON_EXE) $(PIP) gdstk; }
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH, and make can't install it" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: the IHP SG13G2 PDK is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+
 # gm/ID tables and device sizes
-$(TABLES): sizing/gmid.py sizing/size_lna.py
+$(TABLES): sizing/gmid.py sizing/size_lna.py | setup
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/size_lna.py
 
 tables: $(TABLES)
 
 # drawn core and its picture
-gds:
+gds: setup
 	$(PYTHON_EXE) layout/lna_core.py
 
 plots: gds
 	$(PYTHON_EXE) layout/plot_core.py
 
-# every bench once at the typical corner, on the extracted core, then its figures
-sim: tables gds
-	@for bench in $(BENCHES); do \
+# Run every bench once at the typical corner on the extracted core, then print one table of
+# every row. A bench that misses a row or fails still lets the table print, and fails sim at
+# the end.
+sim: setup tables gds
+	@status=0; \
+	for bench in $(BENCHES); do \
 		echo "== $$bench at typ"; \
-		signoff sim signoff/lna.toml $$bench --corner typ --samples 0 || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done
+		signoff sim signoff/lna.toml $$bench --corner typ --samples 0 --out build/sim/$$bench || status=1; \
+	done; \
+	echo "== results at typ"; \
+	head -n 2 build/sim/$(firstword $(BENCHES))/spec/table.md || status=1; \
+	for bench in $(BENCHES); do tail -n +3 build/sim/$$bench/spec/table.md || status=1; done; \
+	exit $$status
 
 # what CI runs
-test: tables
+test: setup tables
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -112,7 +112,9 @@ slow_hot and 80.6 mS at typ (extracted). The planted source-strap fault fails it
 
 You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, netgen and KLayout, Python
 3.11 with NumPy, SciPy, scikit-rf, Matplotlib and pytest, gdstk in the Python that has the
-klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `signoff` runs
+klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `make setup`
+installs the Python packages with pip where they are missing, and stops with the name of any
+tool or of the PDK that it can't find. `signoff` runs
 every testbench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
@@ -120,9 +122,11 @@ failed is on the pending list in `signoff/pending`.
 ## Use
 
 `make gds` draws the core and `make plots` renders its picture. `make sim` runs every testbench
-once at the typical corner on the extracted core and prints the figures. `make test` builds the
-tables, runs the tests, draws the core and then runs `signoff run` on every configuration in
-`signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`. One run of
+once at the typical corner on the extracted core and ends with one table of every row. `make
+test` builds the tables, runs the tests, draws the core and then runs `signoff run` on every
+configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
+second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
+`make setup` and `make test`. One run of
 `.ci/run` in a fresh clone with an empty HOME took 21 minutes (1261 s) on 8 cores, on the
 commit "Write what each Touchstone view holds, its corner, ports, netlist and generator, into
 its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
@@ -141,7 +145,7 @@ writes its characteristics table from the last whole `signoff run signoff/lna.to
 |---|---|
 | `ip/` | the IP: `lna.sp` (top level), `lna_core.sp` (M1, M2, MB, Rf, Cf), `transformer.sp`, `inductor.sp`, `notch.sp` |
 | `layout/` | the core's layout script and the script of its picture |
-| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `tran`, `loop` and `core`, and the package, mixer input and reference current |
+| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `idle`, `tran`, `loop` and `core`, and the package, mixer input and reference current |
 | `measure/` | the post scripts that turn each testbench's data into figures (`python3 -m measure.post BENCH`), and the crossings record |
 | `sizing/` | gm/ID tables from ngspice (`gmid.py`) and the device sizes (`size_lna.py`) |
 | `signoff/` | `lna.toml` (the amplifier), the locked limits it includes, `lna_core.toml` (the drawn core) and the pending list |
