@@ -77,9 +77,21 @@ iref-ends: tables gds
 		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.38m,0.42m || exit 1; \
 	done
 
-# the crossings outside CI, recorded in doc/crossings.rst
-crossings: tables gds
-	$(PYTHON) -m measure.crossings
+# The crossings outside CI, one signoff sim a crossing and bench, then the record in
+# doc/crossings.rst. CROSSINGS and CROSSING_BENCHES narrow the runs, and make -j runs them
+# in parallel.
+CROSSINGS ?= $(shell $(PYTHON) -m measure.crossings --corners)
+CROSSING_BENCHES ?= tran sp stab noise psrr loop
+CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix crossing-run/,$(addprefix $(crossing)/,$(CROSSING_BENCHES))))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m measure.crossings --benches "$(CROSSING_BENCHES)" $(CROSSINGS)
+
+# Carry on past a run's status, because a missed row ends signoff sim with 1. The record
+# reads every run's tables and lists a run that left none as a failure.
+crossing-run/%: tables gds
+	@rm -rf build/crossings/$*
+	-signoff sim crossings/lna.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 --out build/crossings/$*
 
 CORNERS := typ slow_hot slow_cold fast_cold
 

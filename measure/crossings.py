@@ -1,10 +1,11 @@
 # Crossings record
 
+import argparse
+import csv
+import math
 import re
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,18 +15,17 @@ REPO = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/lna.toml"
 RECORD = REPO / "doc" / "crossings.rst"
 OUT = Path("build") / "crossings"
-
-# Start the long bench first so that the three workers finish together.
 BENCHES = ("tran", "sp", "stab", "noise", "psrr", "loop")
-WORKERS = 3
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURES = re.compile(rf"\w+={NUMBER}(?:, \w+={NUMBER})*")
-JUDGED = re.compile(
-    rf"row (?P<row>\w+), (?P<status>met|missed)(?: on the (?P<netlist>[\w ]+))?: (?P<value>{NUMBER})"
-    rf"(?: \S+)? \([^)]*\) at (?P<corner>\S+?)(?:;.*)?"
-)
-UNMEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.*)")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+VERDICTS = ("met", "missed")
+NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
+CELL_EDGE = re.compile(r"(?<!\\)\|")
+
+
+class RecordError(Exception):
+    """A run folder whose tables can't be read."""
 
 
 @dataclass
@@ -58,72 +58,116 @@ def bench_rows(config, bench):
     return [row for row in config["spec"] if row["figure"].split(".")[0] == bench and "samples" not in row]
 
 
-def build_table(bench, crossing, rows, output, status):
-    figures, judged, problems = {}, {}, []
-
-    # signoff names the schematic in each row, and the extracted core only in its last line
-    netlist = "extracted core" if "Configured netlists" in output else None
-
-    # read the figure line and the row lines
-    for text in output.splitlines():
-        if text.startswith(f"{bench} {crossing}: "):
-            body = text.split(": ", 1)[1]
-            if FIGURES.fullmatch(body):
-                figures.update(item.split("=") for item in body.split(", "))
-            else:
-                problems.append(body)
-        elif text.startswith("row "):
-            match = JUDGED.fullmatch(text) or UNMEASURED.fullmatch(text)
-            if (match is None or match.groupdict().get("corner", crossing) != crossing
-                    or (match.groupdict().get("value") and not (match["netlist"] or netlist))):
-                problems.append(f"unread line: {text}")
-            else:
-                judged[match["row"]] = match
-
-    # judge each row of the bench, then list the figures without one
-    lines = []
-    for row in rows:
-        figure = row["figure"].split(".", 1)[1]
-        match = judged.get(row["name"])
-        line = Line(row["name"], figure, "none", limit_text(row), "failed: no figure", failed=True)
-        if match is not None and "reason" in match.groupdict():
-            line.status = f"failed: {match['reason']}"
-        elif match is not None:
-            line.value = f"{match['value']} {row.get('unit', '')}".strip()
-            line.status = f"{match['status']} on the {match['netlist'] or netlist}"
-            line.failed = False
-            if row.get("stretch"):
-                line.status += " (stretch)"
-            elif "corners" in row and crossing not in row["corners"]:
-                line.status += f" (row held at {', '.join(row['corners'])} only)"
-            else:
-                line.missed = match["status"] == "missed"
-        lines.append(line)
-    named = {row["figure"].split(".", 1)[1] for row in rows}
-    lines += [Line("", name, value, "none", "no row") for name, value in figures.items() if name not in named]
-
-    # Fail every line that can't be read, and a status that no line explains.
-    for problem in problems:
-        lines.append(Line("", "", "none", "", f"failed: {problem}", failed=True))
-    if status != 0 and not any(line.failed or "missed" in line.status for line in lines):
-        lines.append(Line("", "", "none", "", f"failed: signoff exited with {status}", failed=True))
-    return lines
-
-
 def command(crossing, bench):
-    return ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1",
-            "--out", str(OUT / crossing / bench)]
+    return f"signoff sim {CONFIG} {bench} --corner {crossing} --samples 0 --out {OUT / crossing / bench}"
 
 
-def run(crossing, bench):
-    print(f"crossings: {bench} at {crossing} started", flush=True)
-    result = subprocess.run(command(crossing, bench), cwd=REPO, capture_output=True, text=True)
-    log = REPO / OUT / crossing / bench / "signoff.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(result.stdout + result.stderr)
-    (log.parent / "status").write_text(f"{result.returncode}\n")
-    print(f"crossings: {bench} at {crossing} ended with status {result.returncode}", flush=True)
-    return result.stdout + result.stderr, result.returncode
+def read_markdown(path):
+    if not path.is_file():
+        raise RecordError(f"{path.name} is missing in {path.parent}")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path.name} has no table")
+
+    # check the header and its rule, then split the rows
+    def cells(number, line):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise RecordError(f"{path.name} line {number} is not a table row: {line}")
+        # A bar inside a cell is escaped, as in |Delta|.
+        return [cell.strip().replace("\\|", "|") for cell in CELL_EDGE.split(line[1:-1])]
+
+    if cells(1, lines[0]) != TABLE_HEADER:
+        raise RecordError(f"{path.name} begins with {lines[0]}, not the header of signoff's table")
+    if set(lines[1].replace("|", "")) != {"-"}:
+        raise RecordError(f"{path.name} line 2 is not the header's rule")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        found = cells(number, line)
+        if len(found) != len(TABLE_HEADER):
+            raise RecordError(f"{path.name} line {number} has {len(found)} cells where the header has {len(TABLE_HEADER)}")
+        rows.append(dict(zip(TABLE_HEADER, found)))
+    return rows
+
+
+def read_values(path):
+    if not path.is_file():
+        raise RecordError(f"{path.name} is missing in {path.parent}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RecordError(f"{path.name} does not begin with the header {','.join(VALUES_HEADER)}")
+
+    # one finite value a row
+    values = {}
+    for number, cells in enumerate(lines[1:], start=2):
+        if len(cells) != len(VALUES_HEADER):
+            raise RecordError(f"{path.name} line {number} has {len(cells)} fields where the header has {len(VALUES_HEADER)}")
+        entry = dict(zip(VALUES_HEADER, cells))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise RecordError(f"{path.name} line {number} holds '{entry['value']}', which is not a number") from None
+        if not math.isfinite(entry["value"]):
+            raise RecordError(f"{path.name} line {number} holds {entry['value']}")
+        if entry["row"] in values:
+            raise RecordError(f"{path.name} holds the row {entry['row']} twice")
+        values[entry["row"]] = entry
+    return values
+
+
+def row_line(row, crossing, shown, entry):
+    figure = row["figure"].split(".", 1)[1]
+    line = Line(row["name"], figure, "none", limit_text(row), "failed: no line in table.md", failed=True)
+    if shown is None:
+        return line
+
+    # the table's line must be this row's, at this crossing
+    verdict, _, remark = shown["Status"].partition(" ")
+    if shown["Row"] != row.get("about", row["name"]) or shown["Limit"] != limit_text(row, with_unit=False):
+        line.status = f"failed: table.md holds '{shown['Row']}, {shown['Limit']}' in its place"
+    elif verdict not in VERDICTS:
+        line.status = f"failed: {shown['Status']}"
+    elif remark != ("(stretch)" if row.get("stretch") else ""):
+        line.status = f"failed: table.md gives the status '{shown['Status']}'"
+    elif entry is None:
+        line.status = "failed: no value in values.csv"
+    elif entry["where"] != crossing or shown["Where"] != crossing:
+        line.status = f"failed: the value is from {entry['where'] or shown['Where']}, not {crossing}"
+    elif entry["unit"] != row.get("unit", "") or entry["netlist"] not in NETLISTS:
+        line.status = f"failed: values.csv gives the unit '{entry['unit']}' on the netlist '{entry['netlist']}'"
+    else:
+        line.value = f"{entry['value']:.7g} {entry['unit']}".strip()
+        line.status = f"{verdict} on the {NETLISTS[entry['netlist']]}"
+        line.failed = False
+        if row.get("stretch"):
+            line.status += " (stretch)"
+        elif "corners" in row and crossing not in row["corners"]:
+            line.status += f" (row held at {', '.join(row['corners'])} only)"
+        else:
+            line.missed = verdict == "missed"
+    return line
+
+
+def build_table(bench, crossing, rows, folder):
+    try:
+        shown = read_markdown(folder / "spec" / "table.md")
+        values = read_values(folder / "spec" / "values.csv")
+    except RecordError as error:
+        return [Line(row["name"], row["figure"].split(".", 1)[1], "none", limit_text(row), f"failed: {error}",
+                     failed=True) for row in rows]
+
+    # signoff writes the rows in the configuration's order
+    lines = [row_line(row, crossing, shown[index] if index < len(shown) else None, values.get(row["name"]))
+             for index, row in enumerate(rows)]
+
+    # Fail every line or value that belongs to no row of the bench.
+    names = {row["name"] for row in rows}
+    for extra in shown[len(rows):]:
+        lines.append(Line("", "", "none", "", f"failed: table.md holds '{extra['Row']}', no row of {bench}", failed=True))
+    for name in values:
+        if name not in names:
+            lines.append(Line(name, "", "none", "", f"failed: values.csv holds {name}, no row of {bench}", failed=True))
+    return lines
 
 
 def describe(corner):
@@ -133,7 +177,7 @@ def describe(corner):
     return [corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", passives, scales]
 
 
-def write_record(corners, results):
+def write_record(corners, benches, results, path=RECORD):
     text = [
         ".. Generated by make crossings (measure/crossings.py). Do not edit.",
         "",
@@ -152,18 +196,21 @@ def write_record(corners, results):
         "corner, whose bcs and wcs scale the MIM's area capacitance by 0.9 and 1.1. The crossings,",
         "and the reason for each mixed one, are defined in crossings/lna.toml.",
         "",
-        "You regenerate this page with ``make crossings``. It runs ``signoff sim`` for every bench and",
-        "crossing with no mismatch samples, three runs at a time, and takes the figures and verdicts",
-        "from its output. Each status names the netlist that was simulated. A run that fails or",
-        "prints no figure is listed as a failure. Stretch rows, and rows that the specification holds",
-        "at fewer corners, are printed but not counted as misses.",
+        "You regenerate this page with ``make crossings``, which runs ``signoff sim`` once for every",
+        "bench and crossing with no mismatch samples (``make -j`` runs several at a time) and then",
+        "``python3 -m measure.crossings``. That step starts no simulation. It writes this page from",
+        "the table.md and values.csv that each run leaves in its folder, so it can also rebuild the",
+        "page from the saved folders alone. The verdicts are signoff's, and each status names the",
+        "netlist that was simulated. A run that leaves no table, or a row with no value, is listed as",
+        "a failure. Stretch rows, and rows that the specification holds at fewer corners, are printed",
+        "but not counted as misses.",
         "",
     ]
     text += list_table(["Crossing", "Transistors", "Supply", "Temperature", "res, cap, hbt", "L, k, Q"],
                        [describe(corner) for corner in corners], [26, 12, 10, 12, 16, 14])
 
     # list the misses and failures first
-    misses = [(corner["name"], bench, line) for corner in corners for bench in BENCHES
+    misses = [(corner["name"], bench, line) for corner in corners for bench in benches
               for line in results[corner["name"], bench] if line.missed or line.failed]
     text += ["Misses and failures", "-------------------", ""]
     if misses:
@@ -177,35 +224,45 @@ def write_record(corners, results):
     for corner in corners:
         crossing = corner["name"]
         text += [crossing, "-" * len(crossing), "", "The runs were::", ""]
-        text += [f"   {' '.join(command(crossing, bench))}" for bench in BENCHES] + [""]
+        text += [f"   {command(crossing, bench)}" for bench in benches] + [""]
         rows = [[line.row, f"{bench}.{line.figure}" if line.figure else bench, line.value, line.limit, line.status]
-                for bench in BENCHES for line in results[crossing, bench]]
+                for bench in benches for line in results[crossing, bench]]
         text += list_table(["Row", "Figure", "Value", "Limit", "Status"], rows, [14, 26, 14, 16, 30])
-    RECORD.write_text("\n".join(text).rstrip() + "\n")
+    path.write_text("\n".join(text).rstrip() + "\n")
     return misses
 
 
-def saved(crossing, bench):
-    folder = REPO / OUT / crossing / bench
-    return (folder / "signoff.log").read_text(), int((folder / "status").read_text())
-
-
 def main(arguments):
-    config = read_config(CONFIG)
+    parser = argparse.ArgumentParser(prog="python3 -m measure.crossings")
+    parser.add_argument("--corners", action="store_true", help="print the crossings' names and stop")
+    parser.add_argument("--benches", default=" ".join(BENCHES), help="the benches, separated by spaces")
+    parser.add_argument("crossings", nargs="*", help="the crossings to record, all of them by default")
+    options = parser.parse_args(arguments)
     corners = own_corners()
-    jobs = [(corner["name"], bench) for bench in BENCHES for corner in corners]
+    if options.corners:
+        print(" ".join(corner["name"] for corner in corners))
+        return 0
 
-    # run three signoff processes of one ngspice each, or with --record read their saved logs
-    if arguments == ["--record"]:
-        outputs = {job: saved(*job) for job in jobs}
-    else:
-        with ThreadPoolExecutor(WORKERS) as pool:
-            outputs = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+    # check the names against the configuration
+    config = read_config(CONFIG)
+    benches = options.benches.split()
+    known = {bench["name"] for bench in config["bench"]}
+    unknown = [name for name in benches if name not in known]
+    unknown += [name for name in options.crossings if name not in {corner["name"] for corner in corners}]
+    if unknown or not benches:
+        print(f"crossings: unknown bench or crossing: {', '.join(unknown) or 'no bench'}", file=sys.stderr)
+        return 2
+    if options.crossings:
+        corners = [corner for corner in corners if corner["name"] in options.crossings]
 
-    # build the tables and write the record
-    results = {(crossing, bench): build_table(bench, crossing, bench_rows(config, bench), output, status)
-               for (crossing, bench), (output, status) in outputs.items()}
-    misses = write_record(corners, results)
+    # read each run's tables and write the record
+    results = {}
+    for corner in corners:
+        for bench in benches:
+            folder = REPO / OUT / corner["name"] / bench
+            results[corner["name"], bench] = build_table(bench, corner["name"], bench_rows(config, bench), folder)
+            print(f"crossings: read {folder.relative_to(REPO)}", flush=True)
+    misses = write_record(corners, benches, results)
     print(f"crossings: wrote {RECORD.relative_to(REPO)}, {len(misses)} misses and failures", flush=True)
     for crossing, bench, line in misses:
         print(f"crossings: {crossing} {bench}.{line.figure} {line.value} ({line.limit}): {line.status}", flush=True)

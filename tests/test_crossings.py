@@ -1,7 +1,10 @@
 # Crossings record tables
 
+import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
@@ -9,100 +12,198 @@ sys.path.insert(0, str(REPO))
 from measure import crossings  # noqa: E402
 
 ROWS = [
-    {"name": "s21", "figure": "sp.s21_min_db", "min": 10, "unit": "dB"},
-    {"name": "s11", "figure": "sp.s11_max_db", "max": -8, "unit": "dB"},
-    {"name": "s21_to_9g25", "figure": "sp.s21_min_9g25_db", "min": 10, "unit": "dB", "stretch": True},
+    {"name": "s21", "figure": "sp.s21_min_db", "min": 10, "unit": "dB", "about": "S21, least from 3.5 to 8 GHz"},
+    {"name": "s11", "figure": "sp.s11_max_db", "max": -8, "unit": "dB", "about": "S11, greatest from 3.5 to 8 GHz"},
+    {"name": "delta", "figure": "sp.delta_max", "max": 1.0, "about": "|Delta|, greatest from 0.5 to 20 GHz"},
+    {"name": "s21_typ", "figure": "sp.s21_min_db", "min": 10, "unit": "dB", "about": "S21 at the typical corner",
+     "corners": ["typ"]},
+    {"name": "s21_to_9g25", "figure": "sp.s21_min_9g25_db", "min": 10, "unit": "dB",
+     "about": "S21, least from 3.5 to 9.25 GHz", "stretch": True},
 ]
-FIGURES = "sp fast_hot: s21_min_db=9.6443, s11_max_db=-8.9766, s21_min_9g25_db=8.3807, s21_1575_db=-25.46"
-S21 = "row s21, missed on the schematic: 9.644253 dB (at least 10) at fast_hot; 1 value, 1 outside"
-S11 = "row s11, met on the schematic: -8.976626 dB (at most -8) at fast_hot"
-STRETCH = "row s21_to_9g25, missed on the schematic: 8.380703 dB (at least 10) at fast_hot"
-CLOSING = "Not a sign-off. Schematic of lna_core; runs in build/crossings/fast_hot/sp/spec"
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+TABLE = [
+    ("S21, least from 3.5 to 8 GHz", "at least 10", "9.6443", "dB", "fast_hot", "missed"),
+    ("S11, greatest from 3.5 to 8 GHz", "at most -8", "-8.9766", "dB", "fast_hot", "met"),
+    ("\\|Delta\\|, greatest from 0.5 to 20 GHz", "at most 1", "0.87507", "", "fast_hot", "met"),
+    ("S21 at the typical corner", "at least 10", "9.6443", "dB", "fast_hot", "missed"),
+    ("S21, least from 3.5 to 9.25 GHz", "at least 10", "8.3807", "dB", "fast_hot", "missed (stretch)"),
+]
+VALUES = [
+    ("s21", "fast_hot", "9.644253172", "dB", "configured"),
+    ("s11", "fast_hot", "-8.976626", "dB", "configured"),
+    ("delta", "fast_hot", "0.8750743", "", "configured"),
+    ("s21_typ", "fast_hot", "9.644253172", "dB", "configured"),
+    ("s21_to_9g25", "fast_hot", "8.380703", "dB", "configured"),
+]
 
 
-def table(lines, status=1):
-    result = crossings.build_table("sp", "fast_hot", ROWS, "\n".join(lines), status)
+def write_run(folder, table=TABLE, values=VALUES):
+    spec = folder / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    lines = [f"| {row} | {limit} | {worst} | {unit} | {where} | {worst} | {worst} | {status} |"
+             for row, limit, worst, unit, where, status in table]
+    (spec / "table.md").write_text(HEADER + "\n".join(lines) + "\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{','.join(cells)}\n" for cells in values))
+    return folder
+
+
+def read(folder):
+    result = crossings.build_table("sp", "fast_hot", ROWS, folder)
     for line in result:
         print(f"table: {line.row or '-'} {line.figure or '-'} {line.value} ({line.limit}): {line.status}")
-    return {line.figure or line.status: line for line in result}
+    return {line.row or line.status: line for line in result}
 
 
-def test_known_output_gives_each_row():
-    lines = table([FIGURES, S21, S11, STRETCH, CLOSING])
-    assert lines["s21_min_db"].value == "9.644253 dB"
-    assert lines["s21_min_db"].limit == "at least 10 dB"
-    assert lines["s21_min_db"].missed and not lines["s21_min_db"].failed
-    assert lines["s11_max_db"].status == "met on the schematic"
-    assert not lines["s11_max_db"].missed
-    assert lines["s21_min_9g25_db"].status == "missed on the schematic (stretch)"
-    assert not lines["s21_min_9g25_db"].missed
-    assert lines["s21_1575_db"].status == "no row"
+def test_known_tables_give_each_row(tmp_path):
+    lines = read(write_run(tmp_path))
+    assert len(lines) == len(ROWS)
+    assert lines["s21"].value == "9.644253 dB"
+    assert lines["s21"].limit == "at least 10 dB"
+    assert lines["s21"].status == "missed on the extracted core"
+    assert lines["s21"].missed and not lines["s21"].failed
+    assert lines["s11"].value == "-8.976626 dB"
+    assert lines["s11"].status == "met on the extracted core" and not lines["s11"].missed
+    assert lines["delta"].value == "0.8750743"
+    assert lines["s21_typ"].status == "missed on the extracted core (row held at typ only)"
+    assert not lines["s21_typ"].missed
+    assert lines["s21_to_9g25"].status == "missed on the extracted core (stretch)"
+    assert not lines["s21_to_9g25"].missed
     assert not any(line.failed for line in lines.values())
 
 
-def test_missing_figure_fails():
-    lines = table([FIGURES, S21, STRETCH, CLOSING])
-    assert lines["s11_max_db"].failed
-    assert lines["s11_max_db"].status == "failed: no figure"
+def test_schematic_run_names_the_schematic(tmp_path):
+    values = [cells[:4] + ("schematic",) for cells in VALUES]
+    lines = read(write_run(tmp_path, values=values))
+    assert lines["s11"].status == "met on the schematic"
 
 
-def test_garbled_line_fails():
-    lines = table([FIGURES, S21, S11.replace("-8.976626", "minus nine"), STRETCH, CLOSING])
-    assert lines["s11_max_db"].failed
-    assert any(line.failed and "unread line: row s11" in line.status for line in lines.values())
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_table_fails_every_row(tmp_path, name):
+    (write_run(tmp_path) / "spec" / name).unlink()
+    lines = read(tmp_path)
+    assert all(line.failed for line in lines.values())
+    assert f"{name} is missing" in lines["s11"].status
 
 
-def test_row_at_another_corner_fails():
-    lines = table([FIGURES, S21, S11.replace("at fast_hot", "at typ"), STRETCH, CLOSING])
-    assert lines["s11_max_db"].failed
+@pytest.mark.parametrize("damage, reason", [
+    ("header", "not the header of signoff's table"),
+    ("cells", "cells where the header has 8"),
+    ("empty", "has no table"),
+])
+def test_garbled_table_fails_every_row(tmp_path, damage, reason):
+    path = write_run(tmp_path) / "spec" / "table.md"
+    text = path.read_text()
+    if damage == "header":
+        text = text.replace("| Status |", "| Verdict |", 1)
+    elif damage == "cells":
+        text = text.replace("| 0.87507 | met |", "| 0.87507 | met | extra |")
+    else:
+        text = ""
+    path.write_text(text)
+    lines = read(tmp_path)
+    assert all(line.failed for line in lines.values())
+    assert reason in lines["s21"].status
 
 
-def test_failed_run_fails_every_row():
-    reason = "1 of 1 runs gave no value: at fast_hot, the post of bench sp exited with 1"
-    output = ["sp fast_hot: the post of bench sp exited with 1"]
-    output += [f"row {row['name']}, not measured: {reason}" for row in ROWS]
-    lines = table(output)
-    assert all(lines[row["figure"][3:]].failed for row in ROWS)
-    assert lines["s21_min_db"].status == f"failed: {reason}"
-    assert any("post of bench sp exited" in line.status for line in lines.values() if not line.figure)
+def test_garbled_value_fails(tmp_path):
+    values = [("s11", "fast_hot", "minus nine", "dB", "configured") if cells[0] == "s11" else cells for cells in VALUES]
+    lines = read(write_run(tmp_path, values=values))
+    assert lines["s11"].failed
+    assert "not a number" in lines["s11"].status
 
 
-def test_silent_run_fails():
-    lines = table([], status=2)
-    assert all(lines[row["figure"][3:]].failed for row in ROWS)
-    assert "failed: signoff exited with 2" not in lines
+def test_value_not_finite_fails(tmp_path):
+    values = [("s11", "fast_hot", "nan", "dB", "configured") if cells[0] == "s11" else cells for cells in VALUES]
+    lines = read(write_run(tmp_path, values=values))
+    assert lines["s11"].failed
 
 
-def test_unexplained_status_fails():
-    lines = table([FIGURES, S21.replace("missed", "met"), S11, STRETCH.replace("missed", "met"), CLOSING])
-    assert lines["failed: signoff exited with 1"].failed
+def test_row_without_value_fails(tmp_path):
+    lines = read(write_run(tmp_path, values=[cells for cells in VALUES if cells[0] != "s11"]))
+    assert lines["s11"].failed
+    assert lines["s11"].status == "failed: no value in values.csv"
+    assert not lines["s21"].failed
+
+
+def test_row_missing_from_table_fails(tmp_path):
+    lines = read(write_run(tmp_path, table=TABLE[:1] + TABLE[2:]))
+    assert lines["s11"].failed
+    assert "in its place" in lines["s11"].status
+    assert lines["s21_to_9g25"].failed
+
+
+def test_unmeasured_row_fails(tmp_path):
+    table = [cells[:2] + ("", cells[3], "", "not measured") if cells[0].startswith("S11") else cells for cells in TABLE]
+    lines = read(write_run(tmp_path, table=table, values=[cells for cells in VALUES if cells[0] != "s11"]))
+    assert lines["s11"].failed
+    assert lines["s11"].status == "failed: not measured"
+
+
+def test_row_at_another_corner_fails(tmp_path):
+    values = [("s11", "typ") + cells[2:] if cells[0] == "s11" else cells for cells in VALUES]
+    lines = read(write_run(tmp_path, values=values))
+    assert lines["s11"].failed
+    assert "from typ, not fast_hot" in lines["s11"].status
+
+
+def test_stretch_status_must_match_the_row(tmp_path):
+    table = [cells[:5] + ("missed",) if cells[0].startswith("S21, least from 3.5 to 9.25") else cells for cells in TABLE]
+    lines = read(write_run(tmp_path, table=table))
+    assert lines["s21_to_9g25"].failed
+
+
+def test_unknown_netlist_fails(tmp_path):
+    values = [cells[:4] + ("guessed",) if cells[0] == "s11" else cells for cells in VALUES]
+    lines = read(write_run(tmp_path, values=values))
+    assert lines["s11"].failed
+
+
+def test_row_of_no_bench_fails(tmp_path):
+    lines = read(write_run(tmp_path, values=[*VALUES, ("nf", "fast_hot", "4.1", "dB", "configured")]))
+    assert lines["nf"].failed
+
+
+def test_record_lists_misses_and_failures(tmp_path):
+    write_run(tmp_path / "good")
+    corner = {"name": "fast_hot", "process": "ff", "vdd": 1.08, "temp": 85}
+    results = {("fast_hot", "sp"): read(tmp_path / "good").values(), ("fast_hot", "noise"): read(tmp_path / "none").values()}
+    record = tmp_path / "crossings.rst"
+    misses = crossings.write_record([corner], ["sp", "noise"], {key: list(value) for key, value in results.items()}, record)
+    text = record.read_text()
+    print(f"record: {len(misses)} misses and failures")
+    assert [line.row for _, _, line in misses] == ["s21"] + [row["name"] for row in ROWS]
+    assert crossings.command("fast_hot", "sp") in text
+    assert "table.md is missing" in text
 
 
 def test_configuration_crosses_every_corner():
     corners = {corner["name"]: corner for corner in crossings.own_corners()}
     print(f"crossings: {', '.join(corners)}")
     assert corners["fast_hot"]["process"] == "ff" and corners["fast_hot"]["vdd"] == 1.08
-    assert "params" not in corners["fast_hot"] and "cap" not in corners["fast_hot"]
+    assert "cap" not in corners["fast_hot"]
     for name in ("slow_hot", "slow_cold", "fast_cold"):
         low, high = corners[f"{name}_passives_low"], corners[f"{name}_passives_high"]
         assert (low["cap"], high["cap"]) == ("bcs", "wcs")
-        assert set(low["params"].values()) == {0.9} and set(high["params"].values()) == {1.1}
+        scales = ("scale_l", "scale_k", "scale_q")
+        assert {low["params"][key] for key in scales} == {0.9} and {high["params"][key] for key in scales} == {1.1}
     for corner in corners.values():
-        assert set(corner.get("params", {})) <= {"scale_l", "scale_k", "scale_q"}
-        assert set(corner.get("params", {}).values()) <= {0.9, 1.1}
+        assert set(corner.get("params", {})) <= {"dvdd", "scale_l", "scale_k", "scale_q"}
     config = crossings.read_config(crossings.CONFIG)
     assert all(crossings.bench_rows(config, bench) for bench in crossings.BENCHES)
 
 
-def test_extracted_rows_name_the_extracted_core():
-    extracted = [text.replace(" on the schematic", "") for text in (S21, S11, STRETCH)]
-    closing = "Not a sign-off. Configured netlists; runs in build/crossings/fast_hot/sp/spec"
-    lines = table([FIGURES, *extracted, closing])
-    assert lines["s21_min_db"].status == "missed on the extracted core"
-    assert lines["s21_min_db"].missed
-    assert lines["s11_max_db"].status == "met on the extracted core"
+def test_makefile_runs_the_recorded_commands():
+    result = subprocess.run(["make", "-n", "crossings", "CROSSINGS=fast_hot", "CROSSING_BENCHES=sp stab"],
+                            cwd=REPO, capture_output=True, text=True, check=True)
+    print(f"make -n crossings: {len(result.stdout.splitlines())} lines")
+    for bench in ("sp", "stab"):
+        assert crossings.command("fast_hot", bench) in result.stdout.splitlines()
 
 
-def test_row_without_netlist_fails_on_a_schematic_run():
-    lines = table([FIGURES, S21, S11.replace(" on the schematic", ""), STRETCH, CLOSING])
-    assert lines["s11_max_db"].failed
+def test_corner_names_and_unknown_names(capsys):
+    assert crossings.main(["--corners"]) == 0
+    names = capsys.readouterr().out.split()
+    print(f"crossings: {len(names)} corners")
+    assert names[0] == "fast_hot" and len(names) == len(crossings.own_corners())
+    assert crossings.main(["no_such_crossing"]) == 2
+    assert crossings.main(["--benches", "no_such_bench", "fast_hot"]) == 2

@@ -129,9 +129,11 @@ second once everything is installed. CI runs `.ci/run`, which installs make and 
 `make setup` and `make test`. One run of
 `.ci/run` in a fresh clone with an empty HOME took 21 minutes (1261 s) on 8 cores, on the
 commit "Write what each Touchstone view holds, its corner, ports, netlist and generator, into
-its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
-corners that CI leaves out (see `doc/crossings.rst`), whose record
-`python3 -m measure.crossings --record` rebuilds from the saved logs without running again.
+its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold. `make crossings` runs one
+`signoff sim` for each corner that CI leaves out and each bench (`make -j 2 crossings` runs two
+at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp stab"` narrows them), then writes
+`doc/crossings.rst` from the tables that signoff leaves in `build/crossings/`.
+`python3 -m measure.crossings` rebuilds the record from those folders without running again.
 `make views` writes the S-parameters of the transistors and of the model at each corner as
 Touchstone files (`build/views/lna_CORNER.s2p` and `build/views/lna_CORNER_model.s2p`).
 `make datasheet` runs the datasheet's testbenches at the four corners, draws its plots and
