@@ -46,8 +46,10 @@ VKICK RFS RFT dc 0 pulse(0 0 {tkick} 20p 20p 20p 1)
 VTONE RFT 0 dc 0 sin(0 0 {ftone})
 RSOURCE RFS RFB {rsource}
 
-* Pace the solver from the kick onwards. The isolated node's truncation error holds the step
-* under 3 ps after the kick, so the idle 200 ns before it can run with large steps.
+* Pace the solver from the kick to the end of the ringdown window. The isolated node's
+* truncation error holds the step under 3 ps after the kick, so the idle 200 ns before it can
+* run with large steps. Keep the pace over the kick's first 10 ns too, because larger steps
+* there damp the response numerically and lower the ringdown figure by 4 dB at typ.
 VPACE PACE 0 dc 0 sin(0 1 40g 1)
 CPACE PACE PACEC 1p
 RPACE PACEC 0 1k
@@ -106,7 +108,7 @@ destroy
 * a small step of their own, which takes about 100 ns to die away.
 alter @vkick[pulse] = [ 0 $&akick $&tkick 20p 20p 20p 1 ]
 alter @vpace[sin] = [ 0 1 40g $&tkick ]
-let tstop = tkick + 41n
+let tstop = tkick + 40.1n
 tran 3p $&tstop 0 50p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3
@@ -128,7 +130,8 @@ if ringing > 0.1 * peak
 end
 destroy
 
-* tone at -30 dBm available, kick off
+* Tone at -30 dBm available, kick off. The response to the kick is 70 dB down after 3 ns, so
+* the tone runs 3 ns to settle and 3 ns more, which the gain is read from.
 * Reset the circuit before each later analysis, because an op that starts from the end of a
 * transient can settle on a false point once gmin stepping fails. A reset also restores the
 * sources, so the trim is applied again and the supply is held flat.
@@ -138,7 +141,7 @@ alter @v.xref.vset[dc] = $&middle
 alter @vdd[pwl] = [ 0 $&supply 1u $&supply ]
 alter @vtone[sin] = [ 0 $&vtone $&ftone ]
 alter @vpace[sin] = [ 0 0 40g 1 ]
-tran 2p 8n 0 2p
+tran 2p 6n 0 2p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3
   echo Error: the tone run starts at $&start A where the idle op draws $idle A
