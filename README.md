@@ -87,6 +87,15 @@ the crossings below are outside them and are open. After power-up the bias settl
 40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
 review are from the schematic of the first build and were not run again on the extracted core.
 
+The project row idle_power (at most 20 mW at typ) was added after that run. It reads the
+settled supply of the `idle` testbench, which is tran's power-up alone, so the mirror_ratio
+fault (MB with two fingers) reruns a bench of 33 s of CPU time at typ in place of tran's 394 s.
+On the extracted core, `signoff sim signoff/lna.toml idle` gave 15.848 mW at typ, equal to
+tran's power_mw of the same tree to nine digits, and 12.906 mW at slow_cold. In
+`signoff run signoff/lna.toml --only faults` the mirror_ratio fault failed idle_power with
+22.72 mW at typ, and t1_polarity failed t1_loop. That call was stopped during its run of the
+clean tree, so its faults verdict was not reached.
+
 ## Layout
 
 The core (M1, M2, the mirror device MB, Rf and Cf) is drawn by `layout/lna_core.py`, which
