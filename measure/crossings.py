@@ -19,7 +19,8 @@ BENCHES = ("tran", "sp", "stab", "noise", "psrr", "loop")
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-VERDICTS = ("met", "missed")
+# A row with no limit is measured, never met or missed.
+VERDICTS = ("met", "missed", "measured")
 NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
 CELL_EDGE = re.compile(r"(?<!\\)\|")
 

@@ -152,6 +152,16 @@ def test_stretch_status_must_match_the_row(tmp_path):
     assert lines["s21_to_9g25"].failed
 
 
+def test_row_without_limit_is_measured(tmp_path):
+    rows = [*ROWS, {"name": "ringing", "figure": "sp.ringing_db", "unit": "dB", "about": "Ringing", "stretch": True}]
+    table = [*TABLE, ("Ringing", "no limit", "-27.87", "dB", "fast_hot", "measured (stretch)")]
+    values = [*VALUES, ("ringing", "fast_hot", "-27.87", "dB", "configured")]
+    lines = {line.row: line for line in crossings.build_table("sp", "fast_hot", rows, write_run(tmp_path, table, values))}
+    print(f"table: ringing {lines['ringing'].value}: {lines['ringing'].status}")
+    assert lines["ringing"].status == "measured on the extracted core (stretch)"
+    assert not lines["ringing"].failed and not lines["ringing"].missed
+
+
 def test_unknown_netlist_fails(tmp_path):
     values = [cells[:4] + ("guessed",) if cells[0] == "s11" else cells for cells in VALUES]
     lines = read(write_run(tmp_path, values=values))
