@@ -92,9 +92,9 @@ settled supply of the `idle` testbench, which is tran's power-up alone, so the m
 fault (MB with two fingers) reruns a bench of 33 s of CPU time at typ in place of tran's 394 s.
 On the extracted core, `signoff sim signoff/lna.toml idle` gave 15.848 mW at typ, equal to
 tran's power_mw of the same tree to nine digits, and 12.906 mW at slow_cold. In
-`signoff run signoff/lna.toml --only faults` the mirror_ratio fault failed idle_power with
-22.72 mW at typ, and t1_polarity failed t1_loop. That call was stopped during its run of the
-clean tree, so its faults verdict was not reached.
+`signoff run signoff/lna.toml --only faults` on the same tree the mirror_ratio fault failed
+idle_power with 22.72 mW at typ, every fault was caught (faults 3 of 3), and its run of the
+clean tree met all 17 binding and project rows at the four corners (extracted core).
 
 ## Layout
 
