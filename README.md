@@ -87,6 +87,15 @@ the crossings below are outside them and are open. After power-up the bias settl
 40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
 review are from the schematic of the first build and were not run again on the extracted core.
 
+The project row idle_power (at most 20 mW at typ) was added after that run. It reads the
+settled supply of the `idle` testbench, which is tran's power-up alone, so the mirror_ratio
+fault (MB with two fingers) reruns a bench of 33 s of CPU time at typ in place of tran's 394 s.
+On the extracted core, `signoff sim signoff/lna.toml idle` gave 15.848 mW at typ, equal to
+tran's power_mw of the same tree to nine digits, and 12.906 mW at slow_cold. In
+`signoff run signoff/lna.toml --only faults` on the same tree the mirror_ratio fault failed
+idle_power with 22.72 mW at typ, every fault was caught (faults 3 of 3), and its run of the
+clean tree met all 17 binding and project rows at the four corners (extracted core).
+
 ## Layout
 
 The core (M1, M2, the mirror device MB, Rf and Cf) is drawn by `layout/lna_core.py`, which
@@ -146,7 +155,9 @@ G, 55.2 fF on X, 18.7 fF on D and 39.0 fF on BIAS, 3.8 fF of it between D and X.
 
 You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, netgen and KLayout, Python
 3.11 with NumPy, SciPy, scikit-rf, Matplotlib and pytest, gdstk in the Python that has the
-klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `signoff` runs
+klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `make setup`
+installs the Python packages with pip where they are missing, and stops with the name of any
+tool or of the PDK that it can't find. `signoff` runs
 every testbench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
@@ -154,14 +165,18 @@ failed is on the pending list in `signoff/pending`.
 ## Use
 
 `make gds` draws the core and `make plots` renders its picture. `make sim` runs every testbench
-once at the typical corner on the extracted core and prints the figures. `make test` builds the
-tables, runs the tests, draws the core and then runs `signoff run` on every configuration in
-`signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`. One run of
+once at the typical corner on the extracted core and ends with one table of every row. `make
+test` builds the tables, runs the tests, draws the core and then runs `signoff run` on every
+configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
+second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
+`make setup` and `make test`. One run of
 `.ci/run` in a fresh clone with an empty HOME took 21 minutes (1261 s) on 8 cores, on the
 commit "Write what each Touchstone view holds, its corner, ports, netlist and generator, into
-its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold, and `make crossings` the
-corners that CI leaves out (see `doc/crossings.rst`), whose record
-`python3 -m measure.crossings --record` rebuilds from the saved logs without running again.
+its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold. `make crossings` runs one
+`signoff sim` for each corner that CI leaves out and each bench (`make -j 2 crossings` runs two
+at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp stab"` narrows them), then writes
+`doc/crossings.rst` from the tables that signoff leaves in `build/crossings/`.
+`python3 -m measure.crossings` rebuilds the record from those folders without running again.
 `make views` writes the S-parameters of the transistors and of the model at each corner as
 Touchstone files (`build/views/lna_CORNER.s2p` and `build/views/lna_CORNER_model.s2p`).
 `make datasheet` runs the datasheet's testbenches at the four corners, draws its plots and
@@ -175,7 +190,7 @@ writes its characteristics table from the last whole `signoff run signoff/lna.to
 |---|---|
 | `ip/` | the IP: `lna.sp` (top level), `lna_core.sp` (M1, M2, MB, Rf, Cf), `transformer.sp`, `inductor.sp`, `notch.sp` |
 | `layout/` | the core's layout script and the script of its picture |
-| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `tran`, `loop` and `core`, and the package, mixer input and reference current |
+| `bench/` | testbenches `sp`, `stab`, `noise`, `psrr`, `idle`, `tran`, `loop` and `core`, and the package, mixer input and reference current |
 | `measure/` | the post scripts that turn each testbench's data into figures (`python3 -m measure.post BENCH`), and the crossings record |
 | `sizing/` | gm/ID tables from ngspice (`gmid.py`) and the device sizes (`size_lna.py`) |
 | `signoff/` | `lna.toml` (the amplifier), the locked limits it includes, `lna_core.toml` (the drawn core) and the pending list |
