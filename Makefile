@@ -74,7 +74,7 @@ signoff: gds
 # the ends of IREF's tolerance at slow_cold, outside CI
 iref-ends: tables gds
 	@for bench in sp stab noise psrr; do \
-		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.38m,0.42m || exit 1; \
+		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.418m,0.462m || exit 1; \
 	done
 
 # The crossings outside CI, one signoff sim a crossing and bench, then the record in

@@ -3,7 +3,6 @@ SPANLO core transconductance into 50 ohm
 .include ip/lna_core.sp
 .include bench/reference.sp
 
-.param irefnom=0.4m
 .csparam irefnom=irefnom
 .csparam supply=vdd
 

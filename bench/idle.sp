@@ -11,7 +11,6 @@ SPANLO idle supply power after power-up
 
 .options method=gear reltol=1e-4
 
-.param irefnom=0.4m
 .csparam irefnom=irefnom
 .csparam supply=vdd
 

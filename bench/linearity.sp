@@ -13,7 +13,6 @@ SPANLO compression and intermodulation at 6 GHz
 
 * Both tone pairs fall on a 200 MHz grid, so the last 5 ns hold whole periods of every tone
 * and of both third-order products (5.4 and 6.6 GHz).
-.param irefnom=0.4m
 .param rsource=50
 .param rload=50
 .param pin=-30

@@ -12,7 +12,6 @@ SPANLO noise figure into the mixer
 * .noise does not run with KLU
 .options sparse
 
-.param irefnom=0.4m
 .param rsource=50
 .csparam irefnom=irefnom
 .csparam supply=vdd

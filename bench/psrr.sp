@@ -9,7 +9,6 @@ SPANLO supply rejection at the input gate
 .include bench/mixer_input.sp
 .include bench/reference.sp
 
-.param irefnom=0.4m
 .csparam irefnom=irefnom
 .csparam supply=vdd
 

@@ -9,7 +9,6 @@ SPANLO S-parameters into the mixer
 .include bench/mixer_input.sp
 .include bench/reference.sp
 
-.param irefnom=0.4m
 .csparam irefnom=irefnom
 .csparam supply=vdd
 

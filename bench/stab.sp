@@ -8,7 +8,6 @@ SPANLO stability, amplifier alone
 .include bench/package.sp
 .include bench/reference.sp
 
-.param irefnom=0.4m
 .csparam irefnom=irefnom
 .csparam supply=vdd
 

@@ -11,7 +11,6 @@ SPANLO power-up and transient response
 
 .options method=gear reltol=1e-4
 
-.param irefnom=0.4m
 .param rsource=50
 .param rload=50
 .param tkick=200n

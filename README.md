@@ -38,7 +38,7 @@ and needs no series capacitor of its own.
 |---|---|---|
 | lna | RFIN | RF input at the pad node. The package model (bond wire and pad) is outside the IP. |
 | lna | RFOUT | output current to the mixer's common-gate input, AC-coupled inside the IP by Cout |
-| lna | IREF | reference current into the mirror, 0.4 mA with a tolerance of 5%, from the microcontroller's bias generator |
+| lna | IREF | reference current into the mirror, 0.44 mA with a tolerance of 5%, from the microcontroller's bias generator |
 | lna | VDD, VSS | 1.08 to 1.32 V supply and on-chip ground, each reaching the board through bond wires |
 | lna_core | G BIAS X D IREF VDD VSS | the drawn core: M1's gate, the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies |
 
