@@ -59,7 +59,7 @@ The IP is the subcircuit ``lna`` (RFIN RFOUT IREF VDD VSS).
    * - IREF
      - current input
      - one gate-source voltage of MB above VSS
-     - Reference current into the mirror device MB, 0.4 mA, sourced from VDD by the
+     - Reference current into the mirror device MB, 0.44 mA, sourced from VDD by the
        microcontroller's bias generator.
    * - VDD
      - supply
