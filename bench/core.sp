@@ -19,7 +19,7 @@ XDUT G BIAS X D IREF VDD 0 lna_core
 .nodeset v(iref)=0.75 v(g)=0.75 v(bias)=0.75
 
 * gate bias from BIAS through an inductor of Ls1's value, source of 50 ohm through a blocking cap
-LGATE BIAS G 1.553n
+LGATE BIAS G 1.688n
 CIN SRC G 100p
 RSOURCE IN SRC 50
 V1 IN 0 dc 0 ac 1

@@ -11,33 +11,35 @@ XOPEN RFIN RFOUT IREF VDD VSS G G X X lna_open
 * L1 notch at the pad
 XNOTCH RFIN VSS notch
 
-* input coupling, 0.70 pF, in series with Ls1 a high-pass at L1
-XCIN RFIN G cap_cmim w=21.55u l=21.55u
+* input coupling, 0.81 pF, in series with Ls1 a high-pass at L1. Its corner sits low enough
+* that L and the MIMs 10% down still leave 10 dB at 3.5 GHz at slow_hot.
+XCIN RFIN G cap_cmim w=23.24u l=23.24u
 
-* T1, negative loop: n1/k1 = 13.9 sets Rin near 50 ohm at the boosted Gm of the slow corners
-XT1 P1 OUT S1 BIAS VSS transformer lp=0.178n ls=1.553n k=0.2127 q=10 cps=15f csubp=10f csubs=40f
+* T1, negative loop: n1/k1 = 13.1 sets Rin near 50 ohm at the boosted Gm of the slow corners
+XT1 P1 OUT S1 BIAS VSS transformer lp=0.153n ls=1.688n k=0.2544 q=10 cps=15f csubp=10f csubs=40f
 
-* T2, positive loop around M1: k2/n2 = 0.344. A large Ls2 draws less of X's own swing, so
-* more of the induced current reaches M2.
-XT2 D P1 S2 B2 VSS transformer lp=0.900n ls=4.869n k=0.8 q=10 cps=50f csubp=10f csubs=20f
+* T2, positive loop around M1: k2/n2 = 0.345. A large Ls2 draws less of X's own swing, so
+* more of the induced current reaches M2. The stacked windings' k of 0.85 is the most that a
+* 10% spread keeps below 0.94.
+XT2 D P1 S2 B2 VSS transformer lp=0.988n ls=5.982n k=0.85 q=10 cps=50f csubp=10f csubs=20f
 
-* Damp Lp2 with about 48 ohm because the primaries and the drawn core's C_D resonate near
+* Damp Lp2 with about 81 ohm because the primaries and the drawn core's C_D resonate near
 * 10 GHz, where the peak current coupled back through T1 pulls K below 1.
-XRDP D P1 VSS rppd w=6u l=0.821u
+XRDP D P1 VSS rppd w=6u l=1.596u
 
-* Ls2 blocking cap, 40 pF puts its series resonance at 0.36 GHz
+* Ls2 blocking cap, 40 pF puts its series resonance at 0.33 GHz
 XCB2 B2 VSS cap_cmim w=163.3u l=163.3u
 
 * core
 XCORE G BIAS X D IREF VDD VSS lna_core
 
-* load and output coupling
-XLLOAD VDD OUT VSS inductor l=3.891n q=10 csub=20f
-XCOUT OUT RFOUT cap_cmim w=47.50u l=47.50u
+* load and output coupling, 6.0 nH with 3.5 pF
+XLLOAD VDD OUT VSS inductor l=6.043n q=10 csub=20f
+XCOUT OUT RFOUT cap_cmim w=48.31u l=48.31u
 
-* Damp the load with about 215 ohm because the bare current-source output leaves |S22| near 1,
+* Damp the load with about 250 ohm because the bare current-source output leaves |S22| near 1,
 * and with T1's reverse path K falls below 1.
-XRDAMP VDD OUT VSS rppd w=2u l=1.393u
+XRDAMP VDD OUT VSS rppd w=2u l=1.678u
 
 * supply decoupling
 XCDEC VDD VSS cap_cmim w=150u l=150u

@@ -233,8 +233,8 @@ def test_a_changed_value_moves_the_model(tmp_path):
     before = model_s21(tmp_path, frequency)
     path = tmp_path / "ip" / "lna.sp"
     text = path.read_text()
-    assert "l=3.891n" in text
-    path.write_text(text.replace("l=3.891n", "l=4.5n"))
+    assert "l=6.043n" in text
+    path.write_text(text.replace("l=6.043n", "l=6.95n"))
     after = model_s21(tmp_path, frequency)
     change = np.max(np.abs(20 * np.log10(np.abs(after / before))))
     print(f"largest change of S21 with Lload 15% up: {change:.3f} dB")
