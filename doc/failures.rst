@@ -362,3 +362,51 @@ scikit-rf its comment as a list, and scikit-rf writes only a string's lines as c
 model now joins its lines into one string, and each file names the lna, its corner, its ports,
 the netlist of the core and its generator (model bench at typ, extracted core). A test reads a
 written file back for its comment lines and its S21.
+
+Layout build that failed on a fresh machine
+-------------------------------------------
+
+With PYTHONDONTWRITEBYTECODE unset, as on a user's machine, ``make gds`` stopped at the end of
+the build. The kit's PCell modules left ``__pycache__`` in the layout script's private
+temporary folder, and ``os.rmdir`` refuses a folder that is not empty. The script now removes
+the folder with its contents in a ``finally`` clause, which also restores Python's temporary
+folder, and ``env -u PYTHONDONTWRITEBYTECODE make gds`` leaves nothing in ``/tmp``.
+
+27 fF across the cascode in the first drawn core
+------------------------------------------------
+
+The first extraction gave 27.2 fF from D to X. Stopping M2's drain stacks at Metal2 and moving
+D's strap beyond the gate ends, as the layout's second pass planned, still left 25.5 fF. Most
+of it (about 22 fF) sat between the cascode PCell's own drain and source Metal1 strips, which
+face each other along the whole finger at 0.35 um, and only about 5 fF in the old plate. In
+M2's row the sources now keep the lower five contacts of each strip and the drains the upper
+four, so no drain strip faces a source strip. The extraction gives 3.8 fF from D to X. Each
+strip has twice its contact resistance, which is small against 1/gm2.
+
+Fill-blocking layers that changed the extraction
+------------------------------------------------
+
+The kit's per-layer nofill datatypes, drawn over the rows, are read by Magic as obstructions.
+The one on Activ erased the transistors from the extraction, and those on GatPoly and the metals
+changed the extracted capacitance. The core now carries the kit's NoMetFiller layer alone,
+which keeps metal fill off the rows and the RF routes and leaves the extraction unchanged.
+The filler rules keep active and poly fill 1.1 um from the devices in any case.
+
+IREF shorted to BIAS after MB moved
+-----------------------------------
+
+When MB became the middle three fingers of a 9-finger diffusion, the first redraw brought IREF
+down onto Rf's far terminal, and LVS found IREF and BIAS shorted. IREF now comes down from MB's
+own last drain strip. The same redraw put the crossbar's via arrays over the column's via stack,
+which DRC refused; the crossbar now ends at the column.
+
+Ringdown figure at the numerical floor
+--------------------------------------
+
+The ringdown row reads about -108 dB at typ, which is the transient's numerical floor, not the
+circuit's decay, so it depends on the step in the first 10 ns after the kick. Starting the
+40 GHz pacing node just before the measured window (9.5 ns after the kick) cut ``tran`` from
+394 to 318 CPU-seconds at typ but moved the figure to -112 dB, because the larger steps damp
+the response numerically. The pace still starts at the kick. The kick run ends 0.1 ns after the
+window and the tone run lasts 6 ns, which cut ``tran`` from 439 to 394 CPU-seconds at typ with
+the same figures.
