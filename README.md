@@ -25,8 +25,8 @@ port 1 -- Lbond --+------ RFIN --- Cin ---+------ G ------------+
                           VSS            Cf -- VSS             M2 (8 x 8 fingers, gate at VDD)
                                                                 | drain
                                                                 D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
-                                                                    (48 ohm       |
-                                                                     across Lp2)  Lload || 215 ohm -- VDD
+                                                                    (81 ohm       |
+                                                                     across Lp2)  Lload || 250 ohm -- VDD
 ```
 
 RFOUT is on the mixer side of Cout, so the mixer's common-gate source connects to RFOUT directly
@@ -48,53 +48,54 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 ## Results
 
 The table holds every row of the specification from the whole `signoff run signoff/lna.toml`
-started on the commit "Say which corners the model's curves were compared at, and read the
-pulse tail in one test", which ended SIGNOFF PASS in 1140 s, with the typical corner and the
-worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Two refactors of the model's
-and the records' code were committed while it ran; the datasheet's `signoff sim` of sp, stab,
-noise, psrr and model on the later commit gave the same figures at every corner. Every figure comes from the extracted layout of
-the core (Magic's capacitance extraction, with the kit's RF transistors finger by finger), with
-the lumped parts around it and 20 fF on each route from the core to a lumped part, except the
-model rows, which come from the Python model of that extracted core.
+that `.ci/run` made in a fresh clone of the commit "Retune the lumped parts with IREF at
+0.44 mA and T2 at k 0.85, so that the band edges and the match hold over the passives' spread
+(third attempt at the crossings)", which ended SIGNOFF PASS, with the typical corner and the
+worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes from the
+extracted layout of the core (Magic's capacitance extraction, with the kit's RF transistors
+finger by finger), with the lumped parts around it and 20 fF on each route from the core to a
+lumped part, except the model rows, which come from the Python model of that extracted core.
+The commits after it change documents, tests and the datasheet's scripts, not the circuit.
 
 | Row | Limit | typ | Worst | Worst at |
 |---|---|---|---|---|
-| S21, least from 3.5 to 8 GHz | at least 10 dB | 12.63 dB | 10.77 dB | slow_hot |
-| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -10.24 dB | -9.13 dB | slow_hot |
-| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.33 dB | 4.08 dB | slow_hot |
-| L1 rejection (in-band S21 less S21 at 1.575 GHz) | at least 20 dB | 35.93 dB | 35.27 dB | slow_hot |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.34 | 1.97 | slow_cold |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.89 | 0.92 | fast_cold |
-| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 33.21 dB | 30.83 dB | fast_cold |
-| Power, idle after power-up | at most 20 mW (typ only) | 15.85 mW | | |
-| 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 14.38 dB | | |
-| 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.38 dB | 12.32 dB | slow_hot |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | -108.0 dB | -100.4 dB | slow_cold |
-| S21 in 20 mismatch samples at typ | at least 10 dB | | 12.40 dB | sample 4 |
+| S21, least from 3.5 to 8 GHz | at least 10 dB | 13.98 dB | 11.54 dB | slow_hot |
+| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -11.43 dB | -9.06 dB | slow_hot |
+| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 2.72 dB | 3.58 dB | slow_hot |
+| L1 rejection (in-band S21 less S21 at 1.575 GHz) | at least 20 dB | 37.02 dB | 34.98 dB | slow_hot |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.68 | 1.45 | fast_cold |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.83 | 0.88 | fast_cold |
+| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 33.40 dB | 31.03 dB | fast_cold |
+| Power, idle after power-up | at most 20 mW (typ only) | 17.28 mW | | |
+| 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 14.84 dB | | |
+| 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.84 dB | 12.58 dB | slow_hot |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | -103.1 dB | -93.4 dB | slow_cold |
+| S21 in 20 mismatch samples at typ | at least 10 dB | | 13.82 dB | sample 2 |
 | Model S21 at 6 GHz less the transistors' | within 1 dB | 0.05 dB | 0.05 dB | slow_hot |
-| Model S21 at 6 GHz (project row) | at least 10 dB | 14.46 dB | 12.41 dB | slow_hot |
-| S21 to 9.25 GHz (stretch) | at least 10 dB | 12.26 dB | 9.79 dB (missed) | slow_hot |
-| NF (stretch) | at most 4.0 dB | 3.33 dB | 4.08 dB (missed) | slow_hot |
-| Pulse ringing after the main lobe (stretch, model) | no limit | -27.9 dB | -26.9 dB | fast_cold |
-| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 151 ps | 160 ps | fast_cold |
-| T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.30 | 0.38 | fast_cold |
-| T2 return ratio, greatest (project row) | at most 0.5 | 0.36 | 0.43 | fast_cold |
+| Model S21 at 6 GHz (project row) | at least 10 dB | 14.92 dB | 12.67 dB | slow_hot |
+| S21 to 9.25 GHz (stretch) | at least 10 dB | 12.96 dB | 10.16 dB | slow_hot |
+| NF (stretch) | at most 4.0 dB | 2.72 dB | 3.58 dB | slow_hot |
+| Pulse ringing after the main lobe (stretch, model) | no limit | -29.4 dB | -28.6 dB | fast_cold |
+| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 126 ps | 139 ps | fast_cold |
+| T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.09 | 0.13 | fast_cold |
+| T2 return ratio, greatest (project row) | at most 0.5 | 0.37 | 0.43 | fast_cold |
+| Power of the idle power-up alone (project row) | at most 20 mW (typ only) | 17.28 mW | | |
 
-Every binding row is met, and the run caught all three planted faults (t1_polarity,
-mirror_ratio, cascode_instances). `signoff run signoff/lna_core.toml` on the same tree, the
-drawn core alone, also ended SIGNOFF PASS. Both verdicts are for the sign-off corners only:
-the crossings below are outside them and are open. After power-up the bias settles to 1% in 25 us at typ and
-40 us at slow_cold (`tran`, same run, extracted). The figures of `make iref-ends` in the design
-review are from the schematic of the first build and were not run again on the extracted core.
+Every binding row and both stretch rows are met, and the run caught all three planted faults
+(t1_polarity, mirror_ratio, cascode_instances). `signoff run signoff/lna_core.toml` in the
+same CI run, the drawn core alone, also ended SIGNOFF PASS. Both verdicts are for the sign-off
+corners only. At typ, S21 is 13.98 dB at 3.5 GHz and 14.08 dB at 8 GHz, so the two band edges
+have the same margin within 0.1 dB. After power-up the bias settles to 1% in 25 us at typ and
+40 us at slow_cold (`tran`, same run, extracted core).
 
-The project row idle_power (at most 20 mW at typ) was added after that run. It reads the
-settled supply of the `idle` testbench, which is tran's power-up alone, so the mirror_ratio
-fault (MB with two fingers) reruns a bench of 33 s of CPU time at typ in place of tran's 394 s.
-On the extracted core, `signoff sim signoff/lna.toml idle` gave 15.848 mW at typ, equal to
-tran's power_mw of the same tree to nine digits, and 12.906 mW at slow_cold. In
-`signoff run signoff/lna.toml --only faults` on the same tree the mirror_ratio fault failed
-idle_power with 22.72 mW at typ, every fault was caught (faults 3 of 3), and its run of the
-clean tree met all 17 binding and project rows at the four corners (extracted core).
+The margin that this design aimed for over the sign-off corners is met except for S11: S21 is
+at least 11 dB from 3.5 to 8 GHz and at least 10 dB to 9.25 GHz, NF is at most 4.0 dB, K at
+least 1.2 and the power at typ at most 18 mW, but S11 reaches -9.06 dB at slow_hot (near
+5 GHz), against the -9.5 dB aimed for. The specification's -8 dB is met there.
+
+The idle_power row reads the settled supply of the `idle` testbench, which is tran's power-up
+alone, so the mirror_ratio fault (MB with two fingers) reruns a bench of about half a minute of
+CPU time at typ in place of tran.
 
 ## Layout
 
