@@ -30,8 +30,8 @@ place, and with the mixer's common-gate input device as the load.
                              VSS            Cf -- VSS             M2 (8 x 8 fingers, gate at VDD)
                                                                    | drain
                                                                    D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
-                                                                       (48 ohm       |
-                                                                        across Lp2)  Lload || 215 ohm -- VDD
+                                                                       (81 ohm       |
+                                                                        across Lp2)  Lload || 250 ohm -- VDD
 
 Ports
 =====
@@ -98,9 +98,9 @@ Operating conditions
      - °C
      -
    * - Reference current IREF
-     - 0.38
-     - 0.4
-     - 0.42
+     - 0.418
+     - 0.44
+     - 0.462
      - mA
      - 5% tolerance
    * - Source impedance
@@ -157,9 +157,10 @@ the Crossings record. Two attempts to mend them by retuning the lumped parts did
 Electrical characteristics
 ==========================
 
-Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` started on the
-commit "Say which corners the model's curves were compared at, and read the pulse tail in one
-test", which ended SIGNOFF PASS (every binding row met at the four corners and all three planted
+Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
+made in a fresh clone of the commit "Retune the lumped parts with IREF at 0.44 mA and T2 at
+k 0.85, so that the band edges and the match hold over the passives' spread (third attempt at
+the crossings)", which ended SIGNOFF PASS (every binding row met at the four corners and all three planted
 faults caught). The source column names what was simulated. The extracted core is Magic's
 capacitance extraction of the drawn core (M1, M2, MB, Rf and Cf), with the kit's RF
 transistors finger by finger, the lumped parts around it, and 20 fF on each route from the core
@@ -172,9 +173,9 @@ Typical curves
 ==============
 
 The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out
-build/datasheet -j 4`` on the commit "Compute the model's S21 and S11 curves once, in
-figures()", on the extracted core at the four corners, whose figures equal those of the sign-off
-run above. They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
+build/datasheet -j 4`` on the commit "Give the README the results of the sign-off run on the
+retuned design", on the extracted core at the four corners. That commit holds the circuit of
+the sign-off run above, and the figures of its runs equal those of the sign-off run. They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
 datasheet`` runs both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
 limits.
 
@@ -223,9 +224,8 @@ Start-up
 ========
 
 After the supply is applied, the bias settles to 1% of its final value in 25 us at typ and in
-40 us at slow_cold (tran testbench, 1 us supply ramp, extracted core, in the ``signoff run
-signoff/lna.toml`` on the commit "Retune the lumped parts on the extracted core, sign the
-amplifier off on the drawn core, and shorten the trims and the kick run"). The time is set by
+40 us at slow_cold (tran testbench, 1 us supply ramp, extracted core, in the sign-off run named
+under Electrical characteristics). The time is set by
 the bias filter, so you must allow it before you rely on the gain. The same testbench then
 measures the gain of a 6 GHz tone at every corner (the function rows of the table).
 
@@ -249,17 +249,22 @@ the model too. The network is wired from the same netlists and solved by nodal a
 S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
 
 At 6 GHz the model's S21 lies within 0.05 dB of the transistors' at every corner (model
-testbench on the extracted core, ``signoff sim signoff/lna.toml model``). At typ, from 0.5 to
-20 GHz, S21 and S11 follow the transistors' curves within 0.17 dB, and NF and K follow the noise
-and stab testbenches within 0.003 dB and 0.0001. The other corners were compared at 6 GHz only. The model row of the table
-holds this agreement within 1 dB, and the model's own S21 at 6 GHz must be at least 10 dB at
-every corner. The planted fault with two of M2's eight instances takes that figure to 2.4 dB at
-slow_hot, because the cascode node falls below M1's saturation voltage, and the row fails.
+testbench on the extracted core, in the sign-off run named under Electrical characteristics).
+The table below compares the whole curves at the four corners, from the runs of the Typical
+curves below: the model's S21 and S11 against the sp testbench, its NF against the noise
+testbench and its K against the stab testbench. The model row of the characteristics table
+holds the agreement at 6 GHz within 1 dB, and the model's own S21 at 6 GHz must be at least
+10 dB at every corner. The planted fault with two of M2's eight instances takes that figure to
+1.5 dB at slow_hot in the same sign-off run, because the cascode node falls below M1's
+saturation voltage, and the row fails.
+
+.. include:: model_agreement.rst
 
 The model also applies its S21 to a 3 to 11 GHz pulse with a Hann-shaped spectrum. The
 ringing row is the largest envelope peak after the main lobe, against the main lobe, and the
 group-delay row is the spread of the group delay from 3.5 to 8 GHz. Neither gates sign-off.
-At typ the group delay falls from 233 ps at 3.5 GHz to 81 ps at 8 GHz, most of it near the band's lower edge, where the input network's high-pass and the notch turn the phase. ``make views`` writes
+The group delay is longest near the band's lower edge, where the input network's high-pass and
+the notch turn the phase (last column of the table above). ``make views`` writes
 the model's and the transistors' S-parameters at every corner as Touchstone files
 (``build/views/lna_CORNER_model.s2p`` and ``build/views/lna_CORNER.s2p``).
 
@@ -271,9 +276,9 @@ this scale the two lines lie on each other.
    :alt: model against the transistors, S21, S11 and NF from 0.5 to 20 GHz at the four corners
 
 The second plot is the pulse: the 3 to 11 GHz input with a peak of 1, and the output through
-the modelled S21 at each corner. The ringing after the main lobe is -27.9 dB at typ and -26.9 dB
-at worst (fast_cold), and the group delay varies by 151 ps at typ and 160 ps at worst
-(fast_cold), in the sign-off run above.
+the modelled S21 at each corner. The ringing after the main lobe is -29.4 dB at typ and -28.6 dB
+at worst (fast_cold), and the group delay varies by 126 ps at typ and 139 ps at worst
+(fast_cold), in the sign-off run named under Electrical characteristics.
 
 .. image:: datasheet_pulse.png
    :alt: 3 to 11 GHz pulse and the modelled output at the four corners
@@ -293,8 +298,8 @@ Layout
 
 The core (M1, M2, the mirror device MB, Rf and Cf) is drawn, and is signed off on its own by
 ``signoff run signoff/lna_core.toml``: DRC in the kit's KLayout deck, LVS with Magic and
-netgen, and its transconductance into 50 ohm at 6 GHz. That run ended SIGNOFF PASS with a core
-of 226 by 52 um (11,827 um² from Magic, ``lna_core.area_um2``) and 194 fF of extracted wiring
+netgen, and its transconductance into 50 ohm at 6 GHz. Its run in the CI run named under Electrical characteristics ended SIGNOFF PASS with a core
+of 229 by 52 um (11,987 um² from Magic, ``lna_core.area_um2``) and 182 fF of extracted wiring
 capacitance. The drawn core is the subcircuit ``lna_core`` (G BIAS X D IREF VDD VSS: M1's gate,
 the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies).
 
