@@ -374,10 +374,12 @@ def agreement(run, corners):
         at = lambda hertz: float(delay[np.argmin(np.abs(frequency - hertz))])
         rows.append({
             "corner": corner,
+            "s21_band_db": largest_gap(model_frequency, model["s21_db"], db20(transistors[:, 1, 0], frequency, "S21"), frequency, *BAND),
             "s21_db": largest_gap(model_frequency, model["s21_db"], db20(transistors[:, 1, 0], frequency, "S21"), frequency, 0.5e9, 20e9),
             "s11_db": largest_gap(model_frequency, model["s11_db"], db20(transistors[:, 0, 0], frequency, "S11"), frequency, 0.5e9, 20e9),
             "nf_db": largest_gap(model_frequency, model["nf_db"], nf_db, noise_frequency, BAND[0], BAND[1]),
-            "k": largest_gap(model_frequency, model["k"], k, stab["frequency"], 0.5e9, 20e9),
+            "k_model": float(model["k"].min()),
+            "k_transistors": float(k.min()),
             "delay_low_ps": at(BAND[0]),
             "delay_high_ps": at(BAND[1]),
         })
@@ -394,19 +396,21 @@ def write_agreement(run, path=AGREEMENT, config=None):
         "   :header-rows: 1",
         "",
         "   * - Corner",
+        "     - S21, 3.5 to 8 GHz",
         "     - S21, 0.5 to 20 GHz",
         "     - S11, 0.5 to 20 GHz",
         "     - NF, 3.5 to 8 GHz",
-        "     - K, 0.5 to 20 GHz",
+        "     - Least K, model and transistors",
         "     - Model group delay at 3.5 and 8 GHz",
     ]
     for row in rows:
         lines += [
             f"   * - {row['corner']}",
+            f"     - {row['s21_band_db']:.2f} dB",
             f"     - {row['s21_db']:.2f} dB",
             f"     - {row['s11_db']:.2f} dB",
             f"     - {row['nf_db']:.3f} dB",
-            f"     - {row['k']:.4f}",
+            f"     - {row['k_model']:.3f} and {row['k_transistors']:.3f}",
             f"     - {row['delay_low_ps']:.0f} and {row['delay_high_ps']:.0f} ps",
         ]
     Path(path).write_text("\n".join(lines) + "\n")
