@@ -318,6 +318,72 @@ where L counts most (0.84 dB) and k next (0.55 dB, through Rin = n1/(k1·Gm)). T
 is a lower nominal Rin at the slow corners, from more Gm, with the match's upper edge moved up.
 NF at slow_hot with every part nominal (4.08 dB, the stretch row) also peaks at 3.5 GHz.
 
+Third attempt at the crossings: more Gm and a retune over every corner
+----------------------------------------------------------------------
+
+The sensitivity above pointed at the input high-pass for S21 and NF and at Rin for S11. The
+third attempt raised IREF from 0.40 to 0.44 mA (M1 at 12.8 mA at typ and 11.7 mA at slow_hot,
+17.3 mW at typ) and retuned every lumped part outside the notch together, on the second-pass
+drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Cin
+     - 0.70 pF (21.55 um square)
+     - 0.81 pF (23.24 um square)
+   * - T1: Lp1, Ls1, k1
+     - 0.178 nH, 1.553 nH, 0.2127
+     - 0.153 nH, 1.688 nH, 0.2544
+   * - T2: Lp2, Ls2, k2
+     - 0.900 nH, 4.869 nH, 0.80
+     - 0.988 nH, 5.982 nH, 0.85
+   * - rppd across Lp2
+     - 47 ohm
+     - 81 ohm
+   * - Lload, and the rppd across it
+     - 3.89 nH, 215 ohm
+     - 6.04 nH, 252 ohm
+   * - Cout
+     - 47.50 um square
+     - 48.31 um square
+
+The values came from a search on the model's network, in a scratch script outside the project.
+The model bench ran at all 17 corners and crossings with the new IREF (``signoff sim
+crossings/lna.toml model --samples 0 --at irefnom=0.44m``, extracted core), and the search
+rebuilt the network from those saved blocks for each set of values. It added the return
+ratios of T1 and T2 by double injection on the same network, which matched the loop testbench
+within 3% (T1 0.440 against 0.439 and T2 0.513 against 0.508 at fast_cold). The aim was the
+least margin over the crossings' rows and, at the four sign-off corners, over S21 of 11 dB,
+S21 to 9.25 GHz of 10 dB, S11 of -9.5 dB, NF of 4.0 dB, K of 1.2 and both return ratios of
+0.45. A first search let T2's coupling reach 1.01, which no winding can have, and was thrown
+away, so k2 is capped at 0.85 (0.94 at the crossing with k 10% high). The search scaled the
+rppd resistors in proportion to their length, which ignores their end resistance, so it
+expected 92 ohm across Lp2 where the drawn length gives 81 ohm. The transistor runs below use
+the kit's part.
+
+On the transistors every sign-off row holds with the margin in the README (S21 11.54 dB, S21 to
+9.25 GHz 10.16 dB and NF 3.58 dB at slow_hot, both stretch rows now met). ``make crossings``
+met S21 and NF at every crossing, the worst being 10.40 dB and 4.76 dB at
+slow_hot_k_high_l_low (8.26 dB and 6.09 dB before), and K is at least 1.02 at
+fast_cold_passives_high. S11 still misses at the two crossings with L and Q high and k and the
+MIMs low: -7.40 dB at slow_hot_l_high_k_low (-6.94 dB before) and -7.88 dB at
+slow_cold_l_high_k_low (-7.17 dB before). At slow_hot with every part nominal S11 is -9.06 dB,
+which meets the specification's -8 dB and misses the -9.5 dB that the margin aimed for.
+
+Why S11 is left. At slow_hot_l_high_k_low the input resistance swings from 22 to 108 ohm across
+the band (sp testbench, extracted core): k1 10% low raises the mid-band Rin = n1/(k1·Gm) by
+11%, and the longer windings move the match's upper edge down. The search ended with three
+margins equal, the S11 of this crossing, S11 at slow_hot and K at fast_cold_passives_high. A
+stronger T1 lowers Rin and helps both S11 figures but takes K at the fast crossing below 1,
+and a larger Cin or Ls1 gives back the lower band edge that S21 and NF needed. Meeting all
+three needs a match that is less sensitive to k1 than Rin = n1/(k1·Gm), or a higher-order
+input network, which changes the architecture. These two rows stay in ``signoff/pending`` with
+their figures, after three recorded attempts.
+
 Model 5 to 10 dB off the transistors below 2 GHz
 ------------------------------------------------
 
