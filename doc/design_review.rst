@@ -309,9 +309,9 @@ Once the core was drawn and the model had landed, the core's layout (rendered as
 its extracted netlist, ``model/`` and ``measure/`` were checked against the plan, and the
 model's tests were run with deliberate changes made to the model's code. No circuit was
 changed or simulated for this check. Row 31 comes from a later check of the plan's CI time,
-worked from the measured run times. Rows 25 to 28 are to be repaired in the layout script's
-second pass. None of these fixes was in the tree when the rows were written, so the last cell
-of each row names the test or run that will show the fix, not a result.
+worked from the measured run times. Rows 25 to 28 and 30 were repaired in the layout script's
+second pass, and each row's fix cell now gives what the covering test or run showed. Row 29 is
+not done, and row 31 gives the CI time measured since.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,9 @@ of each row names the test or run that will show the fix, not a result.
        0.4 ohm, which degenerates gm1 by about 4%.
      - medium
      - Widen the crossbar and stack it on Metal1 to Metal3, label VSS along its length, and
-       count the whole path from every source to the VSS pin, at most 0.2 ohm.
+       count the whole path from every source to the VSS pin, at most 0.2 ohm. Done: the
+       crossbar is 4 um on Metal1 and 3 um on Metal2 and Metal3 with a VSS label at every M1
+       instance, and the test computes 0.164 ohm from the drawn squares and vias.
      - ``tests/test_layout.py``, counting the path to the pin, with a case of known answer
    * - 26
      - BIAS leaves the core at Rf's far end, so the RF current of T1's secondary reaches Cf
@@ -337,7 +339,8 @@ of each row names the test or run that will show the fix, not a result.
        the secondary winding itself, and a capacitance-only extraction cannot show it.
      - medium
      - Take BIAS out of the core from Cf's top plate, with at most 0.5 ohm between the BIAS
-       pin and Cf.
+       pin and Cf. Done: BIAS leaves on a 12 um TopMetal1 strap from Cf's plates, 0.008 ohm in
+       the test, and the line from Rf carries only DC.
      - ``tests/test_layout.py``, counting the squares and vias from the BIAS pin to Cf
    * - 27
      - M2's drain via stacks rise to Metal4, and a D plate runs over the cascode row, so the
@@ -345,7 +348,10 @@ of each row names the test or run that will show the fix, not a result.
        back into the cascode node.
      - medium
      - Stop the drain stacks at Metal2, run D's strap beyond the finger ends, and draw no D
-       metal over X, for at most 10 fF from D to X.
+       metal over X, for at most 10 fF from D to X. Done, and not enough alone (25.5 fF): most
+       of the coupling sat between the cascode PCell's own drain and source strips, so M2's
+       sources now keep the lower five contacts of each strip and the drains the upper four.
+       The extraction gives 3.8 fF.
      - the D to X capacitance in the extracted netlist of the rebuilt core (``signoff extract
        signoff/lna_core.toml lna_core``), at most 10 fF
    * - 28
@@ -354,7 +360,9 @@ of each row names the test or run that will show the fix, not a result.
        diffusion.
      - medium
      - Place MB in the middle of a diffusion of nine fingers, with three dummy fingers on each
-       side.
+       side. Done. The dummies on MB's right have gate, source and drain at IREF, because an
+       odd finger count leaves IREF on MB's last strip, and LVS drops them as shorted dummies.
+       The 20 mismatch samples at typ read S21 of 13.82 dB at least.
      - LVS of the rebuilt core in ``signoff/lna_core.toml``, and the 20 mismatch samples at typ
        (``s21_mismatch``)
    * - 29
@@ -374,7 +382,9 @@ of each row names the test or run that will show the fix, not a result.
        ``__pycache__`` into the layout script's private temporary folder, ``os.rmdir`` then
        raises on a folder that is not empty, and ``make gds`` stops.
      - medium
-     - The layout script removes its private folder together with its contents.
+     - The layout script removes its private folder together with its contents, in a
+       ``finally`` clause. Done, and the build with the variable unset leaves nothing in
+       ``/tmp``.
      - a build with the variable unset, ``env -u PYTHONDONTWRITEBYTECODE make gds``, which
        must write the GDS
    * - 31

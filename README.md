@@ -203,17 +203,16 @@ writes its characteristics table from the last whole `signoff run signoff/lna.to
 
 ## Open items
 
-`signoff/pending` lists what is not met yet. `make crossings` missed six binding figures
-at the slow corners with every passive moved by 10% (S21 down to 8.26 dB, NF up to 6.09 dB and
-S11 up to -6.94 dB, extracted core), which are listed there with their figures and described
-in `doc/failures.rst`. Two recorded attempts to mend them by retuning the lumped parts alone,
-simulated on the transistors at the slow_hot crossings (extracted core), moved those figures the right way and
-still missed (attempt 2: S21 9.62 dB, NF 5.27 dB, S11 -7.61 dB; the slow_cold crossing was not
-simulated on the transistors), and one of them broke T2's return-ratio row
-at fast_cold, so neither was taken into the design. The stretch rows miss narrowly on the extracted core (S21 to 9.25 GHz
-9.79 dB and NF 4.08 dB at slow_hot). The planted T1 polarity fault is caught by the T1 loop
-row. The crossing with the reference PMOS's gate held from VSS is covered by `psrr` at every
-corner, which holds the gate that way.
+`signoff/pending` lists what is not met yet. On the retuned design `make crossings` met every
+binding row at every crossing but two: with L and Q 10% high and k and the MIMs 10% low, S11
+reaches -7.40 dB at slow_hot and -7.88 dB at slow_cold against the specification's -8 dB
+(extracted core). S21 and NF, which missed before at slow_hot with the passives low (down to
+8.26 dB and up to 6.09 dB), now hold there at 10.40 dB and 4.76 dB at worst. The third recorded
+attempt, the analysis of what is left, and the two before it are in `doc/failures.rst`, and
+every figure of the crossings is in `doc/crossings.rst`. S11 at slow_hot with every part
+nominal (-9.06 dB) also misses the -9.5 dB that the margin pass aimed for, while it meets the
+specification. The crossing with the reference PMOS's gate held from VSS is covered by `psrr`
+at every corner, which holds the gate that way.
 
 The long records at typ on the extracted core: `make yield` met every limit in all 200 mismatch
 samples (S21 12.40 dB least), and `make linearity` gave an input 1 dB compression point of
