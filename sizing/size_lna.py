@@ -12,6 +12,9 @@ import numpy as np
 import gmid
 
 GRID_UM = 0.01
+
+# The devices were sized at 0.4 mA of IREF. The design now runs the same devices from 0.44 mA,
+# which puts M1 at 12.8 mA and a lower gm/ID at typ for more Gm at the slow corners.
 REF_CURRENT = 0.4e-3
 
 # M1 runs at 12 mA, not the 14.4 mA of its 1:36 area ratio, because its drain sits near
