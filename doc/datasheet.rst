@@ -147,12 +147,16 @@ corners.
      - -40 °C
      - bcs
 
-The ends of IREF's tolerance were run only at slow_cold, on the schematic of the first build
-(``make iref-ends``), and were not run again on the extracted core. Note that the corners
-outside sign-off are not all met. With the lumped inductors, couplings and Q and the MIMs moved
-by 10% in their worst directions at the slow corners, S21 falls to 8.26 dB, NF rises to
-6.09 dB and S11 rises to -6.94 dB on the extracted core (``make crossings``). These cases are open and are listed with their causes in
-the Crossings record. Two attempts to mend them by retuning the lumped parts did not meet them.
+The ends of IREF's tolerance (0.418 and 0.462 mA) were run at slow_cold on the extracted core
+(``make iref-ends``): S21 is 13.87 and 13.98 dB, S11 -9.62 and -9.77 dB, NF 2.06 dB, K 1.47 and
+1.48 and the supply rejection 36.4 and 36.6 dB.
+
+Note that the corners outside sign-off are not all met. With the lumped inductors and Q 10%
+high and the couplings and MIMs 10% low, S11 rises to -7.40 dB at slow_hot and -7.88 dB at
+slow_cold on the extracted core (``make crossings``). Every other binding row holds at every
+crossing, the worst being S21 of 10.40 dB and NF of 4.76 dB at slow_hot with the inductors,
+Q and MIMs low and the couplings high. The Crossings record holds every figure, and the design
+failures explain what is left.
 
 Electrical characteristics
 ==========================

@@ -120,9 +120,12 @@ Cases from the second check
    * - 13
      - The testbench's IREF drops at slow_cold and hides the headroom limit.
      - medium
-     - Every testbench trims the reference gate at its corner to 0.4 mA, and the post refuses
-       a run whose IREF is more than 1% off. IREF's tolerance is stated as 5%. At slow_cold
-       with 0.38 and 0.42 mA, S21 is 12.5 and 12.7 dB and S11 -10.1 and -10.3 dB.
+     - Every testbench trims the reference gate at its corner to the nominal IREF (0.44 mA
+       since the margin pass), and the post refuses a run whose IREF is more than 1% off.
+       IREF's tolerance is stated as 5%. At slow_cold on the extracted core with 0.418 and
+       0.462 mA (``make iref-ends`` on the retuned design), S21 is 13.87 and 13.98 dB, S11
+       -9.62 and -9.77 dB, NF 2.06 dB at both, K 1.47 and 1.48 and the supply rejection 36.4
+       and 36.6 dB.
      - every testbench's op check, ``tests/test_measure_post.py``, ``make iref-ends``
    * - 14
      - The diagram puts Cout outside RFOUT while the port table puts it inside, so a mixer
