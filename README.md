@@ -214,10 +214,11 @@ nominal (-9.06 dB) also misses the -9.5 dB that the margin pass aimed for, while
 specification. The crossing with the reference PMOS's gate held from VSS is covered by `psrr`
 at every corner, which holds the gate that way.
 
-The long records at typ on the extracted core: `make yield` met every limit in all 200 mismatch
-samples (S21 12.40 dB least), and `make linearity` gave an input 1 dB compression point of
--12.35 dBm and an IIP3 of -6.57 dBm at 6 GHz (see `doc/datasheet.rst`). The datasheet's plots and
-its characteristics table were written by the steps of `make datasheet` (its `signoff sim`, then
-`python3 -m measure.datasheet`), run one by one on the tree of that run, and `make views`
-writes the Touchstone views of the transistors and the model at each corner into
-`build/views/` (built, not committed).
+The long records at typ on the extracted core, rerun on the retuned design: `make yield` met
+every limit in all 200 mismatch samples (S21 13.81 dB least), and `make linearity` gave an
+input 1 dB compression point of -13.46 dBm and an IIP3 of -7.49 dBm at 6 GHz (see
+`doc/datasheet.rst`). The datasheet's plots, its characteristics table and the model's
+agreement table were written by the steps of `make datasheet` (its `signoff sim`, then
+`python3 -m measure.datasheet`) on the retuned design, the table from the CI run named under
+Results. `make views` writes the Touchstone views of the transistors and the model at each
+corner into `build/views/` (built, not committed).
