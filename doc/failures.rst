@@ -476,3 +476,17 @@ circuit's decay, so it depends on the step in the first 10 ns after the kick. St
 the response numerically. The pace still starts at the kick. The kick run ends 0.1 ns after the
 window and the tone run lasts 6 ns, which cut ``tran`` from 439 to 394 CPU-seconds at typ with
 the same figures.
+
+CI over its CPU budget from slow_cold's operating points
+---------------------------------------------------------
+
+With the mirror fault moved to the idle testbench, ``.ci/run`` in a fresh clone still took
+67.7 CPU-minutes (4,065 s of user and system time) against the budget of 55. A third of the
+excess came from slow_cold, where ``sp`` took 102 CPU-seconds against 19 at slow_hot. Every
+operating point of the reference trim there failed Newton once the nodesets were released,
+then spent most of its time in gmin stepping, which failed too, before source stepping found
+the point. Every testbench of ``signoff/lna.toml`` now runs with ``gminsteps=0``, so a failed
+Newton goes straight to source stepping. At slow_cold ``sp`` fell to 26 CPU-seconds, ``idle``
+from 95 to 40 and ``model`` from 163 to 84, with the same figures (S21 within 0.006 dB, the
+loop ratios and the model's figures equal to four digits), and typ and fast_cold did not slow
+down.
