@@ -481,8 +481,8 @@ CI over its CPU budget from slow_cold's operating points
 ---------------------------------------------------------
 
 With the mirror fault moved to the idle testbench, ``.ci/run`` in a fresh clone still took
-67.7 CPU-minutes (4,065 s of user and system time) against the budget of 55. A third of the
-excess came from slow_cold, where ``sp`` took 102 CPU-seconds against 19 at slow_hot. Every
+67.7 CPU-minutes (4,065 s of user and system time) against the budget of 55. At slow_cold
+``sp`` alone took 102 CPU-seconds against 19 at slow_hot. Every
 operating point of the reference trim there failed Newton once the nodesets were released,
 then spent most of its time in gmin stepping, which failed too, before source stepping found
 the point. Every testbench of ``signoff/lna.toml`` now runs with ``gminsteps=0``, so a failed
