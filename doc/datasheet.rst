@@ -162,9 +162,9 @@ Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit "Retune the lumped parts with IREF at 0.44 mA and T2 at
-k 0.85, so that the band edges and the match hold over the passives' spread (third attempt at
-the crossings)", which ended SIGNOFF PASS (every binding row met at the four corners and all three planted
+made in a fresh clone of the commit "Skip gmin stepping in every simulation of the amplifier,
+which failed at every slow_cold operating point before source stepping found it", which ended
+SIGNOFF PASS (every binding row met at the four corners and all three planted
 faults caught). The source column names what was simulated. The extracted core is Magic's
 capacitance extraction of the drawn core (M1, M2, MB, Rf and Cf), with the kit's RF
 transistors finger by finger, the lumped parts around it, and 20 fF on each route from the core
@@ -179,7 +179,8 @@ Typical curves
 The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out
 build/datasheet -j 4`` on the commit "Give the README the results of the sign-off run on the
 retuned design", on the extracted core at the four corners. That commit holds the circuit of
-the sign-off run above, and the figures of its runs equal those of the sign-off run. They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
+the sign-off run above, before gmin stepping was skipped, and the figures of its runs agree with
+those of the sign-off run within 0.003 dB (and 0.003 ps of group delay). They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
 datasheet`` runs both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
 limits.
 

@@ -399,6 +399,9 @@ not done, and row 31 gives the CI time measured since.
      - high
      - Hold CI to 55 CPU-minutes for the design as it stands. The ``mirror_ratio`` fault moves
        from ``tran`` to a short idle testbench, and ``tran`` keeps its fine step only as long
-       as the ringdown and the 6 GHz tone need.
+       as the ringdown and the 6 GHz tone need. Done, and not enough alone (67.7 CPU-minutes):
+       every testbench also skips gmin stepping, which failed at every slow_cold operating
+       point. ``.ci/run`` then took 48.4 CPU-minutes in a fresh clone, with ``tran`` at 341 to
+       383 s a corner.
      - ``/usr/bin/time`` of ``.ci/run`` on a fresh clone, whose user and system time together
        must stay within 55 minutes

@@ -48,14 +48,17 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 ## Results
 
 The table holds every row of the specification from the whole `signoff run signoff/lna.toml`
-that `.ci/run` made in a fresh clone of the commit "Retune the lumped parts with IREF at
-0.44 mA and T2 at k 0.85, so that the band edges and the match hold over the passives' spread
-(third attempt at the crossings)", which ended SIGNOFF PASS, with the typical corner and the
-worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes from the
+that `.ci/run` made in a fresh clone of the commit "Skip gmin stepping in every simulation of
+the amplifier, which failed at every slow_cold operating point before source stepping found
+it", which ended SIGNOFF PASS, with the typical corner and the worst of the four corners (typ,
+slow_hot, slow_cold, fast_cold). Every figure comes from the
 extracted layout of the core (Magic's capacitance extraction, with the kit's RF transistors
 finger by finger), with the lumped parts around it and 20 fF on each route from the core to a
 lumped part, except the model rows, which come from the Python model of that extracted core.
-The commits after it change documents, tests and the datasheet's scripts, not the circuit.
+The circuit is that of the commit "Retune the lumped parts with IREF at 0.44 mA and T2 at
+k 0.85, so that the band edges and the match hold over the passives' spread (third attempt at
+the crossings)", whose own CI run gave the same figures within 0.01 dB, except the ringdown,
+which reads the transient's numerical floor and moved by up to 0.2 dB.
 
 | Row | Limit | typ | Worst | Worst at |
 |---|---|---|---|---|
@@ -69,7 +72,7 @@ The commits after it change documents, tests and the datasheet's scripts, not th
 | Power, idle after power-up | at most 20 mW (typ only) | 17.28 mW | | |
 | 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 14.84 dB | | |
 | 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.84 dB | 12.58 dB | slow_hot |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | -103.1 dB | -93.4 dB | slow_cold |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | -103.1 dB | -93.5 dB | slow_cold |
 | S21 in 20 mismatch samples at typ | at least 10 dB | | 13.82 dB | sample 2 |
 | Model S21 at 6 GHz less the transistors' | within 1 dB | 0.05 dB | 0.05 dB | slow_hot |
 | Model S21 at 6 GHz (project row) | at least 10 dB | 14.92 dB | 12.67 dB | slow_hot |
@@ -170,10 +173,11 @@ once at the typical corner on the extracted core and ends with one table of ever
 test` builds the tables, runs the tests, draws the core and then runs `signoff run` on every
 configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
 second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
-`make setup` and `make test`. One run of
-`.ci/run` in a fresh clone with an empty HOME took 21 minutes (1261 s) on 8 cores, on the
-commit "Write what each Touchstone view holds, its corner, ports, netlist and generator, into
-its comment lines", with both configurations ending SIGNOFF PASS. `make iref-ends` runs the ends of IREF's tolerance at slow_cold. `make crossings` runs one
+`make setup` and `make test`. One run of `.ci/run` in a fresh clone with an empty HOME and
+PYTHONDONTWRITEBYTECODE unset, the run named under Results, took 48.4 CPU-minutes (2,883 s of
+user and 22 s of system time, from `/usr/bin/time`) and 9.1 minutes on 8 cores, with both
+configurations ending SIGNOFF PASS. Its `tran` runs took 341 to 383 s a corner (one thread
+each), about half of the total. `make iref-ends` runs the ends of IREF's tolerance at slow_cold. `make crossings` runs one
 `signoff sim` for each corner that CI leaves out and each bench (`make -j 2 crossings` runs two
 at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp stab"` narrows them), then writes
 `doc/crossings.rst` from the tables that signoff leaves in `build/crossings/`.
