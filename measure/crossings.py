@@ -1,14 +1,13 @@
 # Crossings record
 
 import argparse
-import csv
-import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .data import MeasureError, read_values_lines
 from .rst import limit_text, list_table
 
 REPO = Path(__file__).resolve().parents[1]
@@ -18,7 +17,6 @@ OUT = Path("build") / "crossings"
 BENCHES = ("tran", "sp", "stab", "noise", "psrr", "loop")
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # A row with no limit is measured, never met or missed.
 VERDICTS = ("met", "missed", "measured")
 NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
@@ -91,28 +89,12 @@ def read_markdown(path):
 
 
 def read_values(path):
-    if not path.is_file():
-        raise RecordError(f"{path.name} is missing in {path.parent}")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise RecordError(f"{path.name} does not begin with the header {','.join(VALUES_HEADER)}")
-
-    # one finite value a row
+    # one value a row, since a crossing is one corner
     values = {}
-    for number, cells in enumerate(lines[1:], start=2):
-        if len(cells) != len(VALUES_HEADER):
-            raise RecordError(f"{path.name} line {number} has {len(cells)} fields where the header has {len(VALUES_HEADER)}")
-        entry = dict(zip(VALUES_HEADER, cells))
-        try:
-            entry["value"] = float(entry["value"])
-        except ValueError:
-            raise RecordError(f"{path.name} line {number} holds '{entry['value']}', which is not a number") from None
-        if not math.isfinite(entry["value"]):
-            raise RecordError(f"{path.name} line {number} holds {entry['value']}")
-        if entry["row"] in values:
-            raise RecordError(f"{path.name} holds the row {entry['row']} twice")
-        values[entry["row"]] = entry
+    for number, name, where, value, unit, netlist in read_values_lines(path):
+        if name in values:
+            raise RecordError(f"{path.name} holds the row {name} twice")
+        values[name] = {"row": name, "where": where, "value": value, "unit": unit, "netlist": netlist}
     return values
 
 
@@ -153,7 +135,7 @@ def build_table(bench, crossing, rows, folder):
     try:
         shown = read_markdown(folder / "spec" / "table.md")
         values = read_values(folder / "spec" / "values.csv")
-    except RecordError as error:
+    except (RecordError, MeasureError) as error:
         return [Line(row["name"], row["figure"].split(".", 1)[1], "none", limit_text(row), f"failed: {error}",
                      failed=True) for row in rows]
 

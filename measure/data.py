@@ -1,5 +1,7 @@
 """Reader for ngspice wrdata files."""
 
+import csv
+import math
 import re
 from pathlib import Path
 
@@ -174,3 +176,34 @@ def one_netlist(netlists):
     if len(kinds) != 1:
         raise MeasureError(f"the runs used more than one netlist: {', '.join(kinds) or 'none read'}")
     return kinds[0]
+
+
+# signoff's values.csv
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_values_lines(path):
+    """The lines of signoff's values.csv as (line number, row, where, value, unit, netlist), each
+    value a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing in {path.parent}")
+    lines = []
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise MeasureError(f"{path.name} begins with {header} where it must begin with {','.join(VALUES_HEADER)}")
+        for number, words in enumerate(reader, start=2):
+            if len(words) != len(VALUES_HEADER):
+                raise MeasureError(f"{path.name} line {number} has {len(words)} fields where it must have {len(VALUES_HEADER)}")
+            name, where, text, unit, netlist = words
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path.name} line {number} holds '{text}' for {name}, which is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path.name} line {number} holds {text} for {name}")
+            lines.append((number, name, where, value, unit, netlist))
+    return lines

@@ -1,7 +1,6 @@
 # Datasheet plots and characteristics table
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -17,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .data import MeasureError, one_netlist, read_netlist, read_scalars, read_table  # noqa: E402
+from .data import MeasureError, one_netlist, read_netlist, read_scalars, read_table, read_values_lines  # noqa: E402
 from .rst import limit_text  # noqa: E402
 from .spectrum import db20, noise_factor, rejection_db, require_cover, rollett  # noqa: E402
 
@@ -468,7 +467,6 @@ class Line:
 
 NETLISTS = ("configured", "layout", "schematic")
 WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+))?")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 def read_values(path, config):
@@ -478,33 +476,19 @@ def read_values(path, config):
         raise MeasureError(f"{path.name} is missing in {shown(path.parent)}: run signoff run signoff/lna.toml first")
     rows = limits_of(config)
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != HEADER:
-            raise MeasureError(f"{path.name} begins with {header} where it must begin with {','.join(HEADER)}")
-        for number, words in enumerate(reader, start=2):
-            if len(words) != len(HEADER):
-                raise MeasureError(f"{path.name} line {number} has {len(words)} fields where it must have {len(HEADER)}")
-            name, where, text, unit, netlist = words
-            if name not in rows:
-                raise MeasureError(f"{path.name} line {number} names the row '{name}', which the configuration lacks")
-            match = WHERE.fullmatch(where)
-            if not match or match["corner"] not in config.corners:
-                raise MeasureError(f"{path.name} line {number} is at '{where}', which is no corner of the configuration")
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path.name} line {number} holds '{text}' for {name}, which is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path.name} line {number} holds {text} for {name}")
-            wanted = rows[name].get("unit", "")
-            if unit != wanted:
-                raise MeasureError(f"{path.name} line {number} gives {name} in '{unit}' where the row's unit is '{wanted}'")
-            if netlist not in NETLISTS:
-                raise MeasureError(f"{path.name} line {number} names the netlist '{netlist}'")
-            sample = int(match["sample"]) if match["sample"] else 0
-            values.setdefault(name, []).append(Value(match["corner"], sample, value, netlist))
+    for number, name, where, value, unit, netlist in read_values_lines(path):
+        if name not in rows:
+            raise MeasureError(f"{path.name} line {number} names the row '{name}', which the configuration lacks")
+        match = WHERE.fullmatch(where)
+        if not match or match["corner"] not in config.corners:
+            raise MeasureError(f"{path.name} line {number} is at '{where}', which is no corner of the configuration")
+        wanted = rows[name].get("unit", "")
+        if unit != wanted:
+            raise MeasureError(f"{path.name} line {number} gives {name} in '{unit}' where the row's unit is '{wanted}'")
+        if netlist not in NETLISTS:
+            raise MeasureError(f"{path.name} line {number} names the netlist '{netlist}'")
+        sample = int(match["sample"]) if match["sample"] else 0
+        values.setdefault(name, []).append(Value(match["corner"], sample, value, netlist))
     return values
 
 
