@@ -371,10 +371,11 @@ def agreement(run, corners):
         _, model_s = read_touchstone(runs[corner] / "model.s2p")
         delay = group_delay(frequency, model_s[:, 1, 0]) * 1e12
         at = lambda hertz: float(delay[np.argmin(np.abs(frequency - hertz))])
+        s21_db = db20(transistors[:, 1, 0], frequency, "S21")
         rows.append({
             "corner": corner,
-            "s21_band_db": largest_gap(model_frequency, model["s21_db"], db20(transistors[:, 1, 0], frequency, "S21"), frequency, *BAND),
-            "s21_db": largest_gap(model_frequency, model["s21_db"], db20(transistors[:, 1, 0], frequency, "S21"), frequency, 0.5e9, 20e9),
+            "s21_band_db": largest_gap(model_frequency, model["s21_db"], s21_db, frequency, *BAND),
+            "s21_db": largest_gap(model_frequency, model["s21_db"], s21_db, frequency, 0.5e9, 20e9),
             "s11_db": largest_gap(model_frequency, model["s11_db"], db20(transistors[:, 0, 0], frequency, "S11"), frequency, 0.5e9, 20e9),
             "nf_db": largest_gap(model_frequency, model["nf_db"], nf_db, noise_frequency, BAND[0], BAND[1]),
             "k_model": float(model["k"].min()),
