@@ -97,8 +97,9 @@ least 1.2 and the power at typ at most 18 mW, but S11 reaches -9.06 dB at slow_h
 5 GHz), against the -9.5 dB aimed for. The specification's -8 dB is met there.
 
 The idle_power row reads the settled supply of the `idle` testbench, which is tran's power-up
-alone, so the mirror_ratio fault (MB with two fingers) reruns a bench of about half a minute of
-CPU time at typ in place of tran.
+alone, so the mirror_ratio fault (MB with two fingers) reruns a bench of 33 CPU-seconds at typ
+(`signoff sim signoff/lna.toml idle --corner typ`, extracted core, before gmin stepping was
+skipped) in place of tran. In the CI run named under Results the fault read 24.68 mW there.
 
 ## Layout
 
@@ -148,11 +149,12 @@ sections 2.13 and 2.14).
 
 `signoff run signoff/lna_core.toml` checks the core alone: DRC in the kit's KLayout deck, LVS
 with Magic and netgen, capacitance extraction, and its transconductance into 50 ohm at 6 GHz
-(`bench/core.sp`, at least 60 mS at every corner). Its `signoff run` ends SIGNOFF PASS,
-with a core of 229 by 52 um (11,987 um² of area, Magic's `lna_core.area_um2`), 182 fF of
-extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of 64.3 mS at
-slow_hot and 80.2 mS at typ (extracted). The planted source-strap fault fails its LVS. In the
-same extraction (`signoff extract signoff/lna_core.toml lna_core`) the wiring holds 40.6 fF on
+(`bench/core.sp`, at least 60 mS at every corner). In the CI run named under Results it ended
+SIGNOFF PASS, with a core of 229 by 52 um (11,987 um² of area, Magic's `lna_core.area_um2`),
+182 fF of extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of
+65.7 mS at slow_hot and 83.9 mS at typ (extracted, with IREF at 0.44 mA). The planted
+source-strap fault fails its LVS. In the extraction of the same layout (`signoff extract
+signoff/lna_core.toml lna_core`) the wiring holds 40.6 fF on
 G, 55.2 fF on X, 18.7 fF on D and 39.0 fF on BIAS, 3.8 fF of it between D and X.
 
 ## Tools
