@@ -1,6 +1,6 @@
 * SPANLO core devices
 
-.subckt lna_core G BIAS X D IREF VDD VSS
+.subckt lna_core G BIAS X D IREF EN ENB FAST FASTB VDD VSS
 
 * Split M1 and M2 into instances of 8 or 9 fingers. The kit's RF model adds a fixed 40 ohm
 * gate resistance to every instance whatever its finger count, which as one instance would add
@@ -33,9 +33,22 @@ XM2G D VDD X VSS sg13_lv_nmos w=26.24u l=0.13u ng=8 rfmode=1
 XM2H D VDD X VSS sg13_lv_nmos w=26.24u l=0.13u ng=8 rfmode=1
 
 * mirror, three of M1's fingers: 1:36 by area, 1:30 in current with M1's lower drain voltage
-XMB IREF IREF VSS VSS sg13_lv_nmos w=6.54u l=0.13u ng=3
+XMB MG MG VSS VSS sg13_lv_nmos w=6.54u l=0.13u ng=3
 
 * bias filter, 408 kohm with 10 pF: 4.1 us at typ, 3.2 us at fast_cold
-XRF IREF BIAS VSS rhigh w=0.5u l=150u
+XRF MG BIAS VSS rhigh w=0.5u l=150u
 XCF BIAS VSS cap_cmim w=81.65u l=81.65u
+
+* Switch IREF with a PMOS because the mirror gate sits near 0.78 V at slow_cold, too high for an
+* NMOS pass gate at 1.08 V. 20 um keeps its drop near 50 mV, so the reference stays saturated.
+XSI MG ENB IREF VDD sg13_lv_pmos w=20u l=0.13u ng=4
+
+* sleep pull-downs, long so that their leakage at BIAS stays far below Rf's current
+XPM MG ENB VSS VSS sg13_lv_nmos w=1u l=0.5u
+XPB BIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u
+
+* fast start across Rf: about 2 kohm with Cf charges BIAS in tens of ns, and its charge on
+* 10 pF is about 0.05 mV
+XTN MG FAST BIAS VSS sg13_lv_nmos w=2u l=0.13u
+XTP MG FASTB BIAS VDD sg13_lv_pmos w=4u l=0.13u
 .ends lna_core
