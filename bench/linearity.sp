@@ -4,10 +4,14 @@ SPANLO compression and intermodulation at 6 GHz
 .include ip/transformer.sp
 .include ip/notch.sp
 .include ip/lna_core.sp
+.include ip/ctrl_driver.sp
+.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
 .include bench/reference.sp
+.include bench/controls.sp
+.include bench/trim.sp
 
 .options method=gear reltol=1e-4
 
@@ -24,6 +28,7 @@ SPANLO compression and intermodulation at 6 GHz
 .param vtone={sqrt(8*rsource*1e-3*pow(10, pin/10))}
 .csparam irefnom=irefnom
 .csparam supply=vdd
+.csparam trimstart=0.75
 .csparam rsource=rsource
 .csparam rload=rload
 .csparam pin=pin
@@ -41,7 +46,8 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
@@ -62,31 +68,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(viref) i(vdd) v(mixd) v(vss)
-
-* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
-* every op starts close to the bias. An op far from it can take a minute on the extracted core.
-let previous = 0.70
-let middle = 0.75
-let previous_error = 0
-let error = 0
-let next = 0
-alter @v.xref.vset[dc] = $&previous
-op
-let previous_error = i(viref) - irefnom
-destroy
-repeat 8
-  alter @v.xref.vset[dc] = $&middle
-  op
-  let error = i(viref) - irefnom
-  destroy
-  if abs(error - previous_error) > 1e-12
-    let next = middle - error*(middle - previous)/(error - previous_error)
-    let previous = middle
-    let previous_error = error
-    let middle = max(0.2, min(next, supply - 0.1))
-  end
-end
-alter @v.xref.vset[dc] = $&middle
 
 * idle operating point
 op

@@ -4,13 +4,19 @@ SPANLO transformer loops, double injection
 .include ip/transformer.sp
 .include ip/notch.sp
 .include ip/lna_core.sp
+.include ip/ctrl_driver.sp
+.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
 .include bench/reference.sp
+.include bench/controls.sp
+.include bench/trim.sp
 
 .csparam irefnom=irefnom
 .csparam supply=vdd
+.csparam trimstart=0.75
+.csparam dvddlevel=dvdd
 
 * supply, package and reference
 VDD VDDB 0 {vdd}
@@ -19,7 +25,8 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier with both loops open, and mixer input
-XDUT RFIN RFOUT IREF VDD VSS S1 G S2 X lna_open
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS S1 G S2 X lna_open
+XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
@@ -48,30 +55,6 @@ set wr_singlescale
 set wr_vecnames
 save i(viref) v(s1) v(g) v(s2) v(x) i(va1) i(vinj1) i(va2) i(vinj2)
 
-* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
-* every op starts close to the bias. An op far from it can take a minute on the extracted core.
-let previous = 0.70
-let middle = 0.75
-let previous_error = 0
-let error = 0
-let next = 0
-alter @v.xref.vset[dc] = $&previous
-op
-let previous_error = i(viref) - irefnom
-destroy
-repeat 8
-  alter @v.xref.vset[dc] = $&middle
-  op
-  let error = i(viref) - irefnom
-  destroy
-  if abs(error - previous_error) > 1e-12
-    let next = middle - error*(middle - previous)/(error - previous_error)
-    let previous = middle
-    let previous_error = error
-    let middle = max(0.2, min(next, supply - 0.1))
-  end
-end
-alter @v.xref.vset[dc] = $&middle
 op
 let iref = i(viref)
 let iref_target = irefnom
@@ -103,5 +86,30 @@ let t2_vb = ac3.v(x)
 let t2_ia = ac4.i(va2)
 let t2_ib = -ac4.i(vinj2)
 wrdata loop.dat t1_va t1_vb t1_ia t1_ib t2_va t2_vb t2_ia t2_ib
+
+* the same four runs in low gain, plots ac5 to ac8
+alter @iinj2[acmag] = 0
+alter @v.xctl.vlg[dc] = $&dvddlevel
+op
+alter @vinj1[acmag] = 1
+ac lin 781 0.5g 20g
+alter @vinj1[acmag] = 0
+alter @iinj1[acmag] = 1
+ac lin 781 0.5g 20g
+alter @iinj1[acmag] = 0
+alter @vinj2[acmag] = 1
+ac lin 781 0.5g 20g
+alter @vinj2[acmag] = 0
+alter @iinj2[acmag] = 1
+ac lin 781 0.5g 20g
+let t1_va = ac5.v(s1)
+let t1_vb = ac5.v(g)
+let t1_ia = ac6.i(va1)
+let t1_ib = -ac6.i(vinj1)
+let t2_va = ac7.v(s2)
+let t2_vb = ac7.v(x)
+let t2_ia = ac8.i(va2)
+let t2_ib = -ac8.i(vinj2)
+wrdata loop_lg.dat t1_va t1_vb t1_ia t1_ib t2_va t2_vb t2_ia t2_ib
 .endc
 .end

@@ -4,12 +4,18 @@ SPANLO stability, amplifier alone
 .include ip/transformer.sp
 .include ip/notch.sp
 .include ip/lna_core.sp
+.include ip/ctrl_driver.sp
+.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/reference.sp
+.include bench/controls.sp
+.include bench/trim.sp
 
 .csparam irefnom=irefnom
 .csparam supply=vdd
+.csparam trimstart=0.75
+.csparam dvddlevel=dvdd
 
 * supply, package and reference
 VDD VDDB 0 {vdd}
@@ -18,7 +24,8 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier
-XDUT RFIN RFOUT IREF VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
@@ -33,30 +40,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
-* every op starts close to the bias. An op far from it can take a minute on the extracted core.
-let previous = 0.70
-let middle = 0.75
-let previous_error = 0
-let error = 0
-let next = 0
-alter @v.xref.vset[dc] = $&previous
-op
-let previous_error = i(viref) - irefnom
-destroy
-repeat 8
-  alter @v.xref.vset[dc] = $&middle
-  op
-  let error = i(viref) - irefnom
-  destroy
-  if abs(error - previous_error) > 1e-12
-    let next = middle - error*(middle - previous)/(error - previous_error)
-    let previous = middle
-    let previous_error = error
-    let middle = max(0.2, min(next, supply - 0.1))
-  end
-end
-alter @v.xref.vset[dc] = $&middle
 op
 let iref = i(viref)
 let iref_target = irefnom
@@ -69,5 +52,16 @@ let s21 = S_2_1
 let s12 = S_1_2
 let s22 = S_2_2
 wrdata stab.dat s11 s21 s12 s22
+destroy
+
+* low gain
+alter @v.xctl.vlg[dc] = $&dvddlevel
+op
+sp lin 781 0.5g 20g
+let s11 = S_1_1
+let s21 = S_2_1
+let s12 = S_1_2
+let s22 = S_2_2
+wrdata stab_lg.dat s11 s21 s12 s22
 .endc
 .end

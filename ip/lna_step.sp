@@ -6,8 +6,10 @@
 XCS OUT A cap_cmim w=81.65u l=81.65u
 
 * series rppd, the part of the shunt that does not move with the corner
-XRS A B VSS rppd w=20u l=0.5u
+XRS A B VSS rppd w=24u l=0.3u
 
-* switch, 60 um: about 6 ohm at typ and three times that at slow_hot
-XSW B LG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12
+* Size the switch with the rppd for a step near 10 dB across the corners. Its on-resistance
+* moves about threefold from fast_cold to slow_hot, and its drain junction costs high gain
+* about 0.1 dB at 8 GHz for every 20 um.
+XSW B LG VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
 .ends lna_step

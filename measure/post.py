@@ -66,30 +66,43 @@ def sp(folder):
     ]
 
 
-def stab(folder):
-    operating_point(folder, "stab")
-    table = sweep(folder, "stab", "stab.dat", complex=SPARAMETERS)
+def stability(folder, name):
+    table = sweep(folder, "stab", name, complex=SPARAMETERS)
     frequency = table["frequency"]
-    require_cover(frequency, 0.5e9, 20e9, "stab.dat")
+    require_cover(frequency, 0.5e9, 20e9, name)
 
     inside = band(frequency, 0.5e9, 20e9)
-    k, delta = rollett(*(table[name][inside] for name in ("s11", "s21", "s12", "s22")))
-    note("stab", f"least K at {hertz(frequency[inside][np.argmin(k)])}")
-    return [("k_min", float(k.min())), ("delta_max", float(delta.max()))]
+    k, delta = rollett(*(table[vector][inside] for vector in SPARAMETERS))
+    note("stab", f"{name}: least K at {hertz(frequency[inside][np.argmin(k)])}")
+    return float(k.min()), float(delta.max())
+
+
+def stab(folder):
+    operating_point(folder, "stab")
+    k_min, delta_max = stability(folder, "stab.dat")
+    lg_k_min, lg_delta_max = stability(folder, "stab_lg.dat")
+    return [("k_min", k_min), ("delta_max", delta_max), ("lg_k_min", lg_k_min), ("lg_delta_max", lg_delta_max)]
+
+
+def noise_figure(folder, name, rsource):
+    table = sweep(folder, "noise", name, real=("inoise_spectrum",))
+    frequency = table["frequency"]
+    require_cover(frequency, 3.5e9, 8e9, name)
+
+    inside = band(frequency, 3.5e9, 8e9)
+    factor = noise_factor(table["inoise_spectrum"][inside], rsource)
+    if (factor < 1).any():
+        at = frequency[inside][np.argmax(factor < 1)]
+        raise MeasureError(f"{name}: the noise factor is below 1 at {hertz(at)}, less noise than the source alone")
+    return float(10 * np.log10(factor.max()))
 
 
 def noise(folder):
     op = operating_point(folder, "noise", ("rsource",))
-    table = sweep(folder, "noise", "noise.dat", real=("inoise_spectrum",))
-    frequency = table["frequency"]
-    require_cover(frequency, 3.5e9, 8e9, "noise.dat")
-
-    inside = band(frequency, 3.5e9, 8e9)
-    factor = noise_factor(table["inoise_spectrum"][inside], op["rsource"])
-    if (factor < 1).any():
-        at = frequency[inside][np.argmax(factor < 1)]
-        raise MeasureError(f"the noise factor is below 1 at {hertz(at)}, less noise than the source alone")
-    return [("nf_max_db", float(10 * np.log10(factor.max())))]
+    return [
+        ("nf_max_db", noise_figure(folder, "noise.dat", op["rsource"])),
+        ("lg_nf_max_db", noise_figure(folder, "noise_lg.dat", op["rsource"])),
+    ]
 
 
 def psrr(folder):
@@ -161,11 +174,10 @@ def tran(folder):
     ]
 
 
-def loop(folder):
-    operating_point(folder, "loop")
-    table = sweep(folder, "loop", "loop.dat", complex=LOOP_VECTORS)
+def loop_gains(folder, name):
+    table = sweep(folder, "loop", name, complex=LOOP_VECTORS)
     frequency = table["frequency"]
-    require_cover(frequency, 0.5e9, 20e9, "loop.dat")
+    require_cover(frequency, 0.5e9, 20e9, name)
 
     # return ratio of each loop over the band
     inside = band(frequency, 0.5e9, 20e9)
@@ -175,16 +187,53 @@ def loop(folder):
         try:
             ratios[number] = return_ratio(*sides)
         except MeasureError as error:
-            raise MeasureError(f"loop {number}: {error}") from None
+            raise MeasureError(f"{name}, loop {number}: {error}") from None
 
     gain = gain_at_phase_crossing(frequency[inside], ratios[1])
     if gain is None:
-        note("loop", "T1 does not cross 180 degrees, so the loop stayed degenerative from 0.5 to 20 GHz")
+        note("loop", f"{name}: T1 does not cross 180 degrees, so the loop stayed degenerative from 0.5 to 20 GHz")
         gain = 0.0
-    return [("t1_gain_at_zero_phase", gain), ("t2_gain_max", float(np.abs(ratios[2]).max()))]
+    return gain, float(np.abs(ratios[2]).max())
 
 
-BENCHES = {"sp": sp, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "tran": tran, "loop": loop}
+def loop(folder):
+    operating_point(folder, "loop")
+    t1, t2 = loop_gains(folder, "loop.dat")
+    lg_t1, lg_t2 = loop_gains(folder, "loop_lg.dat")
+    return [("t1_gain_at_zero_phase", t1), ("t2_gain_max", t2), ("lg_t1", lg_t1), ("lg_t2", lg_t2)]
+
+
+def gain_step(folder):
+    operating_point(folder, "lg")
+    tables = {}
+    for mode in ("hg", "lg", "sleep"):
+        name = f"sp_{mode}.dat"
+        tables[mode] = sweep(folder, "lg", name, complex=("s11", "s21"))
+        require_cover(tables[mode]["frequency"], 3.5e9, 8e9, name)
+        if len(tables[mode]["frequency"]) != len(tables["hg"]["frequency"]) or not np.allclose(
+            tables[mode]["frequency"], tables["hg"]["frequency"]
+        ):
+            raise MeasureError(f"{name} is not on the grid of sp_hg.dat")
+    frequency = tables["hg"]["frequency"]
+    inside = band(frequency, 3.5e9, 8e9)
+
+    # step from the high-gain S21, and the match and isolation in the other modes
+    s21_db = {mode: db20(table["s21"], frequency, f"S21 in {mode}")[inside] for mode, table in tables.items()}
+    step = s21_db["hg"] - s21_db["lg"]
+    lg_s11_db = db20(tables["lg"]["s11"], frequency, "S11 in lg")[inside]
+    asleep = read_scalars(folder / "op_sleep.dat", ("iref", "vbias"))
+    note("lg", f"asleep, IREF {asleep['iref'] * 1e9:.4g} nA and BIAS {asleep['vbias'] * 1e3:.4g} mV")
+    return [
+        ("lg_step_min_db", float(step.min())),
+        ("lg_step_max_db", float(step.max())),
+        ("lg_s11_max_db", float(lg_s11_db.max())),
+        ("off_s21_max_db", float(s21_db["sleep"].max())),
+    ]
+
+
+BENCHES = {
+    "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "tran": tran, "loop": loop,
+}
 
 
 def main(arguments):
