@@ -10,11 +10,13 @@ import numpy as np
 from .data import MeasureError, read_scalars, read_table
 from .loop import gain_at_phase_crossing, return_ratio
 from .spectrum import at_frequency, band, db20, hertz, noise_factor, rejection_db, require_cover, rollett
-from .transient import drift, kick_response, settle_time, settled, tone_amplitude, transducer_gain_db
+from .transient import drift, kick_response, mean_over, settle_time, settled, tone_amplitude, transducer_gain_db, window
 
 SPARAMETERS = ("s11", "s21", "s12", "s22")
 LOOP_VECTORS = tuple(f"t{loop}_{side}" for loop in (1, 2) for side in ("va", "vb", "ia", "ib"))
 ROUNDING = 1e-8
+SLEEP_READ_S = 5e-6
+SLEEP_WINDOW_S = 0.5e-6
 
 
 def note(bench, text):
@@ -153,6 +155,46 @@ def idle(folder):
     ]
 
 
+def wake(folder):
+    op = operating_point(folder, "wake", ("isupply", "tsleep", "twake", "tfast", "tdead"))
+    table = read_table(folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
+    time = table["time"]
+    note("wake", f"wake.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")
+    awake, tsleep, twake, tdead = op["isupply"], op["tsleep"], op["twake"], op["tdead"]
+    if not awake > 0:
+        raise MeasureError(f"the awake op draws {awake * 1e3:.4g} mA, where it must be drawn from the supply")
+    if not (0 < tsleep and tsleep + SLEEP_READ_S + SLEEP_WINDOW_S <= twake < tdead and tdead + SLEEP_READ_S <= time[-1]):
+        raise MeasureError(
+            f"the events at {tsleep * 1e6:.4g}, {twake * 1e6:.4g} and {tdead * 1e6:.4g} us leave no "
+            f"{SLEEP_READ_S * 1e6:.4g} us of sleep before each reading in a {time[-1] * 1e6:.4g} us run"
+        )
+    total = table["isupply"] + table["idvdd"]
+
+    # A false operating point stops the bench, as in tran.
+    before = mean_over(time, table["isupply"], tsleep / 2, tsleep)
+    if not agrees(before, awake):
+        raise MeasureError(f"the awake op draws {awake * 1e3:.5g} mA where the run draws {before * 1e3:.5g} mA before sleep")
+
+    # sleep current from both supplies, at least 5 us into sleep
+    sleep = mean_over(time, total, twake - SLEEP_WINDOW_S, twake)
+    dead = mean_over(time, total, time[-1] - SLEEP_WINDOW_S, time[-1])
+
+    # supply current back within 1% of the awake op
+    inside = window(time, twake, tdead)
+    wake_s = settle_time(time[inside], table["isupply"][inside], awake) - twake
+
+    # IREF's pin against the supply while the reference feeds the open switch
+    asleep = ((time >= tsleep) & (time <= twake)) | (time >= tdead)
+    above = float((table["viref"] - table["vsupply"])[asleep].max())
+    note("wake", f"awake {awake * 1e3:.5g} mA, asleep {sleep * 1e6:.4g} uA, awake again after {wake_s * 1e6:.4g} us")
+    return [
+        ("sleep_ua", sleep * 1e6),
+        ("wake_us", wake_s * 1e6),
+        ("dead_dvdd_ua", dead * 1e6),
+        ("iref_above_vdd_mv", above * 1e3),
+    ]
+
+
 def tran(folder):
     op = operating_point(folder, "tran", ("isupply", "tkick", "vtone", "ftone", "rsource", "rload"))
     isupply, vsupply, settle_us = settled_supply(folder, "tran", op)
@@ -232,7 +274,8 @@ def gain_step(folder):
 
 
 BENCHES = {
-    "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "tran": tran, "loop": loop,
+    "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "wake": wake, "tran": tran,
+    "loop": loop,
 }
 
 

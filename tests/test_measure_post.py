@@ -151,19 +151,70 @@ def complex_sweep(folder, name, low, high, vectors, values):
     write_table(folder / name, "frequency", columns)
 
 
+def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0):
+    """Awake at 10 mA, asleep from 1 us, awake again from 7 us with a first-order rise of time
+    constant tau towards final times the op, and asleep from 11 us without DVDD."""
+    time = np.concatenate((np.linspace(0, 7e-6, 701), 7e-6 + np.geomspace(1e-10, 4e-6, 2000), np.linspace(11.01e-6, 17e-6, 600)))
+    isupply = np.full(len(time), awake)
+    isupply[(time > 1e-6) & (time <= 7e-6)] = 0.5e-6
+    rising = (time > 7e-6) & (time <= 11e-6)
+    isupply[rising] = awake * final * (1 - np.exp(-(time[rising] - 7e-6) / tau))
+    isupply[time > 11e-6] = 0.3e-6
+    idvdd = np.full(len(time), 2e-9)
+    vsupply = np.where(isupply > 1e-3, 1.19, 1.2)
+    viref = np.where(isupply > 1e-3, 0.8, 1.2)
+    viref[np.argmin(np.abs(time - 3e-6))] = 1.2 + above
+    write_table(folder / "wake.dat", "time", {"time": time, "isupply": isupply, "idvdd": idvdd, "viref": viref,
+                                              "vsupply": vsupply, "vbias": np.where(isupply > 1e-3, 0.7, 0.0)})
+    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": awake, "tsleep": 1e-6,
+                                      "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+
+
+def gain_step_run(folder, swap=False):
+    """High gain 12.04 dB, a step from 9 dB at 3.5 GHz to 11 dB at 8 GHz and 20 dB outside the
+    band, low-gain S11 of -20 dB inside and -1 dB outside, and asleep S21 of -26 dB with one
+    in-band point at -20 dB."""
+    frequency = np.linspace(2e9, 11e9, 181)
+    inside = (frequency >= 3.5e9) & (frequency <= 8e9)
+    step = np.where(inside, 9 + 2 * (frequency - 3.5e9) / 4.5e9, 20.0)
+    high = np.full(len(frequency), 4.0 + 0j)
+    low = 4.0 * 10 ** (-step / 20) + 0j
+    if swap:
+        high, low = low, high
+    lg_s11 = np.where(inside, 0.1, 0.89) + 0j
+    sleep_s21 = np.where(inside, 0.05, 0.5) + 0j
+    sleep_s21[np.argmin(np.abs(frequency - 5e9))] = 0.1
+    flat = np.full(len(frequency), 0.2 + 0j)
+    write_table(folder / "sp_hg.dat", "frequency", {"frequency": frequency, "s11": flat, "s21": high})
+    write_table(folder / "sp_lg.dat", "frequency", {"frequency": frequency, "s11": lg_s11, "s21": low})
+    write_table(folder / "sp_sleep.dat", "frequency", {"frequency": frequency, "s11": flat, "s21": sleep_s21})
+    write_scalars(folder / "op_sleep.dat", {"iref": 1e-9, "vbias": 1e-6})
+    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4})
+
+
 def build_bench(folder, bench):
     op = {"iref": 4e-4, "iref_target": 4e-4}
+    if bench == "lg":
+        gain_step_run(folder)
+        return sorted(path.name for path in folder.iterdir())
+    if bench == "wake":
+        wake_run(folder)
+        return sorted(path.name for path in folder.iterdir())
     if bench in ("sp", "stab"):
         complex_sweep(folder, f"{bench}.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 4, 0.01, 0.3))
+    if bench == "stab":
+        complex_sweep(folder, "stab_lg.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 1.2, 0.01, 0.1))
     elif bench == "noise":
         frequency = np.linspace(3e9, 9e9, 41)
         write_table(folder / "noise.dat", "frequency", {"frequency": frequency, "inoise_spectrum": np.full(41, 1.6e-9)})
+        write_table(folder / "noise_lg.dat", "frequency", {"frequency": frequency, "inoise_spectrum": np.full(41, 2.4e-9)})
         op["rsource"] = 50.0
     elif bench == "psrr":
         complex_sweep(folder, "psrr.dat", 0.5e6, 200e6, ("vgate", "vsupply"), (0.01, 1))
     elif bench == "loop":
         complex_sweep(folder, "loop.dat", 0.5e9, 20e9, post.LOOP_VECTORS, (-3, 1, -3, 1) * 2)
-    else:
+        complex_sweep(folder, "loop_lg.dat", 0.5e9, 20e9, post.LOOP_VECTORS, (-4, 1, -4, 1) * 2)
+    elif bench in ("idle", "tran"):
         time = np.linspace(0, 20e-6, 2001)
         write_table(folder / "powerup.dat", "time",
                     {"time": time, "isupply": np.full(2001, 5e-3), "vsupply": np.full(2001, 1.2),
@@ -184,7 +235,7 @@ def build_bench(folder, bench):
 def garble(path, damage):
     lines = path.read_text().splitlines()
     if damage == "short":
-        lines = lines[:1] if path.name == "op.dat" else lines[:2]
+        lines = lines[:1] if path.name.startswith("op") else lines[:2]
     else:
         row = min(3, len(lines) - 1)
         words = lines[row].split()
@@ -217,3 +268,87 @@ def test_every_file_removed_or_garbled_fails(tmp_path, monkeypatch, capsys, benc
             status, out, error = run_main(monkeypatch, capsys, tmp_path, bench)
             assert (status, out) == (1, ""), f"{name} {damage}"
             assert re.search(REASONS[damage], error), f"{name} {damage}: {error}"
+
+
+# low gain, sleep and wake
+
+def figures(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gain_step_is_high_gain_less_low_gain_inside_the_band(tmp_path, monkeypatch, capsys, swap):
+    gain_step_run(tmp_path, swap)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "lg")
+    assert status == 0, error
+    values = figures(out)
+    sign = -1 if swap else 1
+    assert sorted((values["lg_step_min_db"], values["lg_step_max_db"])) == pytest.approx(sorted((9 * sign, 11 * sign)), abs=1e-6)
+    if not swap:
+        assert values["lg_s11_max_db"] == pytest.approx(-20, abs=1e-6)
+    assert values["off_s21_max_db"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_gain_step_on_another_grid_fails(tmp_path, monkeypatch, capsys):
+    gain_step_run(tmp_path)
+    table = (tmp_path / "sp_lg.dat").read_text().splitlines()
+    (tmp_path / "sp_lg.dat").write_text("\n".join(table[:-5]) + "\n")
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "lg")
+    assert (status, out) == (1, "")
+    assert "not on the grid of sp_hg.dat" in error
+
+
+def test_low_gain_figures_come_from_the_low_gain_files(tmp_path, monkeypatch, capsys):
+    for bench in ("stab", "noise", "loop"):
+        build_bench(tmp_path, bench)
+        status, out, error = run_main(monkeypatch, capsys, tmp_path, bench)
+        assert status == 0, error
+        values = figures(out)
+        if bench == "stab":
+            assert values["lg_k_min"] != pytest.approx(values["k_min"])
+        elif bench == "noise":
+            # 2.4e-9 V/sqrt(Hz) over the 50 ohm source's 0.8949e-9 is 8.57 dB
+            assert values["lg_nf_max_db"] == pytest.approx(20 * np.log10(2.4e-9 / np.sqrt(4 * 1.380649e-23 * 290 * 50)), abs=1e-3)
+            assert values["nf_max_db"] < values["lg_nf_max_db"]
+        else:
+            assert values["lg_t2"] != pytest.approx(values["t2_gain_max"])
+
+
+def test_wake_figures(tmp_path, monkeypatch, capsys):
+    wake_run(tmp_path)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert status == 0, error
+    values = figures(out)
+    assert values["sleep_ua"] == pytest.approx(0.502, rel=1e-6)
+    assert values["dead_dvdd_ua"] == pytest.approx(0.302, rel=1e-6)
+    assert values["wake_us"] == pytest.approx(0.1 * np.log(100), rel=2e-3)
+    assert values["iref_above_vdd_mv"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau, final, reason", [
+    (2e-6, 1.0, "still 1% away"),
+    (0.1e-6, 0.97, "still 1% away"),
+])
+def test_wake_that_never_settles_fails(tmp_path, monkeypatch, capsys, tau, final, reason):
+    wake_run(tmp_path, tau=tau, final=final)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert (status, out) == (1, "")
+    assert reason in error
+
+
+def test_wake_against_a_false_operating_point_fails(tmp_path, monkeypatch, capsys):
+    wake_run(tmp_path)
+    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10.2e-3, "tsleep": 1e-6,
+                                        "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert (status, out) == (1, "")
+    assert "before sleep" in error
+
+
+def test_wake_read_too_soon_after_sleep_fails(tmp_path, monkeypatch, capsys):
+    wake_run(tmp_path)
+    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "tsleep": 3e-6,
+                                        "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert (status, out) == (1, "")
+    assert "leave no 5 us of sleep" in error
