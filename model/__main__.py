@@ -13,12 +13,14 @@ from .amplifier import Block, build, kit_parts, read_design
 from .blocks import (
     CORE_PORTS,
     MIXER_PORTS,
+    STEP_PORTS,
     SimulationError,
     note,
     setting_from_environment,
     simulate_core,
     simulate_kit_parts,
     simulate_mixer,
+    simulate_step,
     simulate_whole,
     write_spiceinit,
 )
@@ -93,18 +95,21 @@ def main():
     same_grid("core", core_frequency, frequency)
     mixer_op, mixer_frequency, mixer_admittance, mixer_noise = simulate_mixer(setting, bias)
     same_grid("mixer", mixer_frequency, frequency)
+    step_frequency, step_admittance, step_noise = simulate_step(setting)
+    same_grid("gain step", step_frequency, frequency)
     core = Block(CORE_PORTS, core_admittance, core_noise)
     mixer = Block(MIXER_PORTS, mixer_admittance, mixer_noise)
+    step = Block(STEP_PORTS, step_admittance, step_noise)
     note(f"core drain current {core_op['i_d'] * 1e3:.4f} mA, X port {core_op['i_x'] * 1e6:.2f} uA; mixer drain {mixer_op['i_drain'] * 1e3:.4f} mA")
 
     # gain and noise into the mixer
-    network, ports = build(gain_design, frequency, setting.temp, kit, core, mixer)
+    network, ports = build(gain_design, frequency, setting.temp, kit, core, mixer, step)
     model = network.sparameters(ports)
     factor = network.noise_factor(*ports)
 
     # stability of the amplifier alone
     stability_design = read_design(root, STABILITY_BENCH, setting.header)
-    alone, alone_ports = build(stability_design, frequency, setting.temp, kit, core, mixer)
+    alone, alone_ports = build(stability_design, frequency, setting.temp, kit, core, mixer, step)
     alone_s = alone.sparameters(alone_ports)
     k, delta = rollett(alone_s[:, 0, 0], alone_s[:, 1, 0], alone_s[:, 0, 1], alone_s[:, 1, 1])
 

@@ -21,16 +21,21 @@ DESIGN_FILES = (
     "ip/transformer.sp",
     "ip/notch.sp",
     "ip/lna_core.sp",
+    "ip/ctrl_driver.sp",
+    "ip/lna_step.sp",
     "ip/lna.sp",
     "bench/package.sp",
     "bench/mixer_input.sp",
     "bench/reference.sp",
+    "bench/controls.sp",
 )
 KIT_PARTS = ("cap_cmim", "rppd")
 HIERARCHY = ("lna", "lna_open", "notch", "package")
 
-# The reference is a current source, open at RF, and the core block takes IREF itself.
-LEFT_OUT = {"reference_vdd"}
+# The reference is a current source, open at RF, and the core block takes IREF itself. The
+# control levels and their drivers only hold the switches' gates, which the core and step blocks
+# tie to the same rails.
+LEFT_OUT = {"reference_vdd", "controls", "ctrl_driver"}
 
 
 @dataclass
@@ -179,13 +184,14 @@ def part_params(design, kind, instance):
     return {**design.subckts[kind].defaults, **instance.params}
 
 
-def build(design, frequency, temp, kit, core, mixer):
+def build(design, frequency, temp, kit, core, mixer, step):
     network = Network(frequency)
     scale_l = design.scales.get("scale_l", 1.0)
     scale_k = design.scales.get("scale_k", 1.0)
     scale_q = design.scales.get("scale_q", 1.0)
     core_ports = [port.lower() for port in design.subckts["lna_core"].ports]
     mixer_ports = [port.lower() for port in design.subckts["mixer_input"].ports]
+    step_ports = [port.lower() for port in design.subckts["lna_step"].ports]
 
     def visit(name, kind, nodes, instance):
         if kind == "inductor":
@@ -217,6 +223,9 @@ def build(design, frequency, temp, kit, core, mixer):
         elif kind == "lna_core":
             pins = dict(zip(core_ports, nodes))
             network.add(block_stamp(name, [pins[port] for port in core.ports], pins["vss"], core.admittance, core.noise))
+        elif kind == "lna_step":
+            pins = dict(zip(step_ports, nodes))
+            network.add(block_stamp(name, [pins[port] for port in step.ports], pins["vss"], step.admittance, step.noise))
         elif kind == "mixer_input":
             pins = dict(zip(mixer_ports, nodes))
             network.add(block_stamp(name, [pins[port] for port in mixer.ports], pins["vss"], mixer.admittance, mixer.noise))

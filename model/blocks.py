@@ -15,6 +15,10 @@ SWEEP = "lin 781 0.5g 20g"
 
 CORE_PORTS = ("g", "bias", "x", "d", "vdd")
 MIXER_PORTS = ("in", "drain")
+STEP_PORTS = ("out",)
+
+# design files whose subcircuits the netlist under test may hold in their place
+CELL_FILES = {"lna_core": "ip/lna_core.sp", "lna_step": "ip/lna_step.sp"}
 
 # The quadrature readout puts -j f0/f on one current, so one noise run gives the imaginary part
 # of a correlation.
@@ -84,6 +88,16 @@ def run(setting, name, text):
         raise SimulationError(f"{deck.name} failed (exit {result.returncode}): {detail}")
 
 
+def netlist_cells(setting):
+    """The cells of CELL_FILES that the netlist under test defines."""
+    found = set()
+    for line in setting.netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in CELL_FILES:
+            found.add(words[1].lower())
+    return found
+
+
 def header_lines(setting):
     return [f".include {setting.header}", f".include {setting.netlist}"]
 
@@ -106,8 +120,12 @@ def whole_deck(setting):
     anchor = "wrdata op.dat iref iref_target"
     if sum(line.strip() == anchor for line in lines) != 1:
         raise SimulationError(f"{source} must hold the line '{anchor}' once")
-    if sum(line.strip() == ".include ip/lna_core.sp" for line in lines) != 1:
-        raise SimulationError(f"{source} must include ip/lna_core.sp once")
+    for cell, path in CELL_FILES.items():
+        if sum(line.strip() == f".include {path}" for line in lines) != 1:
+            raise SimulationError(f"{source} must include {path} once")
+    replaced = {CELL_FILES[cell] for cell in netlist_cells(setting)}
+    if CELL_FILES["lna_core"] not in replaced:
+        raise SimulationError(f"{setting.netlist} holds no lna_core")
 
     # swap the schematic core for the netlist under test, and repeat the corner's params after
     # the last design file
@@ -116,7 +134,7 @@ def whole_deck(setting):
     for number, line in enumerate(lines[1:], start=1):
         words = line.split()
         if words[:1] == [".include"]:
-            if words[1] != "ip/lna_core.sp":
+            if words[1] not in replaced:
                 deck.append(f".include {setting.root / words[1]}")
             if number == last_include:
                 deck += header_params(setting)
@@ -260,11 +278,23 @@ def simulate_core(setting, bias):
         f"Vvdd vdd 0 dc {bias['vvdd']:.12g} ac 0",
         f"Iref 0 iref dc {bias['iref']:.12g}",
     ]
-    instance = "Xcore g bias x d iref vdd 0 lna_core"
+    # awake in high gain: EN and FASTB at the supply, ENB and FAST at ground
+    instance = "Xcore g bias x d iref vdd 0 0 vdd vdd 0 lna_core"
     text, names = block_deck(setting, "SPANLO core block", instance, sources, ports, "core")
     run(setting, "core", text)
     op = read_scalars(setting.folder / "core_op.dat", [f"i_{port}" for port in ports])
     return op, *read_block(setting, "core", ports, names)
+
+
+def simulate_step(setting):
+    """The gain step at OUT, switched off as in high gain. OUT sits at the supply through Lload."""
+    ports = STEP_PORTS
+    sources = [f"Vout out 0 dc {setting.vdd:.12g} ac 0"]
+    instance = "Xstep out 0 0 lna_step"
+    includes = () if "lna_step" in netlist_cells(setting) else (CELL_FILES["lna_step"],)
+    text, names = block_deck(setting, "SPANLO gain step block", instance, sources, ports, "step", includes)
+    run(setting, "step", text)
+    return read_block(setting, "step", ports, names)
 
 
 def simulate_mixer(setting, bias):

@@ -29,6 +29,10 @@ def run_ngspice(folder, deck):
 
 
 def run_post(monkeypatch, capsys, folder, bench):
+    # Give the low-gain run the same sweep, so each low-gain figure must equal its high-gain one.
+    for name in ("stab", "noise"):
+        if name == bench and (folder / f"{name}.dat").is_file():
+            shutil.copy(folder / f"{name}.dat", folder / f"{name}_lg.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
     status = post.main([bench])
@@ -41,6 +45,9 @@ def run_post(monkeypatch, capsys, folder, bench):
         assert figures == {}, "a failing bench printed figures"
     print(earlier, end="")
     print(f"{bench}: status {status}, {figures or captured.err.strip().splitlines()[-1]}")
+    for name, value in list(figures.items()):
+        if name.startswith("lg_"):
+            assert value == figures[{"lg_nf_max_db": "nf_max_db"}.get(name, name[3:])]
     return status, figures, captured.err
 
 

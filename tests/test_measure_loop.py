@@ -1,6 +1,7 @@
 # Loop return ratio by double injection
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -77,6 +78,9 @@ def ratio(table, number):
 
 
 def run_post(monkeypatch, capsys, folder):
+    # Give the low-gain run the same sweep, so each low-gain figure must equal its high-gain one.
+    if (folder / "loop.dat").is_file():
+        shutil.copy(folder / "loop.dat", folder / "loop_lg.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
     status = post.main(["loop"])
@@ -86,6 +90,8 @@ def run_post(monkeypatch, capsys, folder):
         assert figures == {}, "a failing bench printed figures"
     print(earlier, end="")
     print(f"loop: status {status}, {figures}, {captured.err.strip().splitlines()[-1]}")
+    if status == 0:
+        assert (figures["lg_t1"], figures["lg_t2"]) == (figures["t1_gain_at_zero_phase"], figures["t2_gain_max"])
     return status, {name: float(value) for name, value in figures.items()}, captured.err
 
 
