@@ -216,6 +216,14 @@ def tran(folder):
     ]
 
 
+def kick_lg(folder):
+    op = operating_point(folder, "kick_lg", ("isupply", "tkick", "rsource", "rload"))
+    kick = read_table(folder / "kick.dat", "time", real=("vout",))
+    note("kick_lg", f"kick.dat holds {len(kick['time'])} samples, supply {op['isupply'] * 1e3:.4g} mA")
+    response = kick_response(kick["time"], kick["vout"], op["tkick"])
+    return [("lg_kick_decay_db", float(response.decay_db))]
+
+
 def loop_gains(folder, name):
     table = sweep(folder, "loop", name, complex=LOOP_VECTORS)
     frequency = table["frequency"]
@@ -275,7 +283,7 @@ def gain_step(folder):
 
 BENCHES = {
     "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "wake": wake, "tran": tran,
-    "loop": loop,
+    "kick_lg": kick_lg, "loop": loop,
 }
 
 

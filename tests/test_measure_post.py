@@ -220,11 +220,15 @@ def build_bench(folder, bench):
                     {"time": time, "isupply": np.full(2001, 5e-3), "vsupply": np.full(2001, 1.2),
                      "vbias": 0.6 * (1 - np.exp(-time / 1e-6))})
         op["isupply"] = 5e-3
-    if bench == "tran":
+    if bench == "kick_lg":
+        op.update(isupply=5e-3, rsource=50.0, rload=50.0)
+    if bench in ("tran", "kick_lg"):
         time = np.arange(15001) * 3e-12
         since = time - 2e-9
         ring = np.where(since > 0, 0.05 * np.exp(-since / 5e-9) * np.sin(2 * np.pi * 5e9 * since), 0.0)
         write_table(folder / "kick.dat", "time", {"time": time, "vout": ring})
+        op["tkick"] = 2e-9
+    if bench == "tran":
         time = np.arange(2001) * 5e-12
         write_table(folder / "tone.dat", "time", {"time": time, "vout": 0.05 * np.sin(2 * np.pi * 6e9 * time)})
         op.update(tkick=2e-9, vtone=0.02, ftone=6e9, rsource=50.0, rload=50.0)
