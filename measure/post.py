@@ -17,6 +17,7 @@ LOOP_VECTORS = tuple(f"t{loop}_{side}" for loop in (1, 2) for side in ("va", "vb
 ROUNDING = 1e-8
 SLEEP_READ_S = 5e-6
 SLEEP_WINDOW_S = 0.5e-6
+SETTLED_S = 5e-9
 
 
 def note(bench, text):
@@ -224,6 +225,69 @@ def kick_lg(folder):
     return [("lg_kick_decay_db", float(response.decay_db))]
 
 
+def tone_periods(time, values, frequency, start, stop):
+    """Mean and tone amplitude over each whole period of the tone from start to stop."""
+    period = 1 / frequency
+    count = int(np.floor((stop - start) * frequency * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns holds no whole period of the tone")
+    window(time, start, stop)
+    starts = start + np.arange(count) * period
+    points = 64
+    phase = 2 * np.pi * np.arange(points) / points
+    grid = starts[:, None] + (np.arange(points) / points) * period
+    samples = np.interp(grid, time, values)
+    means = samples.mean(axis=1)
+    amplitudes = 2 / points * np.abs(np.sum((samples - means[:, None]) * np.exp(-1j * phase), axis=1))
+    return starts, means, amplitudes
+
+
+def settling_after(starts, amplitudes, edge, end, final, tolerance=0.1):
+    """Time from the edge to the start of the first period after which every period up to the end
+    holds the tone within the tolerance of its final amplitude."""
+    after = np.flatnonzero((starts >= edge) & (starts < end))
+    outside = np.abs(amplitudes[after] / final - 1) > tolerance
+    if not outside.any():
+        return float(starts[after[0]] - edge)
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(after) - 1:
+        raise MeasureError(f"the tone is still {tolerance:.0%} away from its final amplitude {(end - edge) * 1e9:.4g} ns after the edge")
+    return float(starts[after[last + 1]] - edge)
+
+
+def gain_change(folder):
+    op = operating_point(folder, "gain_change", ("tup", "tdown", "ftone"))
+    table = read_table(folder / "change.dat", "time", real=("vout", "vnode"))
+    time, tup, tdown, frequency = table["time"], op["tup"], op["tdown"], op["ftone"]
+    note("gain_change", f"change.dat holds {len(time)} samples up to {time[-1] * 1e9:.4g} ns")
+    if not (SETTLED_S <= tup and tup + SETTLED_S <= tdown and tdown + SETTLED_S <= time[-1]):
+        raise MeasureError(f"LG's edges at {tup * 1e9:.4g} and {tdown * 1e9:.4g} ns leave no {SETTLED_S * 1e9:.4g} ns to settle")
+
+    # tone and baseline a period at a time, at the mixer and at OUT
+    starts, _, amplitudes = tone_periods(time, table["vout"], frequency, time[0], time[-1])
+    _, baseline, _ = tone_periods(time, table["vnode"], frequency, time[0], time[-1])
+    period = 1 / frequency
+
+    def level(stop):
+        inside = (starts >= stop - SETTLED_S / 2) & (starts + period <= stop)
+        amplitude = float(np.median(amplitudes[inside]))
+        if np.ptp(amplitudes[inside]) > 0.02 * amplitude:
+            raise MeasureError(f"the tone still moves by more than 2% in the {SETTLED_S / 2 * 1e9:.4g} ns before {stop * 1e9:.4g} ns")
+        return amplitude, float(np.median(baseline[inside]))
+
+    high, out_high = level(tup)
+    low, out_low = level(tdown)
+    again, _ = level(time[-1])
+    settle = max(settling_after(starts, amplitudes, tup, tdown, low), settling_after(starts, amplitudes, tdown, time[-1], again))
+    shift = max(float(np.abs(baseline[(starts >= tup) & (starts < tdown)] - out_high).max()),
+                float(np.abs(baseline[starts >= tdown] - out_low).max()))
+    return [
+        ("change_step_db", 20 * np.log10(high / low)),
+        ("change_settle_ns", settle * 1e9),
+        ("change_out_shift_mv", shift * 1e3),
+    ]
+
+
 def loop_gains(folder, name):
     table = sweep(folder, "loop", name, complex=LOOP_VECTORS)
     frequency = table["frequency"]
@@ -284,6 +348,7 @@ def gain_step(folder):
 BENCHES = {
     "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "wake": wake, "tran": tran,
     "kick_lg": kick_lg, "loop": loop,
+    "gain_change": gain_change,
 }
 
 

@@ -192,8 +192,29 @@ def gain_step_run(folder, swap=False):
     write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4})
 
 
+def gain_change_run(folder, tau=0.3e-9, bump=3e-3):
+    """A 6 GHz tone of 50 mV that falls 10 dB at 10 ns and rises back at 30 ns, each time with a
+    first-order settling of time constant tau, and OUT that moves by bump for 0.5 ns after each
+    edge."""
+    time = np.arange(25001) * 2e-12
+    low = 0.05 * 10 ** (-10 / 20)
+    amplitude = np.full(len(time), 0.05)
+    falling = (time >= 10e-9) & (time < 30e-9)
+    amplitude[falling] = low + (0.05 - low) * np.exp(-(time[falling] - 10e-9) / tau)
+    rising = time >= 30e-9
+    amplitude[rising] = 0.05 + (low - 0.05) * np.exp(-(time[rising] - 30e-9) / tau)
+    vout = 1.2 + amplitude * np.sin(2 * np.pi * 6e9 * time)
+    edges = ((time >= 10e-9) & (time < 10.5e-9)) | ((time >= 30e-9) & (time < 30.5e-9))
+    vnode = 1.05 + np.where(edges, bump, 0.0) + 0.01 * np.sin(2 * np.pi * 6e9 * time)
+    write_table(folder / "change.dat", "time", {"time": time, "vout": vout, "vnode": vnode})
+    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "tup": 10e-9, "tdown": 30e-9, "ftone": 6e9})
+
+
 def build_bench(folder, bench):
     op = {"iref": 4e-4, "iref_target": 4e-4}
+    if bench == "gain_change":
+        gain_change_run(folder)
+        return sorted(path.name for path in folder.iterdir())
     if bench == "lg":
         gain_step_run(folder)
         return sorted(path.name for path in folder.iterdir())
@@ -356,3 +377,23 @@ def test_wake_read_too_soon_after_sleep_fails(tmp_path, monkeypatch, capsys):
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
     assert "leave no 5 us of sleep" in error
+
+
+def test_gain_change_figures(tmp_path, monkeypatch, capsys):
+    gain_change_run(tmp_path)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "gain_change")
+    assert status == 0, error
+    values = figures(out)
+    assert values["change_step_db"] == pytest.approx(10, abs=1e-3)
+    # within 10% once exp(-t/tau) (0.05 - low) falls below 0.1 low on the way down: 0.3 ns ln(21.6)
+    # is 0.92 ns, rounded up to the next whole period of 1/6 ns
+    assert values["change_settle_ns"] == pytest.approx(1.0, abs=1e-6)
+    # the bump fills three whole periods of 1/6 ns
+    assert values["change_out_shift_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_gain_change_that_never_settles_fails(tmp_path, monkeypatch, capsys):
+    gain_change_run(tmp_path, tau=20e-9)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "gain_change")
+    assert (status, out) == (1, "")
+    assert "still moves by more than 2%" in error
