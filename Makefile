@@ -39,6 +39,7 @@ tables: $(TABLES)
 # drawn core and its picture
 gds: setup
 	$(PYTHON_EXE) layout/lna_core.py
+	$(PYTHON_EXE) layout/lna_step.py
 
 plots: gds
 	$(PYTHON_EXE) layout/plot_core.py

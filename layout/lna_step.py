@@ -1,0 +1,378 @@
+# lna_step layout
+
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds" / "lna_step.gds"
+
+# device sizes, as in ip/lna_step.sp
+SWITCH_WIDTH = 60.0
+SWITCH_FINGERS = 24
+GATE_LENGTH = 0.13
+RS_WIDTH = 28.0
+RS_LENGTH = 0.5
+CS_SIDE_SCHEMATIC = 81.65
+CS_UNITS = 2
+CS_UNIT_WIDTH = 75.0
+
+# Worst-case sheet and via resistances, from the kit's technology LEF
+# (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), which gives the same Metal1, Metal2, Via1 and
+# contact values as the maximum column of the SG13G2 Process Specification
+METAL1_SHEET = 0.135
+METAL5_SHEET = 0.103
+TOPMETAL1_SHEET = 0.021
+CONTACT_RESISTANCE = 22.0
+VIA_RESISTANCE = 20.0
+
+# nmos PCell geometry
+GRID = 0.005
+FINGER_PITCH = 0.51
+ACTIV_END = 0.15
+POLY_OFFSET = 0.34
+STRIP_WIDTH = 0.16
+CONTACT_PITCH = 0.34
+
+# heights in um from the lower edge of the switch's diffusion
+GATE_BAR = (-0.56, -0.18)
+GATE_CONTACT = (-0.45, -0.29)
+GATE_REACH = 1.0
+GATE_PAD = (0.30, 0.90)
+STRIP_GAP = 0.3
+VSS_TOP = -0.3
+PTAP = (-1.9, -1.1)
+RS_GAP = 1.2
+
+# rppd PCell: its heads' Metal1 from the body's lower edge
+RS_LOWER_HEAD = (-0.43, -0.13)
+RS_UPPER_HEAD = (0.63, 0.93)
+RS_HEAD_INSET = 0.02
+RS_VIA_START = 1.0
+
+# Via1 to Via4 from the rppd's upper head up to the MIM's bottom plate
+LANDING_HEIGHT = 3.5
+CS_CLEARANCE = 1.0
+CS_SPACE = 1.2
+CS_PLATE_ENCLOSURE = 0.6
+# cmim PCell: the top plate's TopMetal1 edges inside the MIM
+CS_TOP_INSET = (0.33, 0.17)
+OUT_WIDTH = 10.0
+OUT_LENGTH = 1.5
+LABEL_WIDTH = 1.0
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NoMetFiller": (160, 0),
+}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def finger_width():
+    return SWITCH_WIDTH / SWITCH_FINGERS
+
+
+def row_width():
+    return 2 * ACTIV_END + FINGER_PITCH * SWITCH_FINGERS
+
+
+def cs_unit():
+    # equal units whose areas add up to the schematic's single MIM; one MIM may cover at most 5625 um2
+    return CS_UNIT_WIDTH, snap(CS_SIDE_SCHEMATIC ** 2 / CS_UNITS / CS_UNIT_WIDTH)
+
+
+def via_grid(x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
+    # columns, rows and the lower left via of an array centred in a box
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    columns = int((x1 - x0 - 2 * margin + space) // (size + space) + 1e-9)
+    rows = int((y1 - y0 - 2 * margin + space) // (size + space) + 1e-9)
+    left = snap((x0 + x1) / 2 - (columns * (size + space) - space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * (size + space) - space) / 2)
+    return columns, rows, left, bottom
+
+
+# Placement from the switch up: switch, rppd, via landing, then the MIM units
+def frame():
+    width = row_width()
+    height = finger_width()
+    rs_y = snap(height + RS_GAP)
+    landing = (rs_y + RS_UPPER_HEAD[0], rs_y + RS_UPPER_HEAD[0] + LANDING_HEIGHT)
+    unit_width, unit_length = cs_unit()
+    cs_y = [snap(landing[1] + CS_CLEARANCE + unit * (unit_length + CS_SPACE)) for unit in range(CS_UNITS)]
+    plate_top = cs_y[-1] + unit_length + CS_PLATE_ENCLOSURE
+    top_plate = cs_y[-1] + unit_length - CS_TOP_INSET[1]
+    return {
+        "x0": snap(-width / 2), "width": width, "height": height,
+        "rs_x": snap(-RS_WIDTH / 2), "rs_y": rs_y, "landing": landing,
+        "cs_x": snap(-unit_width / 2), "cs_y": cs_y,
+        "left": snap(-unit_width / 2) - CS_PLATE_ENCLOSURE, "right": snap(unit_width / 2) + CS_PLATE_ENCLOSURE,
+        "bottom": PTAP[0] - 0.1, "top_plate": top_plate, "top": plate_top + OUT_LENGTH,
+    }
+
+
+def strip_x(k):
+    return frame()["x0"] + ACTIV_END + FINGER_PITCH * k
+
+
+def role(k):
+    return "source" if k % 2 == 0 else "drain"
+
+
+def landing_box():
+    outline = frame()
+    x0 = outline["rs_x"] + RS_HEAD_INSET
+    return x0, outline["landing"][0], outline["rs_x"] + RS_WIDTH - RS_HEAD_INSET, outline["landing"][1]
+
+
+def landing_vias():
+    x0, _, x1, y1 = landing_box()
+    columns, rows, _, _ = via_grid(x0, frame()["rs_y"] + RS_VIA_START, x1, y1)
+    return columns * rows
+
+
+# Series resistance of the drawn wiring from the OUT label to the VSS label. The MIM's plates,
+# the rppd's heads and the switch's contacts belong to their devices' models and are listed
+# apart.
+def strap_path_ohm():
+    outline = frame()
+    height = outline["height"]
+    drains = sum(1 for k in range(SWITCH_FINGERS + 1) if role(k) == "drain")
+    sources = SWITCH_FINGERS + 1 - drains
+    unit_length = cs_unit()[1]
+
+    # OUT tab, and the join that feeds the lower unit, counted as if it carried all the current
+    out_tab = TOPMETAL1_SHEET * (outline["top"] - LABEL_WIDTH / 2 - outline["top_plate"]) / OUT_WIDTH
+    join_width = cs_unit()[0] - 2 * CS_TOP_INSET[0]
+    cs_join = (CS_UNITS - 1) * TOPMETAL1_SHEET * (CS_SPACE + 2 * CS_TOP_INSET[1]) / join_width
+
+    # bottom plate down to the landing, the four via levels, Metal1 over half the landing
+    x0, y0, x1, y1 = landing_box()
+    plate = METAL5_SHEET * (outline["cs_y"][0] - CS_PLATE_ENCLOSURE - (y0 + y1) / 2) / (x1 - x0)
+    vias = len(VIAS) * VIA_RESISTANCE / landing_vias()
+    landing = METAL1_SHEET * (y1 - y0) / 2 / (x1 - x0)
+
+    # drain plate between the rppd's lower head and the drain strips
+    head = outline["rs_y"] + RS_LOWER_HEAD[1]
+    narrow = (strip_x(SWITCH_FINGERS - 1) - strip_x(1)) + STRIP_WIDTH
+    drain_plate = METAL1_SHEET * (STRIP_GAP / narrow + (head - height - 2 * STRIP_GAP) / RS_WIDTH)
+
+    # Each strip takes its current evenly along the finger, so it counts a third of its length.
+    drain_strips = METAL1_SHEET * (STRIP_GAP + height / 3) / STRIP_WIDTH / drains
+    source_strips = METAL1_SHEET * (-VSS_TOP + height / 3) / STRIP_WIDTH / sources
+
+    # VSS plate from the source strips to the middle of the label over the ptap
+    vss_plate = METAL1_SHEET * (VSS_TOP - (PTAP[0] + PTAP[1]) / 2) / outline["width"]
+
+    parts = {"out_tab": out_tab, "cs_join": cs_join, "plate": plate, "vias": vias, "landing": landing,
+             "drain_plate": drain_plate, "drain_strips": drain_strips, "source_strips": source_strips,
+             "vss_plate": vss_plate}
+    contacts = int((height - 2 * 0.07 + 0.18) // CONTACT_PITCH)
+    return {**parts, "total_ohm": sum(parts.values()), "landing_vias": landing_vias(),
+            "drains": drains, "sources": sources, "contacts_per_strip": contacts,
+            "contacts_ohm": CONTACT_RESISTANCE / contacts * (1 / drains + 1 / sources),
+            "plate_length": unit_length}
+
+
+# drawing helpers, which need gdstk
+class Drawing:
+    def __init__(self, name):
+        import gdstk
+        self.gdstk = gdstk
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1, datatype=None):
+        number, purpose = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(self.gdstk.rectangle((x0, y0), (x1, y1), layer=number,
+                                          datatype=purpose if datatype is None else datatype))
+
+    def vias(self, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
+        columns, rows, left, bottom = via_grid(x0, y0, x1, y1, size, space, margin)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (size + space), bottom + row * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        number, _ = LAYERS[layer]
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, x0, y0, x1, y1, datatype=2)
+        centre = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        for texttype in (25, 2):
+            self.top.add(self.gdstk.Label(text, centre, layer=number, texttype=texttype))
+
+    def place(self, cell, origin):
+        self.top.add(self.gdstk.Reference(cell, (snap(origin[0]), snap(origin[1]))))
+
+    def ptap(self, x0, y0, x1, y1):
+        for layer in ("Activ", "Substrate", "Metal1"):
+            self.box(layer, x0, y0, x1, y1)
+        self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        self.vias("Cont", x0, y0, x1, y1, size=0.16, space=0.20, margin=0.12)
+
+    def write(self, path):
+        self.top.flatten()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(path))
+
+
+# kit PCells, drawn one at a time by the kit's own code
+def kit_cells(requests):
+    import gdstk
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
+    import pya
+
+    # The kit's library writes its preprocessed modules under one fixed name in the temporary
+    # folder, so give this build its own, and remove it whole because Python may leave
+    # __pycache__ in it.
+    private = tempfile.mkdtemp(prefix="lna_step_pycell_")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        cells = {}
+        with tempfile.TemporaryDirectory() as folder:
+            for name, (pcell, parameters) in requests.items():
+                print(f"lna_step: PCell {pcell} {parameters}", flush=True)
+                layout = pya.Layout()
+                cell = layout.create_cell(pcell, "SG13_dev", parameters)
+                if cell is None or cell.bbox().empty():
+                    raise RuntimeError(f"the kit drew nothing for {pcell} {parameters}")
+                path = Path(folder) / f"{name}.gds"
+                layout.write(str(path))
+                found = gdstk.read_gds(str(path)).top_level()
+                if len(found) != 1:
+                    raise RuntimeError(f"{pcell} gave {len(found)} top cells")
+
+                # Drop the PCell's texts, so that no device name becomes a net name.
+                device = found[0].copy(f"lna_step_{name}", deep_copy=True)
+                device.flatten()
+                device.remove(*device.labels)
+                cells[name] = device
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private)
+    return cells
+
+
+def device_cells():
+    width, length = cs_unit()
+    return {
+        "switch": ("nmos", {"w": f"{SWITCH_WIDTH:.2f}u", "l": f"{GATE_LENGTH}u", "ng": SWITCH_FINGERS}),
+        "rs": ("rppd", {"w": f"{RS_WIDTH}u", "l": f"{RS_LENGTH}u"}),
+        "cs": ("cmim", {"w": f"{width}u", "l": f"{length}u"}),
+    }
+
+
+# switch: drains up to the drain plate, sources down to the VSS plate, gates joined below
+def draw_switch(drawing, cells, outline):
+    x0, width, height = outline["x0"], outline["width"], outline["height"]
+    drawing.place(cells["switch"], (x0, 0.0))
+    for k in range(SWITCH_FINGERS + 1):
+        x = strip_x(k)
+        if role(k) == "drain":
+            drawing.box("Metal1", x - STRIP_WIDTH / 2, height - 0.1, x + STRIP_WIDTH / 2, height + STRIP_GAP)
+        else:
+            drawing.box("Metal1", x - STRIP_WIDTH / 2, VSS_TOP, x + STRIP_WIDTH / 2, 0.1)
+
+    # drain plate, narrow over the row, then as wide as the rppd's head
+    head = outline["rs_y"] + RS_LOWER_HEAD[1]
+    drawing.box("Metal1", strip_x(1) - STRIP_WIDTH / 2, height + STRIP_GAP,
+                strip_x(SWITCH_FINGERS - 1) + STRIP_WIDTH / 2, height + 2 * STRIP_GAP)
+    drawing.box("Metal1", outline["rs_x"] + RS_HEAD_INSET, height + 2 * STRIP_GAP,
+                outline["rs_x"] + RS_WIDTH - RS_HEAD_INSET, head)
+
+    # Contact the gate bar only beyond the row's ends, so the source strips cross it on Metal1.
+    drawing.box("GatPoly", x0 - GATE_REACH, GATE_BAR[0], x0 + width + GATE_REACH, GATE_BAR[1])
+    for left, right in ((x0 - GATE_PAD[1], x0 - GATE_PAD[0]), (x0 + width + GATE_PAD[0], x0 + width + GATE_PAD[1])):
+        middle = (left + right) / 2
+        for x in (middle - 0.17, middle + 0.17):
+            drawing.box("Cont", x - 0.08, GATE_CONTACT[0], x + 0.08, GATE_CONTACT[1])
+        drawing.box("Metal1", left, GATE_BAR[0], right, GATE_BAR[1])
+        drawing.vias("Via1", left, GATE_BAR[0], right, GATE_BAR[1])
+
+    # LG bus under the row on Metal2, out to the left edge
+    drawing.box("Metal2", outline["left"], GATE_BAR[0], x0 + width + GATE_PAD[1], GATE_BAR[1])
+
+    # VSS plate over the ptap
+    drawing.ptap(x0, PTAP[0], x0 + width, PTAP[1])
+    drawing.box("Metal1", x0, PTAP[0], x0 + width, VSS_TOP)
+
+
+# rppd and the via landing from its upper head to the bottom plate
+def draw_resistor(drawing, cells, outline):
+    drawing.place(cells["rs"], (outline["rs_x"], outline["rs_y"]))
+    x0, y0, x1, y1 = landing_box()
+    via_bottom = outline["rs_y"] + RS_VIA_START
+    for level, metal in enumerate(METALS[:-1]):
+        drawing.box(metal, x0, y0, x1, y1)
+        drawing.vias(VIAS[level], x0, via_bottom, x1, y1)
+    drawing.box("Metal5", x0, y0, x1, outline["cs_y"][0])
+
+
+# MIM units in a column, bottom plates abutting, top plates joined on TopMetal1
+def draw_capacitor(drawing, cells, outline):
+    width, length = cs_unit()
+    x = outline["cs_x"]
+    for y in outline["cs_y"]:
+        drawing.place(cells["cs"], (x, y))
+
+    # Join the top plates over their whole width, because a narrower join leaves a notch under
+    # TopMetal1's 1.64 um rule.
+    for lower, upper in zip(outline["cs_y"], outline["cs_y"][1:]):
+        drawing.box("Metal5", outline["left"], lower + length, outline["right"], upper)
+        drawing.box("TopMetal1", x + CS_TOP_INSET[0], lower + length - CS_TOP_INSET[1] - 1.0,
+                    x + width - CS_TOP_INSET[0], upper + CS_TOP_INSET[1] + 1.0)
+
+    # OUT tab from the upper unit's top plate past the bottom plate's edge
+    drawing.box("TopMetal1", -OUT_WIDTH / 2, outline["top_plate"] - 1.0, OUT_WIDTH / 2, outline["top"])
+
+
+def draw_step(drawing, cells):
+    outline = frame()
+    draw_switch(drawing, cells, outline)
+    draw_resistor(drawing, cells, outline)
+    draw_capacitor(drawing, cells, outline)
+
+    # port labels
+    x0, width = outline["x0"], outline["width"]
+    drawing.label("TopMetal1", "OUT", -OUT_WIDTH / 2, outline["top"] - LABEL_WIDTH, OUT_WIDTH / 2, outline["top"])
+    drawing.label("Metal2", "LG", outline["left"], GATE_BAR[0], outline["left"] + LABEL_WIDTH, GATE_BAR[1])
+    drawing.label("Metal1", "VSS", x0, PTAP[0], x0 + width, PTAP[1])
+
+    # Keep the filler out of the whole block, because fill under the bottom plate adds to the
+    # capacitance that the switched-off shunt leaves at OUT.
+    drawing.box("NoMetFiller", outline["left"], outline["bottom"], outline["right"], outline["top"])
+    return outline
+
+
+def main():
+    cells = kit_cells(device_cells())
+    drawing = Drawing("lna_step")
+    outline = draw_step(drawing, cells)
+    drawing.write(GDS)
+    path = strap_path_ohm()
+    width, height = outline["right"] - outline["left"], outline["top"] - outline["bottom"]
+    print(f"lna_step: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
+    print(f"lna_step: OUT to VSS straps {path['total_ohm']:.3f} ohm, "
+          f"{path['landing_vias']} vias a level from the rppd to the bottom plate")
+    print(f"lna_step: wrote {GDS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
