@@ -19,9 +19,8 @@ CS_SIDE_SCHEMATIC = 81.65
 CS_UNITS = 2
 CS_UNIT_WIDTH = 75.0
 
-# Worst-case sheet and via resistances, from the kit's technology LEF
-# (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), which gives the same Metal1, Metal2, Via1 and
-# contact values as the maximum column of the SG13G2 Process Specification
+# Worst-case sheet, contact and via resistances, from the kit's technology LEF
+# (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), which gives every via from Via1 to Via4 20 ohm
 METAL1_SHEET = 0.135
 METAL5_SHEET = 0.103
 TOPMETAL1_SHEET = 0.021
@@ -57,8 +56,8 @@ LANDING_HEIGHT = 3.5
 CS_CLEARANCE = 1.0
 CS_SPACE = 1.2
 CS_PLATE_ENCLOSURE = 0.6
-# cmim PCell: the top plate's TopMetal1 edges inside the MIM
-CS_TOP_INSET = (0.33, 0.17)
+# cmim PCell: TopMetal1's inset in the MIM (0.17 um at the lower edge)
+CS_TOP_INSET = (0.33, 0.175)
 OUT_WIDTH = 10.0
 OUT_LENGTH = 1.5
 LABEL_WIDTH = 1.0
@@ -109,14 +108,15 @@ def frame():
     landing = (rs_y + RS_UPPER_HEAD[0], rs_y + RS_UPPER_HEAD[0] + LANDING_HEIGHT)
     unit_width, unit_length = cs_unit()
     cs_y = [snap(landing[1] + CS_CLEARANCE + unit * (unit_length + CS_SPACE)) for unit in range(CS_UNITS)]
-    plate_top = cs_y[-1] + unit_length + CS_PLATE_ENCLOSURE
+    plate_edge = cs_y[-1] + unit_length + CS_PLATE_ENCLOSURE
     top_plate = cs_y[-1] + unit_length - CS_TOP_INSET[1]
     return {
         "x0": snap(-width / 2), "width": width, "height": height,
         "rs_x": snap(-RS_WIDTH / 2), "rs_y": rs_y, "landing": landing,
         "cs_x": snap(-unit_width / 2), "cs_y": cs_y,
-        "left": snap(-unit_width / 2) - CS_PLATE_ENCLOSURE, "right": snap(unit_width / 2) + CS_PLATE_ENCLOSURE,
-        "bottom": PTAP[0] - 0.1, "top_plate": top_plate, "top": plate_top + OUT_LENGTH,
+        "left": snap(-unit_width / 2) - CS_PLATE_ENCLOSURE,
+        "right": snap(unit_width / 2) + CS_PLATE_ENCLOSURE,
+        "bottom": PTAP[0] - 0.1, "top_plate": top_plate, "top": plate_edge + OUT_LENGTH,
     }
 
 
@@ -140,17 +140,16 @@ def landing_vias():
     return columns * rows
 
 
-# Series resistance of the drawn wiring from the OUT label to the VSS label. The MIM's plates,
-# the rppd's heads and the switch's contacts belong to their devices' models and are listed
-# apart.
+# Series resistance of the drawn wiring from the OUT label to the VSS label. The MIM's plates
+# and the rppd's heads are in their models. The switch's contacts are returned apart, because
+# the kit's MOS model carries its own source and drain series resistance (RSW1).
 def strap_path_ohm():
     outline = frame()
     height = outline["height"]
     drains = sum(1 for k in range(SWITCH_FINGERS + 1) if role(k) == "drain")
     sources = SWITCH_FINGERS + 1 - drains
-    unit_length = cs_unit()[1]
 
-    # OUT tab, and the join that feeds the lower unit, counted as if it carried all the current
+    # OUT tab, and the join to the lower unit as if it carried all the current
     out_tab = TOPMETAL1_SHEET * (outline["top"] - LABEL_WIDTH / 2 - outline["top_plate"]) / OUT_WIDTH
     join_width = cs_unit()[0] - 2 * CS_TOP_INSET[0]
     cs_join = (CS_UNITS - 1) * TOPMETAL1_SHEET * (CS_SPACE + 2 * CS_TOP_INSET[1]) / join_width
@@ -177,10 +176,9 @@ def strap_path_ohm():
              "drain_plate": drain_plate, "drain_strips": drain_strips, "source_strips": source_strips,
              "vss_plate": vss_plate}
     contacts = int((height - 2 * 0.07 + 0.18) // CONTACT_PITCH)
-    return {**parts, "total_ohm": sum(parts.values()), "landing_vias": landing_vias(),
+    return {"parts": parts, "total_ohm": sum(parts.values()), "landing_vias": landing_vias(),
             "drains": drains, "sources": sources, "contacts_per_strip": contacts,
-            "contacts_ohm": CONTACT_RESISTANCE / contacts * (1 / drains + 1 / sources),
-            "plate_length": unit_length}
+            "contacts_ohm": CONTACT_RESISTANCE / contacts * (1 / drains + 1 / sources)}
 
 
 # drawing helpers, which need gdstk
@@ -299,7 +297,8 @@ def draw_switch(drawing, cells, outline):
 
     # Contact the gate bar only beyond the row's ends, so the source strips cross it on Metal1.
     drawing.box("GatPoly", x0 - GATE_REACH, GATE_BAR[0], x0 + width + GATE_REACH, GATE_BAR[1])
-    for left, right in ((x0 - GATE_PAD[1], x0 - GATE_PAD[0]), (x0 + width + GATE_PAD[0], x0 + width + GATE_PAD[1])):
+    pads = ((x0 - GATE_PAD[1], x0 - GATE_PAD[0]), (x0 + width + GATE_PAD[0], x0 + width + GATE_PAD[1]))
+    for left, right in pads:
         middle = (left + right) / 2
         for x in (middle - 0.17, middle + 0.17):
             drawing.box("Cont", x - 0.08, GATE_CONTACT[0], x + 0.08, GATE_CONTACT[1])
@@ -351,7 +350,8 @@ def draw_step(drawing, cells):
 
     # port labels
     x0, width = outline["x0"], outline["width"]
-    drawing.label("TopMetal1", "OUT", -OUT_WIDTH / 2, outline["top"] - LABEL_WIDTH, OUT_WIDTH / 2, outline["top"])
+    top = outline["top"]
+    drawing.label("TopMetal1", "OUT", -OUT_WIDTH / 2, top - LABEL_WIDTH, OUT_WIDTH / 2, top)
     drawing.label("Metal2", "LG", outline["left"], GATE_BAR[0], outline["left"] + LABEL_WIDTH, GATE_BAR[1])
     drawing.label("Metal1", "VSS", x0, PTAP[0], x0 + width, PTAP[1])
 
@@ -370,7 +370,8 @@ def main():
     width, height = outline["right"] - outline["left"], outline["top"] - outline["bottom"]
     print(f"lna_step: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
     print(f"lna_step: OUT to VSS straps {path['total_ohm']:.3f} ohm, "
-          f"{path['landing_vias']} vias a level from the rppd to the bottom plate")
+          f"{path['landing_vias']} vias a level from the rppd to the bottom plate, "
+          f"switch contacts {path['contacts_ohm']:.3f} ohm apart")
     print(f"lna_step: wrote {GDS.relative_to(ROOT)}")
 
 
