@@ -597,9 +597,12 @@ def characteristics(config, values, reasons=None, pending=None):
             line.typical = f"{len(found)} samples"
             line.source += ", mismatch at typ"
         else:
-            line.typical = number_text(next(value.number for value in found if value.corner == "typ"))
+            typical = [value.number for value in found if value.corner == "typ"]
+            line.typical = number_text(typical[0]) if typical else "not at typ"
             if set(row.get("corners", config.corners)) == {"typ"}:
                 line.minimum = line.maximum = "typ only"
+            elif not typical:
+                line.source += f", {', '.join(row['corners'])} only"
         lines.append(line)
     return lines
 
