@@ -107,7 +107,7 @@ views: tables gds
 
 # datasheet curves at the four corners, then the characteristics of the last whole sign-off run
 datasheet: tables gds
-	signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out build/datasheet -j 4
+	signoff sim signoff/lna.toml sp lg stab noise psrr model --samples 0 --out build/datasheet -j 4
 	$(PYTHON) -m measure.datasheet build/datasheet
 	$(PYTHON) -m measure.datasheet --table build/signoff/lna
 

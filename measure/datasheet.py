@@ -28,7 +28,7 @@ TABLE = DOC / "characteristics.rst"
 AGREEMENT = DOC / "model_agreement.rst"
 
 PLOT_COMMAND = "python3 -m measure.datasheet"
-SIM_COMMAND = "signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out build/datasheet -j 4"
+SIM_COMMAND = "signoff sim signoff/lna.toml sp lg stab noise psrr model --samples 0 --out build/datasheet -j 4"
 TABLE_COMMAND = "python3 -m measure.datasheet --table build/signoff/lna"
 
 SPARAMETERS = ("s11", "s21", "s12", "s22")
@@ -214,6 +214,33 @@ def plot_sparameters(run, corners, path, limits):
     axis.set_ylabel("dB")
     axis.legend(fontsize=7, ncol=2, loc="lower right")
     return finish(figure, path, "S21 (solid) and S11 (dashed) into the mixer input", source, shown(run))
+
+
+def plot_gain_step(run, corners, path, limits):
+    runs = corner_runs(run, "lg", corners)
+    source = run_netlist(runs)
+    figure, axes = start(rows=2, height=5.6)
+    mark_band(axes, l1=False)
+    for colour, (corner, folder) in zip(COLOURS, runs.items()):
+        for name, style, label in (("sp_hg.dat", "-", "high gain"), ("sp_lg.dat", "--", "low gain"), ("sp_sleep.dat", ":", "asleep")):
+            table = read_table(Path(folder) / name, "frequency", complex=("s11", "s21"))
+            frequency = table["frequency"]
+            require_cover(frequency, BAND[0], BAND[1], name)
+            axes[0].plot(frequency / 1e9, db20(table["s21"], frequency, "S21"), color=colour, linewidth=1.1, linestyle=style,
+                         label=f"{label} {corner}" if colour == COLOURS[0] or style == "-" else None)
+            if name == "sp_lg.dat":
+                axes[1].plot(frequency / 1e9, db20(table["s11"], frequency, "S11"), color=colour, linewidth=1.1, label=corner)
+    limit_line(axes[0], limits["off_s21"]["max"])
+    limit_line(axes[1], limits["lg_s11"]["max"])
+    axes[0].set_ylabel("S21 (dB)")
+    axes[0].set_ylim(-35, 20)
+    axes[0].legend(fontsize=6, ncol=2, loc="lower right")
+    axes[1].set_ylabel("S11 in low gain (dB)")
+    axes[1].set_ylim(-30, 0)
+    axes[1].set_xlabel("Frequency (GHz)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    axes[1].set_xlim(2, 11)
+    return finish(figure, path, "S21 in high gain (solid), low gain (dashed) and asleep (dotted)", source, shown(run))
 
 
 def plot_noise(run, corners, path, limits):
@@ -423,6 +450,7 @@ TRANSISTOR_PLOTS = {
     "datasheet_nf.png": plot_noise,
     "datasheet_stability.png": plot_stability,
     "datasheet_psrr.png": plot_supply,
+    "datasheet_lg.png": plot_gain_step,
 }
 MODEL_PLOTS = {"datasheet_model.png": plot_model, "datasheet_pulse.png": plot_pulse}
 

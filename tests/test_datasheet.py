@@ -148,7 +148,7 @@ def test_garbled_values_fail(tmp_path):
         (lambda text: text.replace(HEADER, "row,corner,value,unit"), "must begin with"),
         (lambda text: text.replace("s11,fast_cold,", "s11,fast_hot,"), "no corner"),
         (lambda text: text.replace("nf,typ,1.5,dB", "nf,typ,1.5,mV"), "unit"),
-        (lambda text: text.replace("k,slow_hot,2.5,,configured\n", ""), "lacks k at slow_hot"),
+        (lambda text: text.replace("\nk,slow_hot,2.5,,configured\n", "\n"), "lacks k at slow_hot"),
         (lambda text: text + "k,slow_hot,2.5,,configured\n", "more than once"),
         (lambda text: text + "gain,typ,2.5,dB,configured\n", "lacks"),
         (lambda text: text.replace("notch,typ,1.5,dB,configured", "notch,typ,nan,dB,configured"), "nan"),
@@ -192,6 +192,11 @@ def write_benches(run, corners=CORNERS, netlist="extracted by Magic"):
             write_common(folder, netlist)
             write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4})
             write_table(folder / f"{bench}.dat", "frequency", sparameters)
+        folder = run / "spec" / "lg" / corner
+        write_common(folder, netlist)
+        write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4})
+        for name, scale in (("sp_hg.dat", 1.0), ("sp_lg.dat", 0.3), ("sp_sleep.dat", 0.03)):
+            write_table(folder / name, "frequency", {"frequency": GRID, "s11": 0.1 * flat, "s21": scale * gain * flat})
         folder = run / "spec" / "noise" / corner
         write_common(folder, netlist)
         write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "rsource": 50.0})
