@@ -56,8 +56,8 @@ GATE_PAD = (-0.81, -0.25)
 GATE_VIA = -0.76
 G_BUS = (-1.90, -0.52)
 G_FEED = (-1.55, -0.75)
-IREF_BAR = (-1.06, -0.80)
-IREF_VIA = -2.40
+MG_BAR = (-1.06, -0.80)
+MG_VIA = -2.40
 # The crossbar's Metal2 and Metal3 stop short of its upper edge, away from the G bus on Metal2.
 CROSSBAR = (-6.80, -2.80)
 CROSSBAR_STACK = (CROSSBAR[0], CROSSBAR[1] - 1.0)
@@ -72,8 +72,9 @@ D_STRAP = (VDD_BAR[1] + 0.3, VDD_BAR[1] + 2.3)
 D_EXIT_WIDTH = 3.0
 LABEL_WIDTH = 1.0
 
-# bias: Rf below the middle of the input row, Cf beside the rows
-RF_ORIGIN = (2.6, CROSSBAR[0] - 0.9)
+# Bias: Rf below the input row, Cf beside the rows. Rf sits as far right as the ptap column
+# allows, so that the switches fit between MG and Rf's first terminal.
+RF_ORIGIN = (8.4, CROSSBAR[0] - 0.9)
 RF_BOTTOM = RF_ORIGIN[1] - 2 * (RF_SEGMENTS - 1) - RF_WIDTH - 0.2
 BIAS_LINE = (RF_BOTTOM - 1.0, RF_BOTTOM - 0.4)
 BIAS_ISLAND = (BIAS_LINE[0] - 0.2, BIAS_LINE[1] + 0.8)
@@ -84,11 +85,44 @@ CF_SPACE = 1.8
 # cmim PCell: the top plate on TopMetal1 starts this far above the cell's origin
 CF_PLATE_INSET = 0.17
 
+# switches, as in ip/lna_core.sp: PCell, total width, length, fingers
+SWITCHES = {
+    "XSI": ("pmos", 20.0, 0.13, 4),
+    "XTP": ("pmos", 4.0, 0.13, 1),
+    "XTN": ("nmos", 2.0, 0.13, 1),
+    "XPM": ("nmos", 1.0, 0.5, 1),
+    "XPB": ("nmos", 1.0, 0.5, 1),
+}
+
+# Lower left corners of the switches' diffusions. XSI and the transmission gate hang from the MG
+# line to Rf, the pull-downs sit above the ring, and each PMOS has its own ntap below it.
+SWITCH_ORIGINS = {"XSI": (1.3, -14.3), "XTP": (4.97, -13.3), "XTN": (6.5, -11.3),
+                  "XPM": (1.2, -19.3), "XPB": (5.7, -19.5)}
+NTAP_ORIGINS = {"XSI": (1.8, -17.0), "XTP": (4.9, -17.0)}
+NTAP_SIDE = 1.0
+NWELL_ENCLOSURE = 0.31
+NTAP_NWELL_ENCLOSURE = 0.24
+
+# nets of each switch's strips from the left
+SWITCH_STRIPS = {"XSI": ["IREF", "MG", "IREF", "MG", "IREF"], "XTP": ["BIAS", "MG"], "XTN": ["MG", "BIAS"],
+                 "XPM": ["MG", "VSS"], "XPB": ["VSS", "BIAS"]}
+IREF_BAR = (-15.65, -15.35)
+GATE_BIAS_BAR = (-14.6, -14.3)
+BIAS_DROP_WIDTH = 0.32
+
+# Each control keeps to one metal, so that the drops cross each other freely. Metal3 is left
+# free along the ring because Rf's BIAS line runs on it, and FASTB shares Metal5 with VDD,
+# which stays above the ntaps.
+CONTROL_METALS = {"ENB": "Metal2", "FAST": "Metal4", "FASTB": "Metal5"}
+CONTROL_DROP_X = 6.15
+SUPPLY_WIDTH = 0.6
+SUPPLY_RUN = (CROSSBAR_STACK[0] + 0.5, CROSSBAR_STACK[0] + 1.3)
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NoMetFiller": (160, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NoMetFiller": (160, 0), "NWell": (31, 0),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
@@ -165,18 +199,18 @@ def role(device, k):
 def mirror_net(k):
     # MB's fingers sit between strips MB_DUMMIES and MB_DUMMIES + MB_FINGERS. The dummies on
     # each side take the net of MB's end strip beside them, gate included, so LVS drops them as
-    # shorted. With three fingers the right-hand end strip is IREF, so those dummies sit at IREF:
+    # shorted. With three fingers the right-hand end strip is MG, so those dummies sit at MG:
     # an odd finger count can't have VSS at both ends.
     first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
     position = min(max(k, first), last) - first
-    return "VSS" if position % 2 == 0 else "IREF"
+    return "VSS" if position % 2 == 0 else "MG"
 
 
 def mirror_gates():
     # gate bars of the mirror diffusion as (first finger, last finger, net), neighbours of one
     # net merged
     first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
-    groups = [(0, first - 1, "VSS"), (first, last - 1, "IREF"),
+    groups = [(0, first - 1, "VSS"), (first, last - 1, "MG"),
               (last, last + MB_DUMMIES - 1, mirror_net(last))]
     bars = [list(groups[0])]
     for group in groups[1:]:
@@ -198,11 +232,11 @@ def mirror():
     return next(device for device in input_row() if device["kind"] == "mb")
 
 
-def iref_x():
-    # MB's last drain strip carries IREF down past the G bus, clear of Rf's far terminal
+def mirror_x():
+    # MB's last drain strip carries MG down past the G bus to Rf and the switches
     mb = mirror()
     last = MB_DUMMIES + MB_FINGERS
-    return max(strip_x(mb["x0"], k) for k in range(last + 1) if mirror_net(k) == "IREF")
+    return max(strip_x(mb["x0"], k) for k in range(last + 1) if mirror_net(k) == "MG")
 
 
 # outline of the core, from the rows, Rf and Cf
@@ -252,10 +286,10 @@ def strap_ohm(strips, sheet=METAL1_SHEET, contact=CONTACT_RESISTANCE):
 
 
 def crossbar_pieces():
-    # Metal2 and Metal3 of the crossbar, left and right of the gap where G and IREF cross it
+    # Metal2 and Metal3 of the crossbar, left and right of the gap where G and MG cross it
     outline = frame()
-    gap = (min(G_FEED[0], iref_x() - 0.13) - CROSSBAR_GAP_MARGIN,
-           max(G_FEED[1], iref_x() + 0.13) + CROSSBAR_GAP_MARGIN)
+    gap = (min(G_FEED[0], mirror_x() - 0.13) - CROSSBAR_GAP_MARGIN,
+           max(G_FEED[1], mirror_x() + 0.13) + CROSSBAR_GAP_MARGIN)
     return [(outline["left"], gap[0]), (gap[1], outline["column"])]
 
 
@@ -345,6 +379,13 @@ class Drawing:
             self.box(METALS[level], x - 0.105, y - 0.05, x + 0.105, y + 0.24)
             self.box(VIAS[level - 1], x - 0.095, y, x + 0.095, y + 0.19)
 
+    def via_stack(self, x, y, top):
+        # Like via_pad, but the pads above Metal1 are wide enough to stand alone (M2.d and up).
+        self.box("Metal1", x - 0.105, y - 0.05, x + 0.105, y + 0.24)
+        for level in range(1, METALS.index(top) + 1):
+            self.box(METALS[level], x - 0.15, y - 0.05, x + 0.15, y + 0.45)
+            self.box(VIAS[level - 1], x - 0.095, y, x + 0.095, y + 0.19)
+
     def strip(self, x, y0, y1):
         self.box("Metal1", x - STRIP_WIDTH / 2, y0, x + STRIP_WIDTH / 2, y1)
 
@@ -419,6 +460,11 @@ def nmos(fingers, finger_width):
     return ("nmos", {"w": f"{fingers * finger_width:.2f}u", "l": f"{GATE_LENGTH}u", "ng": fingers})
 
 
+def switch_cell(name):
+    kind, width, length, fingers = SWITCHES[name]
+    return (kind, {"w": f"{width:.2f}u", "l": f"{length}u", "ng": fingers})
+
+
 def cf_unit():
     # equal units whose areas add up to the schematic's single MIM
     return CF_UNIT_WIDTH, snap(CF_SIDE_SCHEMATIC ** 2 / CF_UNITS / CF_UNIT_WIDTH)
@@ -433,6 +479,8 @@ def device_cells():
         "m2": nmos(M2_FINGERS, M2_FINGER_WIDTH),
         "rf": ("rhigh", {"w": f"{RF_WIDTH}u", "l": f"{RF_SEGMENT_LENGTH}u", "NumberOfSegments": RF_SEGMENTS}),
         "cf": ("cmim", {"w": f"{width}u", "l": f"{length}u"}),
+        **{name: switch_cell(name) for name in SWITCHES},
+        "ntap": ("ntap1", {"w": f"{NTAP_SIDE}u", "l": f"{NTAP_SIDE}u"}),
     }
 
 
@@ -451,11 +499,11 @@ def draw_mirror(drawing, device):
     first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
     top = M1_FINGER_WIDTH
 
-    # IREF strips down to the IREF bar, VSS strips to the Metal2 strap and, outside MB, the crossbar
+    # MG strips down to the MG bar, VSS strips to the Metal2 strap and, outside MB, the crossbar
     for k in range(ng + 1):
         x = strip_x(x0, k)
-        if mirror_net(k) == "IREF":
-            drawing.strip(x, IREF_BAR[0], top)
+        if mirror_net(k) == "MG":
+            drawing.strip(x, MG_BAR[0], top)
             continue
         drawing.strip(x, 0.0 if first < k < last else CROSSBAR[1] - 0.1, top)
         source_vias(drawing, x)
@@ -469,11 +517,11 @@ def draw_mirror(drawing, device):
         for k in contacts:
             gate_contact(drawing, strip_x(x0, k))
 
-    # join the IREF strips and take IREF down past the G bus
-    irefs = [strip_x(x0, k) for k in range(ng + 1) if mirror_net(k) == "IREF"]
-    drawing.box("Metal1", min(irefs) - STRIP_WIDTH / 2, IREF_BAR[0], max(irefs) + STRIP_WIDTH / 2, IREF_BAR[1])
-    drawing.strip(iref_x(), IREF_VIA, IREF_BAR[0])
-    drawing.via_pad(iref_x(), IREF_VIA)
+    # join the MG strips and take MG down past the G bus
+    strips = [strip_x(x0, k) for k in range(ng + 1) if mirror_net(k) == "MG"]
+    drawing.box("Metal1", min(strips) - STRIP_WIDTH / 2, MG_BAR[0], max(strips) + STRIP_WIDTH / 2, MG_BAR[1])
+    drawing.strip(mirror_x(), MG_VIA, MG_BAR[0])
+    drawing.via_pad(mirror_x(), MG_VIA)
 
 
 # input row: sources down to the crossbar, drains up to the X bar, gates to the G bus below
@@ -595,13 +643,13 @@ def rf_terminals():
 
 def draw_bias(drawing, cells, outline):
     drawing.place(cells["rf"], RF_ORIGIN, rotation=-math.pi / 2)
-    iref_end, bias_end = rf_terminals()
+    mg_end, bias_end = rf_terminals()
 
-    # IREF from MB past Rf's first terminal to the lower edge
-    x = iref_x()
-    drawing.box("Metal1", x - 0.105, iref_end[1], iref_end[2], iref_end[3])
-    drawing.via_pad(x, iref_end[1] + 0.135)
-    drawing.box("Metal2", x - 0.13, outline["bottom"], x + 0.13, IREF_VIA + 0.24)
+    # MG from MB down past the G bus, then along Metal1 over the switches to Rf's first terminal
+    x = mirror_x()
+    drawing.box("Metal1", x - 0.105, mg_end[1], mg_end[2], mg_end[3])
+    drawing.via_pad(x, mg_end[1] + 0.135)
+    drawing.box("Metal2", x - 0.13, mg_end[1] + 0.085, x + 0.13, MG_VIA + 0.24)
 
     # Cf units in a row, top plates joined on TopMetal1, bottom plates on Metal5
     width, length = cf_unit()
@@ -629,6 +677,163 @@ def draw_bias(drawing, cells, outline):
     return strap
 
 
+def switch_pitch(name):
+    return SWITCHES[name][2] + FINGER_PITCH - GATE_LENGTH
+
+
+def switch_box(name):
+    # a switch's diffusion
+    _, width, _, fingers = SWITCHES[name]
+    x0, y0 = SWITCH_ORIGINS[name]
+    return x0, y0, x0 + 2 * ACTIV_END + switch_pitch(name) * fingers, y0 + width / fingers
+
+
+def switch_strips(name):
+    # centres of a switch's contact strips, from the left
+    x0, _ = SWITCH_ORIGINS[name]
+    return [x0 + ACTIV_END + switch_pitch(name) * k for k in range(SWITCHES[name][3] + 1)]
+
+
+def nwell_box(name):
+    # a PMOS's own NWell, from the PCell's down over its ntap
+    x0, _, x1, y1 = switch_box(name)
+    tap_x, tap_y = NTAP_ORIGINS[name]
+    return (min(x0 - NWELL_ENCLOSURE, tap_x - NTAP_NWELL_ENCLOSURE), tap_y - NTAP_NWELL_ENCLOSURE,
+            max(x1 + NWELL_ENCLOSURE, tap_x + NTAP_SIDE + NTAP_NWELL_ENCLOSURE), y1 + NWELL_ENCLOSURE)
+
+
+def control_line(outline):
+    # the controls run over the lower ring to the right edge, one above another
+    return outline["bottom"] + 0.1, outline["bottom"] + 0.35
+
+
+def supply_riser(outline):
+    # Bring VDD down at the end of the input row, 0.6 um from the wide Metal5 of Cf's bottom
+    # plates (M5.f).
+    right = outline["column"] - 0.65
+    return right - SUPPLY_WIDTH, right
+
+
+def switch_gate(drawing, name, contacts):
+    # join the fingers below the diffusion, contact them at each x, and give each contact a Metal1 pad
+    _, _, length, fingers = SWITCHES[name]
+    x0, y0, _, _ = switch_box(name)
+    first = x0 + POLY_OFFSET
+    last = first + switch_pitch(name) * (fingers - 1) + length
+    drawing.box("GatPoly", min([first] + [x - 0.15 for x in contacts]), y0 + GATE_BAR[0],
+                max([last] + [x + 0.15 for x in contacts]), y0 + GATE_BAR[1])
+    for x in contacts:
+        drawing.box("Cont", x - 0.08, y0 + GATE_CONTACT[0], x + 0.08, y0 + GATE_CONTACT[1])
+        drawing.box("Metal1", x - 0.105, y0 + GATE_PAD[0], x + 0.105, y0 + GATE_PAD[1])
+    return y0 + GATE_VIA
+
+
+def draw_switches(drawing, cells, outline):
+    mg_end, bias_end = rf_terminals()
+    for name in SWITCHES:
+        drawing.place(cells[name], SWITCH_ORIGINS[name])
+    for name, origin in NTAP_ORIGINS.items():
+        drawing.place(cells["ntap"], origin)
+        drawing.box("NWell", *nwell_box(name))
+
+    # XSI and the transmission gate: MG strips up into the MG line, the others down to their bars
+    bars = {"IREF": IREF_BAR, "BIAS": GATE_BIAS_BAR}
+    for name in ("XSI", "XTP", "XTN"):
+        _, bottom, _, top = switch_box(name)
+        for x, net in zip(switch_strips(name), SWITCH_STRIPS[name]):
+            if net == "MG":
+                drawing.strip(x, top, mg_end[3])
+            else:
+                drawing.strip(x, bars[net][0], bottom)
+
+    # IREF bar under XSI, and IREF down to the lower edge where MG came down from MB
+    irefs = [x for x, net in zip(switch_strips("XSI"), SWITCH_STRIPS["XSI"]) if net == "IREF"]
+    x = mirror_x()
+    drawing.box("Metal1", x - 0.105, IREF_BAR[0], max(irefs) + STRIP_WIDTH / 2, IREF_BAR[1])
+    drawing.via_pad(x, IREF_BAR[0] + 0.05)
+    drawing.box("Metal2", x - 0.13, outline["bottom"], x + 0.13, IREF_BAR[0] + 0.29)
+
+    # transmission gate's BIAS bar, then BIAS down to Rf's far end
+    tp_bias = switch_strips("XTP")[SWITCH_STRIPS["XTP"].index("BIAS")]
+    tn_bias = switch_strips("XTN")[SWITCH_STRIPS["XTN"].index("BIAS")]
+    drop = (tn_bias - BIAS_DROP_WIDTH / 2, tn_bias + BIAS_DROP_WIDTH / 2)
+    landing = bias_end[0] - 0.6
+    drawing.box("Metal1", tp_bias - STRIP_WIDTH / 2, GATE_BIAS_BAR[0], drop[1], GATE_BIAS_BAR[1])
+    drawing.box("Metal1", drop[0], bias_end[1], drop[1], GATE_BIAS_BAR[1])
+    drawing.box("Metal1", drop[0], bias_end[1], landing, bias_end[3])
+
+    # pull-downs: VSS strips down to the ring, XPB's BIAS strip over to the BIAS drop
+    ring = outline["bottom"] + TAP_WIDTH
+    for name in ("XPM", "XPB"):
+        _, bottom, _, top = switch_box(name)
+        for x, net in zip(switch_strips(name), SWITCH_STRIPS[name]):
+            if net == "VSS":
+                drawing.strip(x, ring, bottom)
+            elif net == "BIAS":
+                drawing.strip(x, top, bias_end[1] + 0.3)
+                drawing.box("Metal1", x - STRIP_WIDTH / 2, bias_end[1], drop[0], bias_end[1] + 0.3)
+
+    # XPM's MG strip up to Metal3 and along it to the MG line
+    x = switch_strips("XPM")[SWITCH_STRIPS["XPM"].index("MG")]
+    top = switch_box("XPM")[3]
+    drawing.via_stack(x, top + 0.05, "Metal3")
+    drawing.via_stack(x, mg_end[1] + 0.05, "Metal3")
+    drawing.box("Metal3", x - 0.1, top + 0.05, x + 0.1, mg_end[1] + 0.5)
+
+
+def draw_controls(drawing, outline):
+    line = control_line(outline)
+    right = outline["right"]
+
+    # ENB: XSI's gates on a Metal2 bar, the pull-downs' gates straight down
+    xs = [x for x, net in zip(switch_strips("XSI"), SWITCH_STRIPS["XSI"]) if net == "MG"]
+    via = switch_gate(drawing, "XSI", xs)
+    for x in xs:
+        drawing.via_stack(x, via, "Metal2")
+    drops = [xs[-1] + 0.42]
+    drawing.box("Metal2", xs[0] - 0.15, via - 0.05, drops[0] + 0.1, via + 0.24)
+    drawing.box("Metal2", drops[0] - 0.1, line[0], drops[0] + 0.1, via + 0.24)
+    for name in ("XPM", "XPB"):
+        x = SWITCH_ORIGINS[name][0] + POLY_OFFSET + SWITCHES[name][2] / 2
+        via = switch_gate(drawing, name, [x])
+        drawing.via_stack(x, via, "Metal2")
+        drawing.box("Metal2", x - 0.1, line[0], x + 0.1, via)
+        drops.append(x)
+    drawing.box("Metal2", min(drops) - 0.1, line[0], right, line[1])
+
+    # FAST and FASTB from the gate contacts on the MG side over to one drop, a metal apart
+    for name, net in (("XTN", "FAST"), ("XTP", "FASTB")):
+        x = switch_strips(name)[SWITCH_STRIPS[name].index("MG")]
+        via = switch_gate(drawing, name, [x])
+        metal = CONTROL_METALS[net]
+        drawing.via_stack(x, via, metal)
+        drawing.box(metal, min(x - 0.15, CONTROL_DROP_X - 0.1), via - 0.05, max(x + 0.15, CONTROL_DROP_X + 0.1),
+                    via + 0.25)
+        drawing.box(metal, CONTROL_DROP_X - 0.1, line[0], CONTROL_DROP_X + 0.1, via + 0.25)
+        drawing.box(metal, CONTROL_DROP_X - 0.1, line[0], right, line[1])
+
+
+def draw_supply(drawing, outline):
+    riser = supply_riser(outline)
+    wells = sorted(nwell_box(name) for name in NTAP_ORIGINS)
+    middle = (wells[0][2] + wells[1][0]) / 2
+    drop = (middle - 0.2, middle + 0.2)
+
+    # VDD bar up to Metal5, down beside the input row and along the crossbar
+    drawing.stack("Metal1", "Metal5", riser[0], VDD_BAR[0], riser[1], VDD_BAR[1])
+    drawing.box("Metal5", riser[0], SUPPLY_RUN[0], riser[1], VDD_BAR[1])
+    drawing.box("Metal5", drop[0], SUPPLY_RUN[0], riser[1], SUPPLY_RUN[1])
+
+    # down between the NWells to both ntaps, clear of the control drops
+    pads = []
+    for tap_x, tap_y in NTAP_ORIGINS.values():
+        pad = (tap_x + 0.08, tap_y + 0.03, min(tap_x + 0.92, CONTROL_DROP_X - 0.55), tap_y + 0.97)
+        drawing.stack("Metal1", "Metal5", *pad)
+        pads.append(pad)
+    drawing.box("Metal5", min(pad[0] for pad in pads), pads[0][1], max(pad[2] for pad in pads), pads[0][3])
+    drawing.box("Metal5", drop[0], pads[0][1], drop[1], SUPPLY_RUN[1])
+
+
 # ptap ring around the whole core, with a column beside Cf and a crossbar under the input row
 def draw_ring(drawing, outline):
     left, right, bottom, top, column = (outline[key] for key in ("left", "right", "bottom", "top", "column"))
@@ -638,7 +843,7 @@ def draw_ring(drawing, outline):
         drawing.ptap(x, bottom + TAP_WIDTH, x + TAP_WIDTH, top - TAP_WIDTH)
     drawing.ptap(left + TAP_WIDTH, CROSSBAR[0], column, CROSSBAR[1])
 
-    # crossbar up to Metal3, open where G and IREF cross it on Metal2
+    # crossbar up to Metal3, open where G and MG cross it on Metal2
     for x0, x1 in crossbar_pieces():
         drawing.stack("Metal1", "Metal3", x0, CROSSBAR_STACK[0], x1, CROSSBAR_STACK[1])
 
@@ -650,6 +855,9 @@ def draw_core(drawing, cells):
     draw_input_row(drawing, cells)
     m2_left, m2_right = draw_cascode_row(drawing, cells)
     strap = draw_bias(drawing, cells, outline)
+    draw_switches(drawing, cells, outline)
+    draw_controls(drawing, outline)
+    draw_supply(drawing, outline)
     draw_ring(drawing, outline)
 
     # Cf's bottom plates down to the ring
@@ -665,9 +873,10 @@ def draw_core(drawing, cells):
     # G from the middle of its bus to the lower edge
     drawing.box("Metal2", G_FEED[0], bottom, G_FEED[1], G_BUS[1])
 
-    # VDD bar over M2's gate contacts on Metal1, which D crosses on Metal2, out to the left edge on Metal2
+    # VDD bar over M2's gate contacts on Metal1, which D crosses on Metal2, out to the left edge on
+    # Metal2 and on to the switches' riser
     vdd_left = left + TAP_WIDTH + 0.6
-    drawing.box("Metal1", vdd_left, VDD_BAR[0], m2_right, VDD_BAR[1])
+    drawing.box("Metal1", vdd_left, VDD_BAR[0], max(m2_right, supply_riser(outline)[1]), VDD_BAR[1])
     drawing.stack("Metal1", "Metal2", vdd_left, VDD_BAR[0], vdd_left + 1.0, VDD_BAR[1])
     drawing.box("Metal2", left, VDD_BAR[0], vdd_left + 1.0, VDD_BAR[1])
 
@@ -675,9 +884,9 @@ def draw_core(drawing, cells):
     drawing.box("Metal2", left, X_BAR[0], outline["row_left"] + 2.0, X_BAR[1])
     drawing.stack("Metal3", "Metal4", -D_EXIT_WIDTH / 2, D_STRAP[0], D_EXIT_WIDTH / 2, top)
 
-    # port labels, VSS along the crossbar
+    # port labels, VSS along the crossbar, the controls at the right edge
     edge = TAP_WIDTH
-    x = iref_x()
+    x = mirror_x()
     drawing.label("Metal2", "G", G_FEED[0], bottom, G_FEED[1], bottom + edge)
     drawing.label("Metal2", "IREF", x - 0.13, bottom, x + 0.13, bottom + edge)
     drawing.label("TopMetal1", "BIAS", strap[0], bottom, strap[2], bottom + edge)
@@ -687,6 +896,10 @@ def draw_core(drawing, cells):
     for centre in vss_labels():
         drawing.label("Metal3", "VSS", centre - LABEL_WIDTH / 2, CROSSBAR_STACK[0], centre + LABEL_WIDTH / 2,
                       CROSSBAR_STACK[1])
+    line = control_line(outline)
+    for net, metal in CONTROL_METALS.items():
+        drawing.label(metal, net, right - edge, line[0], right, line[1])
+    drawing.label("Metal2", "EN", right - edge, line[1] + 0.35, right, line[1] + 0.65)
 
     # keep the kit's filler off the rows and the RF routes
     drawing.no_fill(outline["row_left"] - CLEARANCE, CROSSBAR[0], outline["row_right"] + CLEARANCE, D_STRAP[1])
