@@ -28,8 +28,9 @@ def schematic_devices():
         name = words[0].upper()
         name = name[:3] if name[:3] in ("XM1", "XM2") else name
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        devices.setdefault(name, []).append(
-            {key: float(value[:-1]) if value.endswith("u") else value for key, value in values.items()})
+        device = {key: float(value[:-1]) if value.endswith("u") else value for key, value in values.items()}
+        device["model"] = [word for word in words if "=" not in word][-1]
+        devices.setdefault(name, []).append(device)
     return devices
 
 
@@ -120,7 +121,7 @@ def test_mirror_sits_in_the_middle_between_shorted_dummies():
     assert active == list(range(layout.MB_DUMMIES, layout.MB_DUMMIES + layout.MB_FINGERS))
     for j, (source, gate, drain) in enumerate(fingers):
         if j in active:
-            assert gate == "IREF" and {source, drain} == {"IREF", "VSS"}
+            assert gate == "MG" and {source, drain} == {"MG", "VSS"}
         else:
             assert source == gate == drain
     assert all(net == "VSS" for net in fingers[0])
@@ -149,6 +150,14 @@ def test_script_sizes_match_schematic():
             assert device["w"] == pytest.approx(fingers * finger_width), name
             assert device["l"] == pytest.approx(layout.GATE_LENGTH), name
 
+    # switches, one instance each
+    for name, (kind, width, length, fingers) in layout.SWITCHES.items():
+        device, = devices[name]
+        assert device["w"] == pytest.approx(width), name
+        assert device["l"] == pytest.approx(length), name
+        assert int(device.get("ng", 1)) == fingers, name
+        assert device["model"] == f"sg13_lv_{kind}", name
+
     # Rf in equal segments, Cf in equal units of the same total area
     rf, = devices["XRF"]
     assert rf["w"] == pytest.approx(layout.RF_WIDTH)
@@ -157,3 +166,22 @@ def test_script_sizes_match_schematic():
     width, length = layout.cf_unit()
     assert layout.CF_UNITS * width * length == pytest.approx(cf["w"] * cf["l"], rel=1e-3)
     assert width * length <= 5625
+
+
+def test_each_pmos_has_its_own_nwell_and_ntap():
+    wells = {name: layout.nwell_box(name) for name in layout.NTAP_ORIGINS}
+    print(f"NWells: {', '.join(f'{name} {tuple(round(value, 3) for value in box)}' for name, box in wells.items())}")
+
+    # every PMOS switch has a well, and each well holds its own PMOS and ntap
+    assert sorted(wells) == sorted(name for name, (kind, *_) in layout.SWITCHES.items() if kind == "pmos")
+    for name, (x0, y0, x1, y1) in wells.items():
+        left, bottom, right, top = layout.switch_box(name)
+        assert x0 <= left - 0.31 and right + 0.31 <= x1 and y0 <= bottom and top + 0.31 <= y1, name
+        tap_x, tap_y = layout.NTAP_ORIGINS[name]
+        assert x0 <= tap_x - 0.24 and tap_x + layout.NTAP_SIDE + 0.24 <= x1 and y0 <= tap_y - 0.24, name
+
+    # the wells stay apart by the NWell spacing of 0.62 um (NW.b)
+    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = sorted(wells.values())
+    gap_x = max(bx0 - ax1, ax0 - bx1)
+    gap_y = max(by0 - ay1, ay0 - by1)
+    assert max(gap_x, gap_y) >= 0.62
