@@ -72,9 +72,10 @@ D_STRAP = (VDD_BAR[1] + 0.3, VDD_BAR[1] + 2.3)
 D_EXIT_WIDTH = 3.0
 LABEL_WIDTH = 1.0
 
-# Bias: Rf below the input row, Cf beside the rows. Rf sits as far right as the ptap column
-# allows, so that the switches fit between MG and Rf's first terminal.
-RF_ORIGIN = (8.4, CROSSBAR[0] - 0.9)
+# Bias: Rf below the input row, Cf beside the rows. Rf ends just short of the input row's end,
+# so that the switches fit between MG and Rf's first terminal and the row alone places the
+# ptap column, as it does with two mirror fingers.
+RF_ORIGIN = (8.2, CROSSBAR[0] - 0.9)
 RF_BOTTOM = RF_ORIGIN[1] - 2 * (RF_SEGMENTS - 1) - RF_WIDTH - 0.2
 BIAS_LINE = (RF_BOTTOM - 1.0, RF_BOTTOM - 0.4)
 BIAS_ISLAND = (BIAS_LINE[0] - 0.2, BIAS_LINE[1] + 0.8)
