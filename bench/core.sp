@@ -12,7 +12,7 @@ XREF IREFS VDD 0 reference_vdd
 VIREF IREFS IREF 0
 
 * core awake with the fast start off (EN and FASTB high, ENB and FAST low), M2's gate on the supply
-XDUT G BIAS X D IREF VDD 0 0 VDD VDD 0 lna_core
+XDUT G BIAS X D IREF 0 0 VDD VDD 0 lna_core
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.

@@ -31,9 +31,9 @@ XRDP D P1 VSS rppd w=6u l=1.596u
 XCB2 B2 VSS cap_cmim w=163.3u l=163.3u
 
 * core
-XCORE G BIAS X D IREF ENV ENVB FASTV FASTVB VDD VSS lna_core
+XCORE G BIAS X D IREF ENVB FASTV FASTVB VDD VSS lna_core
 
-* controls into the supply's domain
+* controls into the supply's domain. The core takes only the complement of EN.
 XDEN EN DVDD ENV ENVB VDD VSS ctrl_driver
 XDFAST FAST DVDD FASTV FASTVB VDD VSS ctrl_driver
 XDLG LG DVDD LGV LGVB VDD VSS ctrl_driver
@@ -59,7 +59,6 @@ CWX X VSS 20f
 CWD D VSS 20f
 CWO OUT VSS 20f
 CWI IREF VSS 5f
-CWEN ENV VSS 10f
 CWENB ENVB VSS 10f
 CWF FASTV VSS 10f
 CWFB FASTVB VSS 10f

@@ -1,6 +1,6 @@
 * SPANLO core devices
 
-.subckt lna_core G BIAS X D IREF EN ENB FAST FASTB VDD VSS
+.subckt lna_core G BIAS X D IREF ENB FAST FASTB VDD VSS
 
 * Split M1 and M2 into instances of 8 or 9 fingers. The kit's RF model adds a fixed 40 ohm
 * gate resistance to every instance whatever its finger count, which as one instance would add

@@ -900,8 +900,6 @@ def draw_core(drawing, cells):
     line = control_line(outline)
     for net, metal in CONTROL_METALS.items():
         drawing.label(metal, net, right - edge, line[0], right, line[1])
-    # EN drives nothing inside the core, so its label sits on a stub of its own.
-    drawing.label("Metal2", "EN", right - edge, line[1] + 0.35, right, line[1] + 0.65)
 
     # keep the kit's filler off the rows and the RF routes
     drawing.no_fill(outline["row_left"] - CLEARANCE, CROSSBAR[0], outline["row_right"] + CLEARANCE, D_STRAP[1])

@@ -278,8 +278,8 @@ def simulate_core(setting, bias):
         f"Vvdd vdd 0 dc {bias['vvdd']:.12g} ac 0",
         f"Iref 0 iref dc {bias['iref']:.12g}",
     ]
-    # awake in high gain: EN and FASTB at the supply, ENB and FAST at ground
-    instance = "Xcore g bias x d iref vdd 0 0 vdd vdd 0 lna_core"
+    # awake in high gain: ENB and FAST at ground, FASTB at the supply
+    instance = "Xcore g bias x d iref 0 0 vdd vdd 0 lna_core"
     text, names = block_deck(setting, "SPANLO core block", instance, sources, ports, "core")
     run(setting, "core", text)
     op = read_scalars(setting.folder / "core_op.dat", [f"i_{port}" for port in ports])
