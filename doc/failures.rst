@@ -490,3 +490,38 @@ Newton goes straight to source stepping. At slow_cold ``sp`` fell to 26 CPU-seco
 from 95 to 40 and ``model`` from 163 to 84, with the same figures (S21 within 0.006 dB, the
 loop ratios and the model's figures equal to four digits), and typ and fast_cold did not slow
 down.
+
+Gain step off-state capacitance
+-------------------------------
+
+The gain step (``ip/lna_step.sp``) needs about 13 ohm from OUT to VSS for a 10 dB step, so its
+switch is wide, and a MIM must block OUT's DC, which sits at VDD through Lload. Switched off,
+the step adds its MIM's bottom-plate capacitance to the substrate and the switch's and rppd's
+capacitance, all seen through the MIM, to OUT. The plan's budget for this was 60 fF, worked
+out for a 0.3 dB loss at 8 GHz. The extracted step (``signoff run signoff/lna_step.toml``) adds
+140 to 162 fF, and with it S21 of the whole amplifier on the extracted core at slow_hot fell from
+11.53 dB (step left out) to 10.20 dB (``sp``). The loss grows with frequency: none at 3.5 GHz,
+0.8 dB at 6 GHz and 1.4 dB at 8 GHz. A plain 160 fF capacitor at OUT in its place gives the same
+loss within 0.1 dB, so the capacitance alone is the cause.
+
+Each change below was drawn, extracted and simulated in the whole amplifier (``sp`` and ``lg``
+at slow_hot and fast_cold, extracted core):
+
+* The MIM's top plate at OUT or its bottom plate: the difference is about 1%, because whichever
+  plate faces the switch still reaches OUT through 10 pF. A wider bottom plate to shield the
+  top plate's fringe raised the figure from 141 to 144 to 150 fF.
+* A 5 pF MIM with switches of 60 to 90 um and rppds of 34 to 80 um: 125 to 130 fF, with S21 at
+  slow_hot of 10.08 to 10.45 dB. The switch, the rppd and their landing now dominate, and a
+  narrower switch needs a smaller rppd to keep the step, whose wider landing gives the
+  capacitance back. 4 pF and 6 pF gave 10.39 and 10.33 dB.
+* Lload from 4.6 to 5.9 nH and Cout from 40 to 48 um: S21 at slow_hot moved by 0.15 dB at most,
+  because the capacitance lowers the output admittance over the whole upper half of the band,
+  which one shunt inductor can't cancel at both edges.
+* The load's damping rppd from 252 to about 360 ohm: 0.1 to 0.2 dB more S21 at slow_hot, for a
+  K at fast_cold of 1.34 to 1.22 against 1.45.
+
+The step therefore stays at 10 pF with an 80 um switch and a 34 um rppd, which gives the flattest
+step over the corners. Every binding row still holds with it (the README's table), and the
+``step_off`` row of ``signoff/lna_step.toml`` stays in ``signoff/pending`` with its best
+figure. A lower capacitance needs another kind of step, for example one that switches part of
+the load's current away in the cascode while both loops keep sensing the same current.

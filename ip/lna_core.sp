@@ -39,9 +39,11 @@ XMB MG MG VSS VSS sg13_lv_nmos w=6.54u l=0.13u ng=3
 XRF MG BIAS VSS rhigh w=0.5u l=150u
 XCF BIAS VSS cap_cmim w=81.65u l=81.65u
 
-* Switch IREF with a PMOS because the mirror gate sits near 0.78 V at slow_cold, too high for an
-* NMOS pass gate at 1.08 V. 20 um keeps its drop near 50 mV, so the reference stays saturated.
-XSI MG ENB IREF VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* Switch IREF with a PMOS because the mirror gate sits near 0.81 V at slow_cold, too high for an
+* NMOS pass gate at 1.08 V. 60 um keeps its drop near 40 mV there, so the reference keeps about
+* 0.2 V across it. With 20 um the drop was 0.11 V, and a reference with its gate held from VSS
+* could no longer reach 0.44 mA at slow_hot.
+XSI MG ENB IREF VDD sg13_lv_pmos w=60u l=0.13u ng=12
 
 * sleep pull-downs, long so that their leakage at BIAS stays far below Rf's current
 XPM MG ENB VSS VSS sg13_lv_nmos w=1u l=0.5u
