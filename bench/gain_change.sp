@@ -79,6 +79,9 @@ let ftone = ftone
 wrdata op.dat iref iref_target tup tdown ftone
 destroy
 
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran 2p $&tstop 0 2p
 let vout = v(mixd) - v(vss)
 let vnode = v(xdut.xopen.out) - v(vss)

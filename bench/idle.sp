@@ -62,6 +62,9 @@ destroy
 reset
 save i(viref) i(vdd) v(vddb) v(xdut.xopen.bias)
 alter @v.xref.vset[dc] = $&middle
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran 50n 80u 0 50n uic
 let isupply = -i(vdd)
 let vsupply = v(vddb)

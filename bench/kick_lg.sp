@@ -13,6 +13,7 @@ SPANLO low-gain kick response
 .include bench/controls.sp
 .include bench/trim.sp
 
+* KLU halves the run on the extracted core against the sparse solver, with the same figures
 .options method=gear reltol=1e-4
 
 .param rsource=50
@@ -80,6 +81,9 @@ destroy
 alter @vkick[pulse] = [ 0 $&akick $&tkick 20p 20p 20p 1 ]
 alter @vpace[sin] = [ 0 1 40g $&tkick ]
 let tstop = tkick + 40.1n
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran 3p $&tstop 0 50p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3

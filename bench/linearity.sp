@@ -87,6 +87,9 @@ destroy
 
 * single tone at 6 GHz
 alter @vlow[sin] = [ 0 $&vtone $&ftone ]
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran $&tmax $&tstop 0 $&tmax
 rusage trantime
 let start = -i(vdd)[0]
@@ -106,6 +109,7 @@ save i(viref) i(vdd) v(mixd) v(vss)
 alter @v.xref.vset[dc] = $&middle
 alter @vlow[sin] = [ 0 $&vtone $&flow ]
 alter @vhigh[sin] = [ 0 $&vtone $&fhigh ]
+option klu
 tran $&tmax $&tstop 0 $&tmax
 rusage trantime
 let start = -i(vdd)[0]

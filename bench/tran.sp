@@ -89,6 +89,9 @@ destroy
 alter @vkick[pulse] = [ 0 $&akick $&tkick 20p 20p 20p 1 ]
 alter @vpace[sin] = [ 0 1 40g $&tkick ]
 let tstop = tkick + 40.1n
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran 3p $&tstop 0 50p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3
@@ -121,6 +124,7 @@ alter @v.xref.vset[dc] = $&middle
 alter @vdd[pwl] = [ 0 $&supply 1u $&supply ]
 alter @vtone[sin] = [ 0 $&vtone $&ftone ]
 alter @vpace[sin] = [ 0 0 40g 1 ]
+option klu
 tran 2p 6n 0 2p
 let start = -i(vdd)[0]
 if abs(start/$idle - 1) > 1e-3
@@ -135,6 +139,7 @@ if $skip = 0
   reset
   save i(viref) i(vdd) v(vddb) v(xdut.xopen.bias) v(mixd) v(vss)
   alter @v.xref.vset[dc] = $&middle
+  option klu
   tran 50n 80u 0 50n uic
   let isupply = -i(vdd)
   let vsupply = v(vddb)

@@ -2,6 +2,7 @@
 
 * Trim the reference gate to the nominal IREF by secant steps from near the answer, so that
 * every op starts close to the bias. An op far from it can take a minute on the extracted core.
+* Stop once IREF is within 10 ppm, because each further op costs a second or more.
 * The testbench gives trimstart, the gate voltage to start from, as a .csparam.
 .control
 set num_threads=1
@@ -19,6 +20,9 @@ repeat 8
   op
   let error = i(viref) - irefnom
   destroy
+  if abs(error) < 1e-5*irefnom
+    break
+  end
   if abs(error - previous_error) > 1e-12
     let next = middle - error*(middle - previous)/(error - previous_error)
     let previous = middle

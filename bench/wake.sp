@@ -83,6 +83,9 @@ wrdata op.dat iref iref_target isupply tsleep twake tfast tdead
 set awake = $&isupply
 destroy
 
+* Solve the transients with KLU, which halves them on the extracted core. The operating
+* points stay on the sparse solver, because with KLU they failed at slow_cold.
+option klu
 tran 2n $&tstop 0 20n
 let start = -i(vdd)[0]
 if abs(start/$awake - 1) > 1e-3

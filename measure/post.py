@@ -18,6 +18,8 @@ ROUNDING = 1e-8
 SLEEP_READ_S = 5e-6
 SLEEP_WINDOW_S = 0.5e-6
 SETTLED_S = 5e-9
+CLOCK_S = 1 / 32e6
+AVERAGE_STEP_S = 1e-9
 
 
 def note(bench, text):
@@ -156,6 +158,12 @@ def idle(folder):
     ]
 
 
+def running_mean(time, values, grid, span):
+    """Time-weighted mean of values over the span before each time of the grid."""
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    return (np.interp(grid, time, integral) - np.interp(grid - span, time, integral)) / span
+
+
 def wake(folder):
     op = operating_point(folder, "wake", ("isupply", "tsleep", "twake", "tfast", "tdead"))
     table = read_table(folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
@@ -180,9 +188,12 @@ def wake(folder):
     sleep = mean_over(time, total, twake - SLEEP_WINDOW_S, twake)
     dead = mean_over(time, total, time[-1] - SLEEP_WINDOW_S, time[-1])
 
-    # supply current back within 1% of the awake op
-    inside = window(time, twake, tdead)
-    wake_s = settle_time(time[inside], table["isupply"][inside], awake) - twake
+    # Take the supply current back within 1% of the awake op, averaged over one period of the
+    # 32 MHz clock, because each driver's edge rings the supply network for a fraction of a
+    # nanosecond (1.2% for 0.2 ns when FAST falls at fast_cold).
+    window(time, twake, tdead)
+    grid = np.arange(twake + CLOCK_S, tdead - CLOCK_S, AVERAGE_STEP_S)
+    wake_s = settle_time(grid, running_mean(time, table["isupply"], grid, CLOCK_S), awake) - twake
 
     # IREF's pin against the supply while the reference feeds the open switch
     asleep = ((time >= tsleep) & (time <= twake)) | (time >= tdead)

@@ -15,7 +15,7 @@ CASES = REPO / "tests" / "cases"
 sys.path.insert(0, str(REPO))
 
 from measure import post  # noqa: E402
-from measure.data import write_scalars, write_table  # noqa: E402
+from measure.data import read_table, write_scalars, write_table  # noqa: E402
 
 POST_TIMEOUT_S = 60
 FIGURE = re.compile(r"[a-z0-9_]+ = -?\d+(\.\d+)?(e[-+]\d+)?")
@@ -346,7 +346,11 @@ def test_wake_figures(tmp_path, monkeypatch, capsys):
     values = figures(out)
     assert values["sleep_ua"] == pytest.approx(0.502, rel=1e-6)
     assert values["dead_dvdd_ua"] == pytest.approx(0.302, rel=1e-6)
-    assert values["wake_us"] == pytest.approx(0.1 * np.log(100), rel=2e-3)
+    # The current averaged over the clock period W before t is 1 - (tau/W) exp(-t/tau) (exp(W/tau) - 1),
+    # within 1% from t = tau ln((tau/W) (exp(W/tau) - 1) / 0.01), 0.4765 us.
+    tau, span = 0.1e-6, 1 / 32e6
+    expected = tau * np.log(tau / span * (np.exp(span / tau) - 1) / 0.01)
+    assert values["wake_us"] == pytest.approx(expected * 1e6, rel=2e-3)
     assert values["iref_above_vdd_mv"] == pytest.approx(0.2, rel=1e-6)
 
 
@@ -359,6 +363,23 @@ def test_wake_that_never_settles_fails(tmp_path, monkeypatch, capsys, tau, final
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
     assert reason in error
+
+
+def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch, capsys):
+    wake_run(tmp_path)
+    table = read_table(tmp_path / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
+
+    # 5% for 0.2 ns at 9 us, 2 us after the wake
+    extra = 9e-6 + np.array([-0.1e-9, 0.0, 0.1e-9])
+    time = np.sort(np.concatenate((table["time"], extra)))
+    columns = {"time": time}
+    for name in ("isupply", "idvdd", "viref", "vsupply", "vbias"):
+        columns[name] = np.interp(time, table["time"], table[name])
+    columns["isupply"][np.flatnonzero(time == 9e-6)] *= 1.05
+    write_table(tmp_path / "wake.dat", "time", columns)
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert status == 0, error
+    assert figures(out)["wake_us"] == pytest.approx(0.4765, rel=5e-3)
 
 
 def test_wake_against_a_false_operating_point_fails(tmp_path, monkeypatch, capsys):
