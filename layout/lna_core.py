@@ -57,7 +57,7 @@ GATE_VIA = -0.76
 G_BUS = (-1.90, -0.52)
 G_FEED = (-1.55, -0.75)
 MG_BAR = (-1.06, -0.80)
-MG_VIA = -2.40
+MG_VIA = -2.50
 # The crossbar's Metal2 and Metal3 stop short of its upper edge, away from the G bus on Metal2.
 CROSSBAR = (-6.80, -2.80)
 CROSSBAR_STACK = (CROSSBAR[0], CROSSBAR[1] - 1.0)
@@ -73,8 +73,8 @@ D_EXIT_WIDTH = 3.0
 LABEL_WIDTH = 1.0
 
 # Bias: Rf below the input row, Cf beside the rows. Rf ends just short of the input row's end,
-# so that the switches fit between MG and Rf's first terminal and the row alone places the
-# ptap column, as it does with two mirror fingers.
+# so that XSI fits between the G feed and Rf's first terminal and the row alone places the ptap
+# column, as it does with two mirror fingers.
 RF_ORIGIN = (8.2, CROSSBAR[0] - 0.9)
 RF_BOTTOM = RF_ORIGIN[1] - 2 * (RF_SEGMENTS - 1) - RF_WIDTH - 0.2
 BIAS_LINE = (RF_BOTTOM - 1.0, RF_BOTTOM - 0.4)
@@ -88,34 +88,50 @@ CF_PLATE_INSET = 0.17
 
 # switches, as in ip/lna_core.sp: PCell, total width, length, fingers
 SWITCHES = {
-    "XSI": ("pmos", 20.0, 0.13, 4),
+    "XSI": ("pmos", 60.0, 0.13, 12),
     "XTP": ("pmos", 4.0, 0.13, 1),
     "XTN": ("nmos", 2.0, 0.13, 1),
     "XPM": ("nmos", 1.0, 0.5, 1),
     "XPB": ("nmos", 1.0, 0.5, 1),
 }
 
-# Lower left corners of the switches' diffusions. XSI and the transmission gate hang from the MG
-# line to Rf, the pull-downs sit above the ring, and each PMOS has its own ntap below it.
-SWITCH_ORIGINS = {"XSI": (1.3, -14.3), "XTP": (4.97, -13.3), "XTN": (6.5, -11.3),
-                  "XPM": (1.2, -19.3), "XPB": (5.7, -19.5)}
-NTAP_ORIGINS = {"XSI": (1.8, -17.0), "XTP": (4.9, -17.0)}
+# Lower left corners of the switches' diffusions. XSI fills the width between the G feed and Rf
+# and hangs from the MG line. Below it are the transmission gate, XPM and both ntaps, and XPB
+# sits under Rf's far end, below the BIAS line.
+SWITCH_ORIGINS = {"XSI": (0.55, -13.4), "XTP": (4.75, -18.7), "XTN": (3.32, -16.7),
+                  "XPM": (1.1, -17.8), "XPB": (8.5, -19.8)}
+NTAP_ORIGINS = {"XSI": (1.05, -15.5), "XTP": (5.8, -15.6)}
 NTAP_SIDE = 1.0
 NWELL_ENCLOSURE = 0.31
 NTAP_NWELL_ENCLOSURE = 0.24
 
 # nets of each switch's strips from the left
-SWITCH_STRIPS = {"XSI": ["IREF", "MG", "IREF", "MG", "IREF"], "XTP": ["BIAS", "MG"], "XTN": ["MG", "BIAS"],
-                 "XPM": ["MG", "VSS"], "XPB": ["VSS", "BIAS"]}
-IREF_BAR = (-15.65, -15.35)
-GATE_BIAS_BAR = (-14.6, -14.3)
-BIAS_DROP_WIDTH = 0.32
+SWITCH_STRIPS = {"XSI": ["IREF", "MG"] * 6 + ["IREF"], "XTP": ["MG", "BIAS"], "XTN": ["BIAS", "MG"],
+                 "XPM": ["VSS", "MG"], "XPB": ["VSS", "BIAS"]}
+
+# XSI's IREF strips carry Via1 at this pitch up to a Metal2 plate over the device
+IREF_VIA_PITCH = 0.6
+# MG line from MB to Rf, widened above Rf's terminal to carry XSI's current
+MG_LINE_TOP = -7.30
+MG_LINE_WIDE_END = 7.4
+MG_LINE_PAD = 1.365
+# MG's Metal2 drop from MB, and the row of Via1 where it leaves MB
+MG_DROP_WIDTH = 0.5
+MG_VIA_ROW = 1.25
+# transmission gate: MG joined between the devices, BIAS on a bar under both
+TG_MG_JOIN = (-15.3, -15.0)
+TG_BIAS_BAR = (-20.05, -19.75)
+# XPM's MG and the transmission gate's MG reach the MG line on one Metal3 riser
+MG_BUS = (-16.7, -16.4)
+XPM_MG_VIA = MG_BUS[1] - 0.45
+XPB_BIAS_VIA = BIAS_LINE[0] + 0.05
 
 # Each control keeps to one metal, so that the drops cross each other freely. Metal3 is left
 # free along the ring because Rf's BIAS line runs on it, and FASTB shares Metal5 with VDD,
 # which stays above the ntaps.
 CONTROL_METALS = {"ENB": "Metal2", "FAST": "Metal4", "FASTB": "Metal5"}
-CONTROL_DROP_X = 6.15
+CONTROL_DROP_X = 7.4
+ENB_DROP_X = 2.62
 SUPPLY_WIDTH = 0.6
 SUPPLY_RUN = (CROSSBAR_STACK[0] + 0.5, CROSSBAR_STACK[0] + 1.3)
 
@@ -238,6 +254,19 @@ def mirror_x():
     mb = mirror()
     last = MB_DUMMIES + MB_FINGERS
     return max(strip_x(mb["x0"], k) for k in range(last + 1) if mirror_net(k) == "MG")
+
+
+def mg_via_row_end():
+    # MG's Via1 row runs from MB's last MG strip towards the row's end. It stops short of MB's
+    # edge and of any VSS strip that runs down past it to the crossbar, as with two mirror fingers.
+    mb = mirror()
+    first, last = MB_DUMMIES, MB_DUMMIES + MB_FINGERS
+    x = mirror_x()
+    limits = [x - 0.13 + MG_VIA_ROW, mb["x0"] + activ_width(mb["ng"])]
+    for k in range(mb["ng"] + 1):
+        if mirror_net(k) == "VSS" and not first < k < last and strip_x(mb["x0"], k) > x:
+            limits.append(strip_x(mb["x0"], k) - STRIP_WIDTH / 2 - 0.18)
+    return min(limits)
 
 
 # outline of the core, from the rows, Rf and Cf
@@ -521,8 +550,9 @@ def draw_mirror(drawing, device):
     # join the MG strips and take MG down past the G bus
     strips = [strip_x(x0, k) for k in range(ng + 1) if mirror_net(k) == "MG"]
     drawing.box("Metal1", min(strips) - STRIP_WIDTH / 2, MG_BAR[0], max(strips) + STRIP_WIDTH / 2, MG_BAR[1])
-    drawing.strip(mirror_x(), MG_VIA, MG_BAR[0])
-    drawing.via_pad(mirror_x(), MG_VIA)
+    x = mirror_x()
+    drawing.strip(x, MG_VIA - 0.05, MG_BAR[0])
+    drawing.stack("Metal1", "Metal2", x - 0.13, MG_VIA - 0.05, mg_via_row_end(), MG_VIA + 0.24)
 
 
 # input row: sources down to the crossbar, drains up to the X bar, gates to the G bus below
@@ -646,11 +676,12 @@ def draw_bias(drawing, cells, outline):
     drawing.place(cells["rf"], RF_ORIGIN, rotation=-math.pi / 2)
     mg_end, bias_end = rf_terminals()
 
-    # MG from MB down past the G bus, then along Metal1 over the switches to Rf's first terminal
+    # MG from MB down past the G bus, then along Metal1 over XSI to Rf's first terminal
     x = mirror_x()
     drawing.box("Metal1", x - 0.105, mg_end[1], mg_end[2], mg_end[3])
-    drawing.via_pad(x, mg_end[1] + 0.135)
-    drawing.box("Metal2", x - 0.13, mg_end[1] + 0.085, x + 0.13, MG_VIA + 0.24)
+    drawing.box("Metal1", x - 0.105, mg_end[3], MG_LINE_WIDE_END, MG_LINE_TOP)
+    drawing.stack("Metal1", "Metal2", x - 0.13, mg_end[1], x - 0.13 + MG_LINE_PAD, MG_LINE_TOP)
+    drawing.box("Metal2", x - 0.13, mg_end[1], x - 0.13 + MG_DROP_WIDTH, MG_VIA + 0.24)
 
     # Cf units in a row, top plates joined on TopMetal1, bottom plates on Metal5
     width, length = cf_unit()
@@ -695,12 +726,35 @@ def switch_strips(name):
     return [x0 + ACTIV_END + switch_pitch(name) * k for k in range(SWITCHES[name][3] + 1)]
 
 
-def nwell_box(name):
-    # a PMOS's own NWell, from the PCell's down over its ntap
-    x0, _, x1, y1 = switch_box(name)
+def nwell_boxes(name):
+    # A PMOS's well: the PCell's own around the diffusion, and the script's from it over the ntap.
+    # An ntap below the device gets a neck only as wide as the ntap's own well, so that other
+    # devices fit beside it under the PMOS.
+    x0, y0, x1, y1 = switch_box(name)
+    device = (x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE, y1 + NWELL_ENCLOSURE)
     tap_x, tap_y = NTAP_ORIGINS[name]
-    return (min(x0 - NWELL_ENCLOSURE, tap_x - NTAP_NWELL_ENCLOSURE), tap_y - NTAP_NWELL_ENCLOSURE,
-            max(x1 + NWELL_ENCLOSURE, tap_x + NTAP_SIDE + NTAP_NWELL_ENCLOSURE), y1 + NWELL_ENCLOSURE)
+    tap = (tap_x - NTAP_NWELL_ENCLOSURE, tap_y - NTAP_NWELL_ENCLOSURE,
+           tap_x + NTAP_SIDE + NTAP_NWELL_ENCLOSURE, tap_y + NTAP_SIDE + NTAP_NWELL_ENCLOSURE)
+    if tap[3] < device[1]:
+        return [device, (tap[0], tap[1], tap[2], y0)]
+    return [device, (min(device[0], tap[0]), min(device[1], tap[1]), max(device[2], tap[2]), max(device[3], tap[3]))]
+
+
+def xsi_path():
+    # contacts and vias in series with XSI's current, from IREF's plate to MB
+    _, bottom, _, top = switch_box("XSI")
+    _, width, _, fingers = SWITCHES["XSI"]
+    nets = SWITCH_STRIPS["XSI"]
+    mg_end, _ = rf_terminals()
+    line_columns, line_rows, _, _ = via_grid(0.0, mg_end[1], MG_LINE_PAD, MG_LINE_TOP)
+    mirror_columns, mirror_rows, _, _ = via_grid(mirror_x() - 0.13, MG_VIA - 0.05, mg_via_row_end(), MG_VIA + 0.24)
+    return {
+        "iref_contacts": nets.count("IREF") * contacts_per_strip(width / fingers),
+        "mg_contacts": nets.count("MG") * contacts_per_strip(width / fingers),
+        "iref_vias": nets.count("IREF") * len(via_rows(bottom, top, IREF_VIA_PITCH)),
+        "mg_line_vias": line_columns * line_rows,
+        "mirror_vias": mirror_columns * mirror_rows,
+    }
 
 
 def control_line(outline):
@@ -735,65 +789,66 @@ def draw_switches(drawing, cells, outline):
         drawing.place(cells[name], SWITCH_ORIGINS[name])
     for name, origin in NTAP_ORIGINS.items():
         drawing.place(cells["ntap"], origin)
-        drawing.box("NWell", *nwell_box(name))
+        for box in nwell_boxes(name)[1:]:
+            drawing.box("NWell", *box)
+    strips = {name: dict(zip(SWITCH_STRIPS[name], switch_strips(name))) for name in ("XTP", "XTN", "XPM", "XPB")}
 
-    # XSI and the transmission gate: MG strips up into the MG line, the others down to their bars
-    bars = {"IREF": IREF_BAR, "BIAS": GATE_BIAS_BAR}
-    for name in ("XSI", "XTP", "XTN"):
-        _, bottom, _, top = switch_box(name)
-        for x, net in zip(switch_strips(name), SWITCH_STRIPS[name]):
-            if net == "MG":
-                drawing.strip(x, top, mg_end[3])
-            else:
-                drawing.strip(x, bars[net][0], bottom)
-
-    # IREF bar under XSI, and IREF down to the lower edge where MG came down from MB
-    irefs = [x for x, net in zip(switch_strips("XSI"), SWITCH_STRIPS["XSI"]) if net == "IREF"]
+    # XSI: MG strips up into the MG line, IREF strips through Via1 to a Metal2 plate
+    _, bottom, _, top = switch_box("XSI")
+    rows = via_rows(bottom, top, IREF_VIA_PITCH)
+    irefs = []
+    for x, net in zip(switch_strips("XSI"), SWITCH_STRIPS["XSI"]):
+        if net == "MG":
+            drawing.strip(x, top, mg_end[3])
+            continue
+        for y in rows:
+            drawing.via_pad(x, y)
+        irefs.append(x)
     x = mirror_x()
-    drawing.box("Metal1", x - 0.105, IREF_BAR[0], max(irefs) + STRIP_WIDTH / 2, IREF_BAR[1])
-    drawing.via_pad(x, IREF_BAR[0] + 0.05)
-    drawing.box("Metal2", x - 0.13, outline["bottom"], x + 0.13, IREF_BAR[0] + 0.29)
+    drawing.box("Metal2", min(min(irefs) - 0.105, x - 0.13), bottom, max(irefs) + 0.105, rows[-1] + 0.24)
 
-    # transmission gate's BIAS bar, then BIAS down to Rf's far end
-    tp_bias = switch_strips("XTP")[SWITCH_STRIPS["XTP"].index("BIAS")]
-    tn_bias = switch_strips("XTN")[SWITCH_STRIPS["XTN"].index("BIAS")]
-    drop = (tn_bias - BIAS_DROP_WIDTH / 2, tn_bias + BIAS_DROP_WIDTH / 2)
-    landing = bias_end[0] - 0.6
-    drawing.box("Metal1", tp_bias - STRIP_WIDTH / 2, GATE_BIAS_BAR[0], drop[1], GATE_BIAS_BAR[1])
-    drawing.box("Metal1", drop[0], bias_end[1], drop[1], GATE_BIAS_BAR[1])
-    drawing.box("Metal1", drop[0], bias_end[1], landing, bias_end[3])
+    # IREF from the plate down to the lower edge, below the place where MG came down from MB
+    drawing.box("Metal2", x - 0.13, outline["bottom"], x + 0.13, bottom + 0.3)
 
-    # pull-downs: VSS strips down to the ring, XPB's BIAS strip over to the BIAS drop
+    # transmission gate: MG strips joined between the devices, BIAS strips down to a bar under
+    # both, and BIAS on to Rf's far end
+    mgs = sorted(strips[name]["MG"] for name in ("XTN", "XTP"))
+    biases = sorted(strips[name]["BIAS"] for name in ("XTN", "XTP"))
+    drawing.box("Metal1", mgs[0] - STRIP_WIDTH / 2, TG_MG_JOIN[0], mgs[1] + STRIP_WIDTH / 2, TG_MG_JOIN[1])
+    for name in ("XTP", "XTN"):
+        drawing.strip(strips[name]["BIAS"], TG_BIAS_BAR[0], switch_box(name)[1])
+    drawing.box("Metal1", biases[0] - STRIP_WIDTH / 2, TG_BIAS_BAR[0], biases[1] + STRIP_WIDTH / 2, TG_BIAS_BAR[1])
+    drawing.box("Metal1", biases[1] - STRIP_WIDTH / 2, bias_end[1], bias_end[0] - 0.6, bias_end[3])
+
+    # pull-downs: VSS strips down to the ring, XPB's BIAS strip up into Rf's BIAS line above it
     ring = outline["bottom"] + TAP_WIDTH
     for name in ("XPM", "XPB"):
-        _, bottom, _, top = switch_box(name)
-        for x, net in zip(switch_strips(name), SWITCH_STRIPS[name]):
-            if net == "VSS":
-                drawing.strip(x, ring, bottom)
-            elif net == "BIAS":
-                drawing.strip(x, top, bias_end[1] + 0.3)
-                drawing.box("Metal1", x - STRIP_WIDTH / 2, bias_end[1], drop[0], bias_end[1] + 0.3)
+        drawing.strip(strips[name]["VSS"], ring, switch_box(name)[1])
+    drawing.via_stack(strips["XPB"]["BIAS"], XPB_BIAS_VIA, "Metal3")
 
-    # XPM's MG strip up to Metal3 and along it to the MG line
-    x = switch_strips("XPM")[SWITCH_STRIPS["XPM"].index("MG")]
-    top = switch_box("XPM")[3]
-    drawing.via_stack(x, top + 0.05, "Metal3")
-    drawing.via_stack(x, mg_end[1] + 0.05, "Metal3")
-    drawing.box("Metal3", x - 0.1, top + 0.05, x + 0.1, mg_end[1] + 0.5)
+    # XPM's MG along a Metal3 bus to a riser between the transmission gate's devices, which
+    # takes both up over XSI to the MG line
+    riser = sum(mgs) / 2
+    drawing.via_stack(strips["XPM"]["MG"], XPM_MG_VIA, "Metal3")
+    drawing.via_stack(riser, TG_MG_JOIN[0] + 0.05, "Metal3")
+    drawing.via_stack(riser, mg_end[1] + 0.05, "Metal3")
+    drawing.box("Metal3", strips["XPM"]["MG"] - 0.15, MG_BUS[0], riser + 0.1, MG_BUS[1])
+    drawing.box("Metal3", riser - 0.1, MG_BUS[0], riser + 0.1, mg_end[1] + 0.5)
 
 
 def draw_controls(drawing, outline):
     line = control_line(outline)
     right = outline["right"]
 
-    # ENB: XSI's gates on a Metal2 bar, the pull-downs' gates straight down
+    # ENB: XSI's gate pads joined on Metal1 under the device, then one drop; the pull-downs'
+    # gates straight down
     xs = [x for x, net in zip(switch_strips("XSI"), SWITCH_STRIPS["XSI"]) if net == "MG"]
     via = switch_gate(drawing, "XSI", xs)
-    for x in xs:
-        drawing.via_stack(x, via, "Metal2")
-    drops = [xs[-1] + 0.42]
-    drawing.box("Metal2", xs[0] - 0.15, via - 0.05, drops[0] + 0.1, via + 0.24)
-    drawing.box("Metal2", drops[0] - 0.1, line[0], drops[0] + 0.1, via + 0.24)
+    bottom = switch_box("XSI")[1]
+    drawing.box("Metal1", xs[0] - 0.105, bottom + GATE_PAD[0], xs[-1] + 0.105, bottom + GATE_PAD[1])
+    drawing.via_stack(ENB_DROP_X, via, "Metal2")
+    drawing.box("Metal2", ENB_DROP_X - 0.1, line[0], ENB_DROP_X + 0.1, via + 0.24)
+    drops = [ENB_DROP_X]
     for name in ("XPM", "XPB"):
         x = SWITCH_ORIGINS[name][0] + POLY_OFFSET + SWITCHES[name][2] / 2
         via = switch_gate(drawing, name, [x])
@@ -816,8 +871,8 @@ def draw_controls(drawing, outline):
 
 def draw_supply(drawing, outline):
     riser = supply_riser(outline)
-    wells = sorted(nwell_box(name) for name in NTAP_ORIGINS)
-    middle = (wells[0][2] + wells[1][0]) / 2
+    taps = sorted(NTAP_ORIGINS.values())
+    middle = (taps[0][0] + NTAP_SIDE + taps[1][0]) / 2
     drop = (middle - 0.2, middle + 0.2)
 
     # VDD bar up to Metal5, down beside the input row and along the crossbar
@@ -825,14 +880,15 @@ def draw_supply(drawing, outline):
     drawing.box("Metal5", riser[0], SUPPLY_RUN[0], riser[1], VDD_BAR[1])
     drawing.box("Metal5", drop[0], SUPPLY_RUN[0], riser[1], SUPPLY_RUN[1])
 
-    # down between the NWells to both ntaps, clear of the control drops
+    # down over XSI between the ntaps, and across both
     pads = []
-    for tap_x, tap_y in NTAP_ORIGINS.values():
-        pad = (tap_x + 0.08, tap_y + 0.03, min(tap_x + 0.92, CONTROL_DROP_X - 0.55), tap_y + 0.97)
+    for tap_x, tap_y in taps:
+        pad = (tap_x + 0.08, tap_y + 0.03, tap_x + 0.92, tap_y + 0.97)
         drawing.stack("Metal1", "Metal5", *pad)
         pads.append(pad)
-    drawing.box("Metal5", min(pad[0] for pad in pads), pads[0][1], max(pad[2] for pad in pads), pads[0][3])
-    drawing.box("Metal5", drop[0], pads[0][1], drop[1], SUPPLY_RUN[1])
+    join = (max(pad[1] for pad in pads), min(pad[3] for pad in pads))
+    drawing.box("Metal5", pads[0][0], join[0], pads[-1][2], join[1])
+    drawing.box("Metal5", drop[0], join[0], drop[1], SUPPLY_RUN[1])
 
 
 # ptap ring around the whole core, with a column beside Cf and a crossbar under the input row
@@ -918,6 +974,10 @@ def main():
     source, bias = source_path_ohm(), bias_path_ohm()
     print(f"lna_core: {right - left:.2f} by {top - bottom:.2f} um")
     print(f"lna_core: source to VSS {source['total_ohm']:.3f} ohm, BIAS to Cf {bias['total_ohm']:.3f} ohm")
+    path = xsi_path()
+    print(f"lna_core: XSI {path['iref_contacts']} contacts on IREF and {path['mg_contacts']} on MG, "
+          f"{path['iref_vias']} Via1 to IREF's plate, {path['mg_line_vias']} and {path['mirror_vias']} Via1 "
+          f"on MG's way to MB")
     print(f"lna_core: wrote {GDS.relative_to(ROOT)}")
 
 

@@ -169,19 +169,29 @@ def test_script_sizes_match_schematic():
 
 
 def test_each_pmos_has_its_own_nwell_and_ntap():
-    wells = {name: layout.nwell_box(name) for name in layout.NTAP_ORIGINS}
-    print(f"NWells: {', '.join(f'{name} {tuple(round(value, 3) for value in box)}' for name, box in wells.items())}")
+    wells = {name: layout.nwell_boxes(name) for name in layout.NTAP_ORIGINS}
+    for name, boxes in wells.items():
+        print(f"NWell of {name}: {', '.join(str(tuple(round(value, 3) for value in box)) for box in boxes)}")
 
-    # every PMOS switch has a well, and each well holds its own PMOS and ntap
+    def holds(boxes, x0, y0, x1, y1):
+        return any(a <= x0 and b <= y0 and x1 <= c and y1 <= d for a, b, c, d in boxes)
+
+    # every PMOS switch has a well, and each well holds its own PMOS and ntap in one piece
     assert sorted(wells) == sorted(name for name, (kind, *_) in layout.SWITCHES.items() if kind == "pmos")
-    for name, (x0, y0, x1, y1) in wells.items():
+    for name, boxes in wells.items():
         left, bottom, right, top = layout.switch_box(name)
-        assert x0 <= left - 0.31 and right + 0.31 <= x1 and y0 <= bottom and top + 0.31 <= y1, name
+        assert holds(boxes, left - 0.31, bottom - 0.31, right + 0.31, top + 0.31), name
         tap_x, tap_y = layout.NTAP_ORIGINS[name]
-        assert x0 <= tap_x - 0.24 and tap_x + layout.NTAP_SIDE + 0.24 <= x1 and y0 <= tap_y - 0.24, name
+        side = layout.NTAP_SIDE
+        assert holds(boxes, tap_x - 0.24, tap_y - 0.24, tap_x + side + 0.24, tap_y + side + 0.24), name
+        first = boxes[0]
+        for box in boxes[1:]:
+            assert min(first[2], box[2]) > max(first[0], box[0]) and min(first[3], box[3]) > max(first[1], box[1]), name
 
     # the wells stay apart by the NWell spacing of 0.62 um (NW.b)
-    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = sorted(wells.values())
-    gap_x = max(bx0 - ax1, ax0 - bx1)
-    gap_y = max(by0 - ay1, ay0 - by1)
-    assert max(gap_x, gap_y) >= 0.62
+    (name_a, boxes_a), (name_b, boxes_b) = wells.items()
+    for ax0, ay0, ax1, ay1 in boxes_a:
+        for bx0, by0, bx1, by1 in boxes_b:
+            gap_x = max(bx0 - ax1, ax0 - bx1)
+            gap_y = max(by0 - ay1, ay0 - by1)
+            assert max(gap_x, gap_y) >= 0.62, (name_a, name_b)
