@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sp stab noise psrr idle tran loop
 TABLES := build/gmid/sizes.json
 
-.PHONY: all setup tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity clean
+.PHONY: all setup tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity gain-change clean
 
 all: test
 
@@ -115,6 +115,10 @@ datasheet: tables gds
 yield: tables gds
 	-signoff sim signoff/lna.toml sp --corner typ --samples 200 --out build/records/yield -j 3
 	$(PYTHON) -m measure.records yield build/records/yield
+
+# a 6 GHz tone through the amplifier while LG rises and falls, at the four corners outside CI
+gain-change: tables gds
+	signoff sim records/lna.toml gain_change --samples 0 --out build/records/gain_change -j 2
 
 # compression and intercept at 6 GHz outside CI, recorded in doc/linearity.rst
 linearity: tables gds

@@ -1,10 +1,6 @@
 # lna_core layout
 
 import math
-import os
-import shutil
-import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -444,46 +440,6 @@ class Drawing:
         self.top.flatten()
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path))
-
-
-# kit PCells, drawn one at a time by the kit's own code
-def kit_cells(requests):
-    import gdstk
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
-    import pya
-
-    # The kit's library writes its preprocessed modules under one fixed name in the temporary
-    # folder and deletes them, so two builds at once break each other. Give each its own folder,
-    # and remove it whole, because Python may leave __pycache__ in it.
-    private = tempfile.mkdtemp(prefix="lna_core_pycell_")
-    shared = tempfile.tempdir
-    tempfile.tempdir = private
-    try:
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        cells = {}
-        with tempfile.TemporaryDirectory() as folder:
-            for name, (pcell, parameters) in requests.items():
-                print(f"lna_core: PCell {pcell} {parameters}", flush=True)
-                layout = pya.Layout()
-                cell = layout.create_cell(pcell, "SG13_dev", parameters)
-                if cell is None or cell.bbox().empty():
-                    raise RuntimeError(f"the kit drew nothing for {pcell} {parameters}")
-                path = Path(folder) / f"{name}.gds"
-                layout.write(str(path))
-                found = gdstk.read_gds(str(path)).top_level()
-                if len(found) != 1:
-                    raise RuntimeError(f"{pcell} gave {len(found)} top cells")
-
-                # Drop the PCell's texts, so that no device name becomes a net name.
-                device = found[0].copy(f"lna_core_{name}", deep_copy=True)
-                device.flatten()
-                device.remove(*device.labels)
-                cells[name] = device
-    finally:
-        tempfile.tempdir = shared
-        shutil.rmtree(private)
-    return cells
 
 
 def nmos(fingers, finger_width):
@@ -967,7 +923,9 @@ def draw_core(drawing, cells):
 
 
 def main():
-    cells = kit_cells(device_cells())
+    from kit import kit_cells
+
+    cells = kit_cells("lna_core", device_cells())
     drawing = Drawing("lna_core")
     left, right, bottom, top = draw_core(drawing, cells)
     drawing.write(GDS)

@@ -1,4 +1,4 @@
-# Core layout script: series resistances, mirror and sizes
+# Layout scripts: series resistances, mirror and sizes
 
 import importlib.util
 from pathlib import Path
@@ -8,19 +8,20 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 
 
-def load_layout():
-    spec = importlib.util.spec_from_file_location("lna_core_layout", REPO / "layout" / "lna_core.py")
+def load_layout(block):
+    spec = importlib.util.spec_from_file_location(f"{block}_layout", REPO / "layout" / f"{block}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-layout = load_layout()
+layout = load_layout("lna_core")
+step = load_layout("lna_step")
 
 
-def schematic_devices():
+def schematic_devices(block="lna_core"):
     devices = {}
-    for line in (REPO / "ip" / "lna_core.sp").read_text().splitlines():
+    for line in (REPO / "ip" / f"{block}.sp").read_text().splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
@@ -195,3 +196,44 @@ def test_each_pmos_has_its_own_nwell_and_ntap():
             gap_x = max(bx0 - ax1, ax0 - bx1)
             gap_y = max(by0 - ay1, ay0 - by1)
             assert max(gap_x, gap_y) >= 0.62, (name_a, name_b)
+
+
+# gain step
+
+def test_step_sizes_match_the_schematic():
+    devices = {name: found[0] for name, found in schematic_devices("lna_step").items()}
+    print(f"schematic: {devices}")
+    assert devices["XSW"] == {"w": step.SWITCH_WIDTH, "l": step.GATE_LENGTH, "ng": str(step.SWITCH_FINGERS), "model": "sg13_lv_nmos"}
+    assert devices["XRS"] == {"w": step.RS_WIDTH, "l": step.RS_LENGTH, "model": "rppd"}
+    assert devices["XCS"] == {"w": step.CS_SIDE_SCHEMATIC, "l": step.CS_SIDE_SCHEMATIC, "model": "cap_cmim"}
+
+
+def test_step_mim_units_add_up_and_each_stays_under_the_kit_limit():
+    width, length = step.cs_unit()
+    print(f"MIM: {step.CS_UNITS} units of {width} by {length} um")
+    assert width * length <= 5625
+    assert step.CS_UNITS * width * length == pytest.approx(step.CS_SIDE_SCHEMATIC ** 2, rel=1e-3)
+
+
+def test_step_strap_path_is_under_0_5_ohm():
+    path = step.strap_path_ohm()
+    parts = path["parts"]
+    print("strap path: " + ", ".join(f"{key} {value * 1e3:.1f} mohm" for key, value in parts.items()))
+    print(f"strap path: total {path['total_ohm'] * 1e3:.1f} mohm, "
+          f"switch contacts apart {path['contacts_ohm'] * 1e3:.1f} mohm")
+
+    # Landing: 71 columns over the rppd's 34 um and 6 rows, 426 vias a level, four levels at
+    # 20 ohm: 0.18779 ohm.
+    assert path["landing_vias"] == 426
+    assert parts["vias"] == pytest.approx(4 * 20 / 426, rel=1e-4)
+
+    # Strips: 0.3 um past the diffusion plus a third of the 2.5 um finger, 7.0833 squares of
+    # Metal1 at 0.135 ohm, 0.95625 ohm a strip, over 16 drains and 17 sources.
+    assert (path["drains"], path["sources"]) == (16, 17)
+    assert parts["drain_strips"] == pytest.approx(0.95625 / 16, rel=1e-4)
+    assert parts["source_strips"] == pytest.approx(0.95625 / 17, rel=1e-4)
+
+    # whole path, and the switch's own contacts apart: 7 a strip at 22 ohm
+    assert path["total_ohm"] == pytest.approx(0.3357, abs=5e-4)
+    assert path["total_ohm"] < 0.5
+    assert path["contacts_ohm"] == pytest.approx(22 / 7 * (1 / 16 + 1 / 17), rel=1e-4)
