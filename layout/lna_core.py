@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+from kit import LAYERS, Drawing, snap, via_grid
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "lna_core.gds"
 
@@ -35,7 +37,6 @@ VIA1_RESISTANCE = 20.0
 VIA2_RESISTANCE = 20.0
 
 # nmos PCell geometry and the rules the rows are drawn to
-GRID = 0.005
 FINGER_PITCH = 0.51
 ACTIV_END = 0.15
 ACTIV_SPACE = 0.21
@@ -131,22 +132,12 @@ ENB_DROP_X = 2.62
 SUPPLY_WIDTH = 0.6
 SUPPLY_RUN = (CROSSBAR_STACK[0] + 0.5, CROSSBAR_STACK[0] + 1.3)
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NoMetFiller": (160, 0), "NWell": (31, 0),
-}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
 
 # NoMetFiller keeps every metal's fill away. The kit's nofill datatypes are left out, because
 # Magic reads them as obstructions that erase the transistors or change the extracted capacitance.
 FILL_BLOCKS = ("NoMetFiller",)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def activ_width(fingers):
@@ -170,17 +161,6 @@ def via_rows(bottom, top, pitch):
     # lower edges of single vias from bottom up, each with 0.05 of pad above and below
     count = int((top - bottom - 0.29) // pitch) + 1
     return [bottom + 0.05 + row * pitch for row in range(count)]
-
-
-def via_grid(x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
-    # columns, rows and the lower left via of an array centred in a box
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    columns = int((x1 - x0 - 2 * margin + space) // (size + space) + 1e-9)
-    rows = int((y1 - y0 - 2 * margin + space) // (size + space) + 1e-9)
-    left = snap((x0 + x1) / 2 - (columns * (size + space) - space) / 2)
-    bottom = snap((y0 + y1) / 2 - (rows * (size + space) - space) / 2)
-    return columns, rows, left, bottom
 
 
 # input row: dummy, half of M1, MB with its dummies, the other half mirrored, dummy
@@ -367,29 +347,7 @@ def bias_path_ohm():
 
 
 # drawing helpers, which need gdstk
-class Drawing:
-    def __init__(self, name):
-        import gdstk
-        self.gdstk = gdstk
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1, datatype=None):
-        number, purpose = LAYERS[layer]
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.top.add(self.gdstk.rectangle((x0, y0), (x1, y1), layer=number,
-                                          datatype=purpose if datatype is None else datatype))
-
-    def vias(self, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
-        columns, rows, left, bottom = via_grid(x0, y0, x1, y1, size, space, margin)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * (size + space), bottom + row * (size + space)
-                self.box(layer, x, y, x + size, y + size)
-
+class CoreDrawing(Drawing):
     def stack(self, bottom, top, x0, y0, x1, y1):
         # metal and vias from one metal up to another over the same box
         first, last = METALS.index(bottom), METALS.index(top)
@@ -415,31 +373,9 @@ class Drawing:
     def strip(self, x, y0, y1):
         self.box("Metal1", x - STRIP_WIDTH / 2, y0, x + STRIP_WIDTH / 2, y1)
 
-    def label(self, layer, text, x0, y0, x1, y1):
-        number, _ = LAYERS[layer]
-        self.box(layer, x0, y0, x1, y1)
-        self.box(layer, x0, y0, x1, y1, datatype=2)
-        centre = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
-        for texttype in (25, 2):
-            self.top.add(self.gdstk.Label(text, centre, layer=number, texttype=texttype))
-
-    def place(self, cell, origin, rotation=0.0):
-        self.top.add(self.gdstk.Reference(cell, (snap(origin[0]), snap(origin[1])), rotation=rotation))
-
-    def ptap(self, x0, y0, x1, y1):
-        for layer in ("Activ", "Substrate", "Metal1"):
-            self.box(layer, x0, y0, x1, y1)
-        self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        self.vias("Cont", x0, y0, x1, y1, size=0.16, space=0.20, margin=0.12)
-
     def no_fill(self, x0, y0, x1, y1):
         for layer in FILL_BLOCKS:
             self.box(layer, x0, y0, x1, y1)
-
-    def write(self, path):
-        self.top.flatten()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.library.write_gds(str(path))
 
 
 def nmos(fingers, finger_width):
@@ -926,7 +862,7 @@ def main():
     from kit import kit_cells
 
     cells = kit_cells("lna_core", device_cells())
-    drawing = Drawing("lna_core")
+    drawing = CoreDrawing("lna_core")
     left, right, bottom, top = draw_core(drawing, cells)
     drawing.write(GDS)
     source, bias = source_path_ohm(), bias_path_ohm()

@@ -1,6 +1,7 @@
 # Layout scripts: series resistances, mirror and sizes
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,9 @@ REPO = Path(__file__).resolve().parents[1]
 
 
 def load_layout(block):
+    # The scripts import their shared primitives from layout/, as they do when run.
+    if str(REPO / "layout") not in sys.path:
+        sys.path.insert(0, str(REPO / "layout"))
     spec = importlib.util.spec_from_file_location(f"{block}_layout", REPO / "layout" / f"{block}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -17,6 +21,7 @@ def load_layout(block):
 
 layout = load_layout("lna_core")
 step = load_layout("lna_step")
+import kit  # noqa: E402  the scripts' shared primitives, on the path that load_layout set
 
 
 def schematic_devices(block="lna_core"):
@@ -131,7 +136,7 @@ def test_mirror_sits_in_the_middle_between_shorted_dummies():
     devices = layout.input_row()
     index = devices.index(next(device for device in devices if device["kind"] == "mb"))
     assert [device["kind"] for device in devices[:index]].count("m1") == layout.M1_INSTANCES // 2
-    assert mb["x0"] + layout.activ_width(mb["ng"]) / 2 == pytest.approx(0.0, abs=layout.GRID)
+    assert mb["x0"] + layout.activ_width(mb["ng"]) / 2 == pytest.approx(0.0, abs=kit.GRID)
 
 
 def test_script_sizes_match_schematic():
