@@ -36,13 +36,13 @@ $(TABLES): sizing/gmid.py sizing/size_lna.py | setup
 
 tables: $(TABLES)
 
-# drawn core and its picture
+# drawn blocks and their pictures
 gds: setup
 	$(PYTHON_EXE) layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_step.py
 
 plots: gds
-	$(PYTHON_EXE) layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # Run every bench once at the typical corner on the extracted core, then print one table of
 # every row. A bench that misses a row or fails still lets the table print, and fails sim at

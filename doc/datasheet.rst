@@ -11,6 +11,12 @@ transformer (T2) closes a positive loop around the input device alone, which rai
 transconductance with no extra current. The input device is biased from your reference current
 by a 1:36 mirror, through an RC filter that keeps supply ripple off its gate.
 
+Three controls from your logic's supply domain (DVDD) select the mode. In low gain a shunt at
+the output takes about two thirds of the output current away from the mixer, about 10 dB less
+gain with the input still matched. Asleep, the reference current's path is opened and the
+input device's gate is held at VSS, so the amplifier draws leakage only. A fast start wakes
+it within about 0.2 us, against the bias filter's 25 to 40 us.
+
 Block diagram
 =============
 
@@ -36,7 +42,7 @@ place, and with the mixer's common-gate input device as the load.
 Ports
 =====
 
-The IP is the subcircuit ``lna`` (RFIN RFOUT IREF VDD VSS).
+The IP is the subcircuit ``lna`` (RFIN RFOUT IREF EN FAST LG DVDD VDD VSS).
 
 .. list-table::
    :header-rows: 1
@@ -58,19 +64,81 @@ The IP is the subcircuit ``lna`` (RFIN RFOUT IREF VDD VSS).
        Connect the mixer device's source to RFOUT directly, with no series capacitor of its own.
    * - IREF
      - current input
-     - one gate-source voltage of MB above VSS
+     - one gate-source voltage of MB above VSS, plus about 40 mV
      - Reference current into the mirror device MB, 0.44 mA, sourced from VDD by the
-       microcontroller's bias generator.
+       microcontroller's bias generator. It passes a PMOS switch, whose drop is 40 to 45 mV at
+       the slow corners, so the IREF pin sits at up to 0.85 V there. Asleep, the switch is open
+       and the pin rises to your source's own supply, never above it.
+   * - EN
+     - input, DVDD domain
+     - 0 or DVDD
+     - High: awake. Low: asleep.
+   * - FAST
+     - input, DVDD domain
+     - 0 or DVDD
+     - High: the bias filter's resistor is bypassed, so the bias settles in tens of ns. Raise
+       it with EN and lower it 1 us (32 cycles of a 32 MHz clock) later.
+   * - LG
+     - input, DVDD domain
+     - 0 or DVDD
+     - High: low gain. It may change at any time while the amplifier is awake.
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - Your logic's supply, which the controls are referred to. It is independent of VDD and
+       draws only leakage. With DVDD at 0 V the amplifier sleeps, whatever the controls do.
    * - VDD
      - supply
      - 1.08 to 1.32 V
-     - Supply of the load, the cascode's gate and the decoupling capacitor. It reaches the
-       board through bond wires.
+     - Supply of the load, the cascode's gate, the control drivers and the decoupling
+       capacitor. It reaches the board through bond wires.
    * - VSS
      - ground
      - 0 V
-     - On-chip ground of M1's sources, the mirror, the notch and the decoupling capacitor. It
-       reaches the board through bond wires.
+     - On-chip ground of M1's sources, the mirror, the notch, the gain step and the decoupling
+       capacitor. It reaches the board through bond wires.
+
+Modes
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 54
+
+   * - Mode
+     - EN
+     - FAST
+     - LG
+     - What the circuit does
+   * - asleep
+     - 0
+     - 0
+     - 0
+     - IREF's path is open, the mirror gate and the bias node are held at VSS, and M1 and M2
+       are off.
+   * - waking
+     - 1
+     - 1
+     - either
+     - A transmission gate across Rf lets Cf charge straight from the mirror, so the bias
+       settles in tens of ns. Hold FAST high for 1 us.
+   * - high gain
+     - 1
+     - 0
+     - 0
+     - The specification's rows.
+   * - low gain
+     - 1
+     - 0
+     - 1
+     - A 10 pF MIM, an rppd and an NMOS switch from the output node to VSS, about 13 ohm in
+       all, take about two thirds of the output current away from the mixer.
+
+Each control enters a driver in the VDD domain (``ctrl_driver``), a NAND of the control with
+DVDD itself followed by an inverter. A DVDD-domain high therefore turns the driver's output
+fully on whether DVDD sits above or below VDD, and a dead DVDD reads as low, which puts the
+amplifier to sleep. Each driver draws at most 7.5 nA in either state (fast_cold, with DVDD
+at 1.08 V and VDD at 1.32 V).
 
 Operating conditions
 ====================
@@ -91,6 +159,12 @@ Operating conditions
      - 1.32
      - V
      -
+   * - Logic supply DVDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - independent of VDD
    * - Temperature
      - -40
      - 27
@@ -115,7 +189,9 @@ resistance of about 50 ohm and referenced to the LNA's on-chip VSS.
 
 The amplifier is signed off at four corners. The resistors, MIM capacitors and bipolar devices
 of the PDK take their own worst-case (wcs) or best-case (bcs) models at the slow and fast
-corners.
+corners. DVDD sits at the other end of its range from VDD at the slow and fast corners (1.32 V
+at slow_hot and slow_cold, 1.08 V at fast_cold) and at 1.2 V at typ, so both pairings of the
+two supplies are signed off.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +269,18 @@ the mixer device's drain (extracted core). The dotted line marks GPS L1.
 .. image:: datasheet_sp.png
    :alt: S21 and S11 from 0.5 to 20 GHz at the four corners, extracted core
 
+Gain step
+---------
+
+S21 in high gain (solid), in low gain (dashed) and asleep (dotted) at the four corners, with S11
+in low gain below, from the ``lg`` testbench (extracted core and extracted gain step). The dashed
+lines are the -15 dB isolation asleep and the -8 dB match in low gain. The step is largest near
+6 GHz and smallest at 8 GHz, where the output node's own capacitance takes a larger share of
+the current.
+
+.. image:: datasheet_lg.png
+   :alt: S21 in the three modes and S11 in low gain from 2 to 11 GHz at the four corners
+
 Noise figure
 ------------
 
@@ -233,6 +321,60 @@ After the supply is applied, the bias settles to 1% of its final value in 25 us 
 under Electrical characteristics). The time is set by
 the bias filter, so you must allow it before you rely on the gain. The same testbench then
 measures the gain of a 6 GHz tone at every corner (the function rows of the table).
+
+Low gain, sleep and wake
+========================
+
+In low gain the step is 8.26 to 11.22 dB from 3.5 to 8 GHz over the four corners (9.40 to
+11.01 dB at typ), the input match is -9.60 dB or better and the noise figure 7.02 dB at most,
+set mostly by the mixer's own noise behind the reduced gain. The shunt changes the current that
+the transformer primaries carry, so both loops have their own rows in low gain: T1 reaches 0.18
+and T2 0.42 at fast_cold, K stays above 7 and \|Δ\| below 0.80, and a kick in low gain at
+fast_cold decays to -95.4 dB within 10 to 40 ns. Asleep, S21 is at most -24.7 dB from 3.5 to
+8 GHz, from T1's mutual inductance and winding capacitance. All of these come from the
+sign-off run named under Electrical characteristics, on the extracted core and gain step.
+
+The ``wake`` testbench runs the sequence that your logic drives, from DVDD-domain sources
+with 100 ps edges through 1 kohm: awake from the operating point, asleep at 1 us, awake again
+at 7 us with FAST high for 1 us, and DVDD taken to 0 V at 11 us with EN still driven high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - typ
+     - Worst
+     - Limit
+     - Unit
+   * - Supply current asleep, VDD and DVDD, 5.5 us into sleep, IREF's source on
+     - 0.21
+     - 0.25 (slow_hot)
+     - 10, and 3 at typ
+     - uA
+   * - Time from EN's rise until the supply current, averaged over one 31.25 ns clock
+       period, stays within 1% of the awake operating point
+     - 0.15
+     - 0.19 (slow_cold)
+     - 2
+     - us
+   * - Supply current 6 us after DVDD falls to 0 V, EN still driven
+     - 0.21
+     - 0.25 (slow_hot)
+     - 10
+     - uA
+
+The current is averaged over one clock period because each driver's edge rings the supply
+network for a fraction of a nanosecond: when FAST falls at fast_cold, the instantaneous supply
+current leaves the 1% band for 0.2 ns, by 1.2% at most (``wake`` on the schematic). The
+awake operating point is checked against the same transient: the current before sleep must
+agree with it within 1%, or the testbench prints no figure. While asleep, the reference's
+PMOS drives the IREF pin up to VDD, and the pin rises at most 1.9 mV above it (fast_cold), briefly,
+as the supply settles after the edge. These figures do not include your logic's own current
+on DVDD.
+
+A gain change while the amplifier carries a signal settles within a nanosecond, as the record
+of ``make gain-change`` under Long records shows.
 
 Model
 =====
@@ -298,18 +440,73 @@ each names its own run.
 
 .. include:: linearity.rst
 
+Gain change while amplifying
+----------------------------
+
+``make gain-change`` sends a -30 dBm 6 GHz tone through the amplifier from the operating point
+in high gain, raises LG at 10 ns and lowers it at 30 ns, each through 1 kohm with a 100 ps
+edge, and reads the tone's amplitude and the output node's mean one tone period at a time
+(``signoff sim records/lna.toml gain_change``, extracted core and gain step, at the four
+corners, on the commit "Share the layout scripts' drawing primitives, grid and layers with the
+PCell loader in layout/kit.py").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Step of the 6 GHz tone at the mixer (dB)
+     - 10.56
+     - 9.63
+     - 9.76
+     - 10.94
+   * - Time until every later period is within 10% of the new amplitude (ns)
+     - 0.50
+     - 0.67
+     - 0.67
+     - 0.50
+   * - Largest move of the output node's mean over a tone period (mV)
+     - 2.05
+     - 1.80
+     - 2.42
+     - 2.26
+
+The switch's edge moves the output node's mean by 2.4 mV at most, for less than a nanosecond.
+The periods are read from the edge on, so the
+settling figure is a whole number of tone periods, 0.167 ns each.
+
 Layout
 ======
 
-The core (M1, M2, the mirror device MB, Rf and Cf) is drawn, and is signed off on its own by
-``signoff run signoff/lna_core.toml``: DRC in the kit's KLayout deck, LVS with Magic and
-netgen, and its transconductance into 50 ohm at 6 GHz. Its run in the CI run named under Electrical characteristics ended SIGNOFF PASS with a core
-of 229 by 52 um (11,987 um² from Magic, ``lna_core.area_um2``) and 182 fF of extracted wiring
-capacitance. The drawn core is the subcircuit ``lna_core`` (G BIAS X D IREF VDD VSS: M1's gate,
-the filtered bias node, the cascode node, M2's drain, the mirror input and the supplies).
+Two blocks are drawn, and each is signed off on its own: DRC in the kit's KLayout deck, LVS
+with Magic and netgen, and one row of its own.
 
-The transformers, the load inductor, the notch and the MIM capacitors outside the core are
-lumped parts with a stated Q and are not drawn, so their area is not in this figure.
+The core (M1, M2, the mirror device MB, Rf, Cf and the five switches of the sleep and fast
+start) is the subcircuit ``lna_core`` (G BIAS X D IREF ENB FAST FASTB VDD VSS: M1's gate, the
+filtered bias node, the cascode node, M2's drain, the IREF pin, the controls and the supplies),
+checked by ``signoff run signoff/lna_core.toml`` with its transconductance into 50 ohm at
+6 GHz. Its run in the CI run named under Electrical characteristics ended SIGNOFF PASS with a
+core of 229 by 52 um (11,987 um² from Magic, ``lna_core.area_um2``) and 258 fF of extracted
+wiring capacitance. The switches sit between MB and Rf, and their control lines run along the
+lower edge to the right-hand edge, away from G, X and D.
+
+The gain step (a 10 pF MIM in two units, a 34 um rppd and an 80 um NMOS switch in 2.5 um
+fingers) is the subcircuit ``lna_step`` (OUT LG VSS), checked by ``signoff run
+signoff/lna_step.toml``, 76 by 103 um (7,850 um²). Its row, at most 60 fF added at OUT with
+the switch off, is not met: the extraction gives 159 to 162 fF, most of it the MIM's bottom
+plate and the wide switch, seen through the MIM. The design failures give the attempts, and
+the row stands in the pending list.
+
+The transformers, the load inductor, the notch and the MIM capacitors outside the two blocks
+are lumped parts with a stated Q and are not drawn, so their area is in neither figure. The
+control drivers are not drawn yet and are simulated from their schematic.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core
+
+.. image:: lna_step_layout.png
+   :alt: layout of lna_step, the two MIM units above the rppd and the switch
