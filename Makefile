@@ -4,7 +4,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk once make setup installs it)
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
-BENCHES := sp stab noise psrr idle tran loop
+BENCHES := sp lg stab noise psrr idle wake tran loop driver
 TABLES := build/gmid/sizes.json
 
 .PHONY: all setup tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity gain-change clean

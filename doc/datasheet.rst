@@ -224,41 +224,40 @@ two supplies are signed off.
      - bcs
 
 The ends of IREF's tolerance (0.418 and 0.462 mA) were run at slow_cold on the extracted core
-(``make iref-ends``): S21 is 13.87 and 13.98 dB, S11 -9.62 and -9.77 dB, NF 2.06 dB, K 1.47 and
-1.48 and the supply rejection 36.4 and 36.6 dB.
+before the gain switching was added (``make iref-ends``): S21 is 13.87 and 13.98 dB, S11
+-9.62 and -9.77 dB, NF 2.06 dB, K 1.47 and 1.48 and the supply rejection 36.4 and 36.6 dB.
 
-Note that the corners outside sign-off are not all met. With the lumped inductors and Q 10%
-high and the couplings and MIMs 10% low, S11 rises to -7.40 dB at slow_hot and -7.88 dB at
-slow_cold on the extracted core (``make crossings``). Every other binding row holds at every
-crossing, the worst being S21 of 10.40 dB and NF of 4.76 dB at slow_hot with the inductors,
-Q and MIMs low and the couplings high. The Crossings record holds every figure, and the design
-failures explain what is left.
+Note that the corners outside sign-off are not all met. With the gain step in place, S21 falls
+to 9.68 dB at slow_hot with the couplings 10% high and the inductors, Q and MIMs 10% low, and
+to 9.89 and 9.98 dB at two more slow_hot crossings. With the inductors and Q 10% high and the
+couplings and MIMs 10% low, S11 rises to -7.57 dB at slow_hot and -7.98 dB at slow_cold, and the
+gain step falls to 7.90 dB at slow_hot (``signoff sim crossings/lna.toml sp lg``, extracted
+core and gain step). The Crossings record holds every figure of all six testbenches from
+before the variant, and the design failures explain what is left.
 
 Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit "Skip gmin stepping in every simulation of the amplifier,
-which failed at every slow_cold operating point before source stepping found it", which ended
-SIGNOFF PASS (every binding row met at the four corners and all three planted
-faults caught). The source column names what was simulated. The extracted core is Magic's
-capacitance extraction of the drawn core (M1, M2, MB, Rf and Cf), with the kit's RF
-transistors finger by finger, the lumped parts around it, and 20 fF on each route from the core
-to a lumped part. Stretch rows are printed and gate nothing. You regenerate the table after a
-whole sign-off run with ``python3 -m measure.datasheet --table build/signoff/lna``.
+made in a fresh clone of the commit CIRUN, which ended SIGNOFF PASS (every binding row met at
+the four corners and all three planted faults caught). The source column names what was
+simulated. The extracted core is Magic's capacitance extraction of the drawn core (M1, M2, MB,
+Rf, Cf and the switches) and of the drawn gain step, with the kit's RF transistors finger by
+finger, the lumped parts and the control drivers' schematic around them, and 20 fF on each route
+from the core to a lumped part. Stretch rows are printed and gate nothing. You regenerate the
+table after a whole sign-off run with ``python3 -m measure.datasheet --table build/signoff/lna``.
 
 .. include:: characteristics.rst
 
 Typical curves
 ==============
 
-The curves come from ``signoff sim signoff/lna.toml sp stab noise psrr model --samples 0 --out
-build/datasheet -j 4`` on the commit "Give the README the results of the sign-off run on the
-retuned design", on the extracted core at the four corners. That commit holds the circuit of
-the sign-off run above, before gmin stepping was skipped, and the figures of its runs agree with
-those of the sign-off run within 0.003 dB (and 0.003 ps of group delay). They are drawn by ``python3 -m measure.datasheet build/datasheet``, and ``make
-datasheet`` runs both. In each plot the grey band is 3.5 to 8 GHz and the dashed lines are the specification's
-limits.
+The curves come from ``signoff sim signoff/lna.toml sp lg stab noise psrr model --samples 0
+--out build/datasheet -j 4`` on the commit "Share the layout scripts' drawing primitives, grid
+and layers with the PCell loader in layout/kit.py", on the extracted core and gain step at the
+four corners. That commit holds the circuit of the sign-off run above. They are drawn by
+``python3 -m measure.datasheet build/datasheet``, and ``make datasheet`` runs both. In each plot
+the grey band is 3.5 to 8 GHz and the dashed lines are the specification's limits.
 
 S-parameters
 ------------
@@ -387,7 +386,12 @@ core's pins. Then it simulates the blocks alone at that point:
 - the extracted core as a five-port at G, BIAS, X, D and VDD, whose port admittances come from AC
   runs and whose port noise currents, with their correlations, come from 25 noise runs;
 - the mixer input as a two-port at its input and drain;
+- the extracted gain step, switched off, as a one-port at the output node;
 - every MIM capacitor and rppd resistor of the IP, for its value at the corner.
+
+The model serves high gain only. The control drivers and the control levels only hold the
+switches' gates, so they are left out of its network, and the core and gain-step blocks are
+simulated with their gates tied as in high gain.
 
 The model is a netlist reader and a nodal solver, not a set of the design's own relations. It
 reads the IP's and the testbenches' netlists and turns each inductor, transformer, bond wire and
@@ -395,14 +399,14 @@ pad into the admittance of its subcircuit's elements, so a change of a value in 
 the model too. The network is wired from the same netlists and solved by nodal analysis for S21,
 S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
 
-At 6 GHz the model's S21 lies within 0.05 dB of the transistors' at every corner (model
+At 6 GHz the model's S21 lies within 0.09 dB of the transistors' at every corner (model
 testbench on the extracted core, in the sign-off run named under Electrical characteristics).
 The table below compares the whole curves at the four corners, from the runs of the Typical
 curves below: the model's S21 and S11 against the sp testbench, its NF against the noise
 testbench and its K against the stab testbench. The model row of the characteristics table
 holds the agreement at 6 GHz within 1 dB, and the model's own S21 at 6 GHz must be at least
 10 dB at every corner. The planted fault with two of M2's eight instances takes that figure to
-1.5 dB at slow_hot in the same sign-off run, because the cascode node falls below M1's
+1.4 dB at slow_hot in the same sign-off run, because the cascode node falls below M1's
 saturation voltage, and the row fails.
 
 .. include:: model_agreement.rst
@@ -423,8 +427,8 @@ this scale the two lines lie on each other.
    :alt: model against the transistors, S21, S11 and NF from 0.5 to 20 GHz at the four corners
 
 The second plot is the pulse: the 3 to 11 GHz input with a peak of 1, and the output through
-the modelled S21 at each corner. The ringing after the main lobe is -29.4 dB at typ and -28.6 dB
-at worst (fast_cold), and the group delay varies by 126 ps at typ and 139 ps at worst
+the modelled S21 at each corner. The ringing after the main lobe is -28.8 dB at typ and -28.3 dB
+at worst (fast_cold), and the group delay varies by 129 ps at typ and 142 ps at worst
 (fast_cold), in the sign-off run named under Electrical characteristics.
 
 .. image:: datasheet_pulse.png

@@ -403,5 +403,61 @@ not done, and row 31 gives the CI time measured since.
        every testbench also skips gmin stepping, which failed at every slow_cold operating
        point. ``.ci/run`` then took 48.4 CPU-minutes in a fresh clone, with ``tran`` at 341 to
        383 s a corner.
+       For the gain-switched variant the budget is at most 35 CPU-minutes more, with one
+       sleep-and-wake testbench a corner whose settled value comes from the awake operating
+       point, and DVDD paired opposite to VDD at the slow and fast corners instead of doubling
+       the corners. The ``wake`` testbench, timed on the extracted core before its rows went
+       in, took 40 s at typ. The variant's devices (drivers, core switches and a gain-step
+       switch extracted as 32 fingers) first raised ``tran`` to 586 s at typ and the whole run of
+       ``signoff/lna.toml`` to 84 CPU-minutes. Solving the transients with KLU and stopping the
+       IREF trim at 10 ppm brought that run to 62 CPU-minutes. The CI time with the variant is
+       in the README.
      - ``/usr/bin/time`` of ``.ci/run`` on a fresh clone, whose user and system time together
        must stay within 55 minutes
+
+Review of the gain-switched variant plan
+----------------------------------------
+
+Before the gain-switched variant was built, its plan (the modes, ports, blocks, budgets and
+hazards) was checked by arithmetic on lumped networks, with no simulation. Three findings
+changed the circuit's plan and are listed here. The budget finding is row 31 above, whose
+measured CI time now includes the variant. Two more, on the control logic's sleep current and
+on the model in low gain, belong to the control logic and the model, which are not built yet.
+Figures are from the extracted core and the extracted gain step, in the ``signoff run
+signoff/lna.toml`` named in the README, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 32
+     - The primaries carry M2's current divided by 1 + Y_D (Z_prim + Z_OUT). The low-gain
+       shunt drops Z_OUT from about 41 to 13 ohm, so with 150 fF at D the primaries take 13%
+       more of M2's current at 8 GHz and 33% at 12 GHz. T2 was expected to go from 0.43
+       towards 0.53 and T1 from 0.38 towards 0.5 at fast_cold, and Rin to fall about 20% at
+       8 GHz, while rows on K and \|Δ\| alone would pass an amplifier that oscillates inside.
+     - high
+     - Low gain has its own loop, stability, match and noise rows at every corner, and its own
+       kick at fast_cold, in the same testbenches as high gain. The shunt stayed at OUT, after
+       both primaries. Measured, T2 in low gain is 0.42 at fast_cold (0.43 in high gain), T1
+       0.18 (0.13), K at least 7.07, the match -9.60 dB at worst and the kick -95.4 dB, so the
+       D-node damping needed no retune. The step's own capacitance at OUT, switched off, cost
+       more than the loops did (Design failures, section Gain step off-state capacitance).
+     - ``lg_t1``, ``lg_t2``, ``lg_k``, ``lg_delta`` and ``lg_s11`` at every corner, and
+       ``lg_kick`` at fast_cold
+   * - 33
+     - 2 mV at BIAS is 1.4% of the supply current at gm/ID 7.4. FAST falls about 1.08 us after
+       EN_REQ, and what is left then decays with Rf·Cf (4 to 5 us), so at 2 us 80% of it
+       remains. 1 mV of charge injection alone would use 0.72% of the 1% wake budget.
+     - medium
+     - A transmission gate across Rf (BIAS near 0.81 V at slow_cold is too high for an NMOS
+       alone at 1.08 V), 2 um NMOS and 4 um PMOS, with the rest of the wake within 1.6 mV when
+       FAST falls. Measured, the supply current is within 1% of the awake operating point
+       0.10 to 0.19 us after EN rises, before FAST falls, and FAST's fall moves it by less than
+       0.1% (the driver's edge adds a 0.2 ns glitch, see Design failures).
+     - ``wake`` at every corner

@@ -520,8 +520,44 @@ at slow_hot and fast_cold, extracted core):
 * The load's damping rppd from 252 to about 360 ohm: 0.1 to 0.2 dB more S21 at slow_hot, for a
   K at fast_cold of 1.34 to 1.22 against 1.45.
 
+* IREF raised from 0.44 to 0.48 mA, Ls2 lowered from 5.98 to 5.5 nH for more boost, and the
+  damping across Lp2 raised from 81 to about 100 ohm: S21 at slow_hot moved by 0.02, 0.05 and
+  0.11 dB. The loss is set by the output node's bandwidth, not by the transconductance.
+* The same step at RFOUT, on the mixer's side of Cout: S21 at slow_hot 10.11 dB, with the same
+  step.
+
 The step therefore stays at 10 pF with an 80 um switch and a 34 um rppd, which gives the flattest
-step over the corners. Every binding row still holds with it (the README's table), and the
-``step_off`` row of ``signoff/lna_step.toml`` stays in ``signoff/pending`` with its best
-figure. A lower capacitance needs another kind of step, for example one that switches part of
-the load's current away in the cascode while both loops keep sensing the same current.
+step over the corners. Every binding row still holds with it, with S21 at slow_hot at
+10.14 dB where the margin pass had reached 11.54 dB. The ``step_off`` row of
+``signoff/lna_step.toml`` and the lost margin stay in ``signoff/pending`` with their best
+figures. A lower capacitance needs another kind of step, which would change the architecture.
+
+IREF switch too narrow for the reference's headroom
+---------------------------------------------------
+
+The first IREF switch, a 20 um PMOS between the IREF pin and the mirror, dropped 0.11 V at
+slow_hot and 0.10 V at slow_cold, because its gate sits at VSS while its source is only about
+0.9 V above it, and its bulk at VDD raises its threshold. The IREF pin then sat at 0.89 to
+0.91 V under a 1.08 V supply. The reference held from VDD still reached 0.44 mA, but the one
+held from VSS (``psrr``) ran out of gate drive at 0.405 mA at slow_hot, and the testbench
+refused the run. At 60 um the drop is 40 to 45 mV (40, 60 and 80 um gave 65, 45 and 34 mV
+at slow_hot on the schematic), and ``psrr`` trims to 0.44 mA at every corner.
+
+Supply glitch at the drivers' edges read as a slow wake
+-------------------------------------------------------
+
+At fast_cold on the schematic the wake time read 1.0005 us, although the supply current had
+settled within 0.1 us. When FAST falls, the drivers' edges ring the bond wire and the
+decoupling capacitor, and the supply current leaves the 1% band for 0.2 ns (1.22% at most).
+The wake figure now takes the supply current averaged over one period of the 32 MHz clock,
+which reads 0.10 us there, and a test keeps a 0.2 ns glitch of 5% from moving it.
+
+Operating points with KLU at slow_cold
+--------------------------------------
+
+With KLU for every simulation of ``signoff/lna.toml``, ``tran`` at typ took 300 CPU-seconds
+in place of 552 with the same figures, but the operating points of ``loop`` and of the
+low-gain kick failed at slow_cold ("Transient op failed, timestep too small"). The transient
+testbenches now switch to KLU just before each transient, so their operating points stay on
+the sparse solver. The IREF trim also stops once IREF is within 10 ppm, after four or five
+operating points in place of nine, with the same figures.
