@@ -75,11 +75,12 @@ op
 let iref = i(viref)
 let iref_target = irefnom
 let isupply = -i(vdd)
+let vbias = v(xdut.xopen.bias) - v(vss)
 let tsleep = tsleep
 let twake = twake
 let tfast = tfast
 let tdead = tdead
-wrdata op.dat iref iref_target isupply tsleep twake tfast tdead
+wrdata op.dat iref iref_target isupply vbias tsleep twake tfast tdead
 set awake = $&isupply
 destroy
 

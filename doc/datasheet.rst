@@ -357,6 +357,16 @@ at 7 us with FAST high for 1 us, and DVDD taken to 0 V at 11 us with EN still dr
      - 0.19 (slow_cold)
      - 2
      - us
+   * - BIAS against the awake operating point as FAST falls (mean of the 100 ns before)
+     - 0.22
+     - 0.36 (slow_hot)
+     - 1.6
+     - mV
+   * - Step on BIAS from FAST's fall (means of 100 ns before and 100 to 200 ns after)
+     - 0.09
+     - 0.11 (fast_cold)
+     - 0.5
+     - mV
    * - Supply current 6 us after DVDD falls to 0 V, EN still driven
      - 0.21
      - 0.25 (slow_hot)

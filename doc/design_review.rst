@@ -459,5 +459,7 @@ signoff/lna.toml`` named in the README, unless the row says otherwise.
        alone at 1.08 V), 2 um NMOS and 4 um PMOS, with the rest of the wake within 1.6 mV when
        FAST falls. Measured, the supply current is within 1% of the awake operating point
        0.10 to 0.19 us after EN rises, before FAST falls, and FAST's fall moves it by less than
-       0.1% (the driver's edge adds a 0.2 ns glitch, see Design failures).
-     - ``wake`` at every corner
+       0.1% (the driver's edge adds a 0.2 ns glitch, see Design failures). BIAS is within
+       0.36 mV of the awake operating point when FAST falls, and the fall steps it by 0.11 mV at
+       most.
+     - ``wake``, ``fast_bias`` and ``fast_injection`` at every corner

@@ -19,6 +19,7 @@ SLEEP_READ_S = 5e-6
 SLEEP_WINDOW_S = 0.5e-6
 SETTLED_S = 5e-9
 CLOCK_S = 1 / 32e6
+INJECTION_WINDOW_S = 100e-9
 AVERAGE_STEP_S = 1e-9
 
 
@@ -165,7 +166,7 @@ def running_mean(time, values, grid, span):
 
 
 def wake(folder):
-    op = operating_point(folder, "wake", ("isupply", "tsleep", "twake", "tfast", "tdead"))
+    op = operating_point(folder, "wake", ("isupply", "vbias", "tsleep", "twake", "tfast", "tdead"))
     table = read_table(folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
     time = table["time"]
     note("wake", f"wake.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")
@@ -195,6 +196,14 @@ def wake(folder):
     grid = np.arange(twake + CLOCK_S, tdead - CLOCK_S, AVERAGE_STEP_S)
     wake_s = settle_time(grid, running_mean(time, table["isupply"], grid, CLOCK_S), awake) - twake
 
+    # BIAS against the awake op as FAST falls, and the step that its fall puts on Cf
+    fast_end = twake + op["tfast"]
+    if not twake < fast_end < tdead - INJECTION_WINDOW_S:
+        raise MeasureError(f"FAST falls at {fast_end * 1e6:.4g} us, outside the wake from {twake * 1e6:.4g} to {tdead * 1e6:.4g} us")
+    before = mean_over(time, table["vbias"], fast_end - INJECTION_WINDOW_S, fast_end)
+    after = mean_over(time, table["vbias"], fast_end + INJECTION_WINDOW_S, fast_end + 2 * INJECTION_WINDOW_S)
+    bias_error = before - op["vbias"]
+
     # IREF's pin against the supply while the reference feeds the open switch
     asleep = ((time >= tsleep) & (time <= twake)) | (time >= tdead)
     above = float((table["viref"] - table["vsupply"])[asleep].max())
@@ -204,6 +213,8 @@ def wake(folder):
         ("wake_us", wake_s * 1e6),
         ("dead_dvdd_ua", dead * 1e6),
         ("iref_above_vdd_mv", above * 1e3),
+        ("fast_bias_error_mv", abs(bias_error) * 1e3),
+        ("fast_injection_mv", abs(after - before) * 1e3),
     ]
 
 

@@ -164,10 +164,13 @@ def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0):
     vsupply = np.where(isupply > 1e-3, 1.19, 1.2)
     viref = np.where(isupply > 1e-3, 0.8, 1.2)
     viref[np.argmin(np.abs(time - 3e-6))] = 1.2 + above
+    # BIAS 0.3 mV above the op while FAST is high, and 0.1 mV lower once it has fallen at 8 us
+    vbias = np.where(isupply > 1e-3, 0.7003, 0.0)
+    vbias[(time > 8e-6) & (isupply > 1e-3)] = 0.7002
     write_table(folder / "wake.dat", "time", {"time": time, "isupply": isupply, "idvdd": idvdd, "viref": viref,
-                                              "vsupply": vsupply, "vbias": np.where(isupply > 1e-3, 0.7, 0.0)})
-    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": awake, "tsleep": 1e-6,
-                                      "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+                                              "vsupply": vsupply, "vbias": vbias})
+    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": awake, "vbias": 0.7,
+                                      "tsleep": 1e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
 
 
 def gain_step_run(folder, swap=False):
@@ -352,6 +355,8 @@ def test_wake_figures(tmp_path, monkeypatch, capsys):
     expected = tau * np.log(tau / span * (np.exp(span / tau) - 1) / 0.01)
     assert values["wake_us"] == pytest.approx(expected * 1e6, rel=2e-3)
     assert values["iref_above_vdd_mv"] == pytest.approx(0.2, rel=1e-6)
+    assert values["fast_bias_error_mv"] == pytest.approx(0.3, abs=0.005)
+    assert values["fast_injection_mv"] == pytest.approx(0.1, abs=0.005)
 
 
 @pytest.mark.parametrize("tau, final, reason", [
@@ -384,8 +389,8 @@ def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch
 
 def test_wake_against_a_false_operating_point_fails(tmp_path, monkeypatch, capsys):
     wake_run(tmp_path)
-    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10.2e-3, "tsleep": 1e-6,
-                                        "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10.2e-3, "vbias": 0.7,
+                                        "tsleep": 1e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
     assert "before sleep" in error
@@ -393,8 +398,8 @@ def test_wake_against_a_false_operating_point_fails(tmp_path, monkeypatch, capsy
 
 def test_wake_read_too_soon_after_sleep_fails(tmp_path, monkeypatch, capsys):
     wake_run(tmp_path)
-    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "tsleep": 3e-6,
-                                        "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7,
+                                        "tsleep": 3e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
     assert "leave no 5 us of sleep" in error

@@ -113,6 +113,8 @@ The gain-switched variant's rows are the project's own, in the same run:
 | S21 asleep, greatest from 3.5 to 8 GHz | at most -15 dB | -25.40 dB | -24.69 dB | fast_cold |
 | Supply current asleep, VDD and DVDD, IREF's source on | at most 10 uA (3 uA at typ) | 0.21 uA | 0.25 uA | slow_hot |
 | Wake: supply current within 1% of the awake op after EN rises | at most 2 us | 0.15 us | 0.19 us | slow_cold |
+| BIAS against the awake op as FAST falls | at most 1.6 mV | 0.22 mV | 0.36 mV | slow_hot |
+| Step on BIAS from FAST's fall | at most 0.5 mV | 0.09 mV | 0.11 mV | fast_cold |
 | Supply current with DVDD at 0 V, EN still driven | at most 10 uA | 0.21 uA | 0.25 uA | slow_hot |
 | Control driver's static current | at most 1 uA | 0.4 nA | 7.5 nA | fast_cold |
 | Control driver's outputs from their rails | at most 0.1 V | 1 uV | 11 uV | fast_cold |
