@@ -20,6 +20,10 @@ it within about 0.2 us, against the bias filter's 25 to 40 us.
 Block diagram
 =============
 
+The switches of the sleep and the fast start sit in the core beside MB and Rf: one in series
+with IREF, pull-downs from the mirror node and from BIAS to VSS, and a transmission gate across
+Rf. They are not drawn in the diagram.
+
 The bond wire (Lbond) and the pad capacitance (Cpad) belong to the package and are not part of
 the IP. Every figure in this datasheet is taken with a 500 pH bond wire and a 150 fF pad in
 place, and with the mixer's common-gate input device as the load.
@@ -36,8 +40,9 @@ place, and with the mixer's common-gate input device as the load.
                              VSS            Cf -- VSS             M2 (8 x 8 fingers, gate at VDD)
                                                                    | drain
                                                                    D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
-                                                                       (81 ohm       |
-                                                                        across Lp2)  Lload || 250 ohm -- VDD
+                                                                       (81 ohm       |        |
+                                                                        across Lp2)  |       gain step (10 pF, rppd, switch on LG) -- VSS
+                                                                                     Lload || 250 ohm -- VDD
 
 Ports
 =====
