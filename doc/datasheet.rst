@@ -244,7 +244,7 @@ Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit CIRUN, which ended SIGNOFF PASS (every binding row met at
+made in a fresh clone of the commit "Hold BIAS at FAST's fall and the step that its fall puts on Cf to rows of the wake testbench", which ended SIGNOFF PASS (every binding row met at
 the four corners and all three planted faults caught). The source column names what was
 simulated. The extracted core is Magic's capacitance extraction of the drawn core (M1, M2, MB,
 Rf, Cf and the switches) and of the drawn gain step, with the kit's RF transistors finger by

@@ -66,7 +66,7 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 ## Results
 
 The tables hold every row of `signoff/lna.toml` from the whole `signoff run` that `.ci/run`
-made in a fresh clone of the commit CIRUN, which ended SIGNOFF PASS, with the typical corner
+made in a fresh clone of the commit "Hold BIAS at FAST's fall and the step that its fall puts on Cf to rows of the wake testbench", which ended SIGNOFF PASS, with the typical corner
 and the worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes
 from the extracted layout of the core and of the gain step (Magic's capacitance extraction,
 with the kit's RF transistors finger by finger), with the lumped parts and the control drivers'
@@ -238,7 +238,11 @@ typical corner on the extracted blocks and ends with one table of every row. `ma
 builds the tables, runs the tests, draws both blocks and then runs `signoff run` on every
 configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
 second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
-`make setup` and `make test`. CITIME `make iref-ends` runs the ends of IREF's tolerance at
+`make setup` and `make test`. One run of `.ci/run` in a fresh clone with an empty HOME and
+PYTHONDONTWRITEBYTECODE unset, the run named under Results, took 66.5 CPU-minutes (3,952 s of
+user and 36 s of system time, from `/usr/bin/time`) and 14.7 minutes on 8 cores, against a
+budget of 55 CPU-minutes for the amplifier and 35 more for the gain-switched variant. Its
+`tran` runs and the low-gain kick solve their transients with KLU. `make iref-ends` runs the ends of IREF's tolerance at
 slow_cold. `make crossings` runs one `signoff sim` for each corner that CI leaves out and each
 bench (`make -j 2 crossings` runs two at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp
 stab"` narrows them), then writes `doc/crossings.rst` from the tables that signoff leaves in
