@@ -387,22 +387,19 @@ def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch
     assert figures(out)["wake_us"] == pytest.approx(0.4765, rel=5e-3)
 
 
-def test_wake_against_a_false_operating_point_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("change, reason", [
+    ({"isupply": 10.2e-3}, "before sleep"),
+    ({"tsleep": 3e-6}, "leave no 5 us of sleep"),
+    ({"tfast": 5e-6}, "FAST falls at 12 us"),
+])
+def test_wake_with_a_false_operating_point_or_events_fails(tmp_path, monkeypatch, capsys, change, reason):
     wake_run(tmp_path)
-    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10.2e-3, "vbias": 0.7,
-                                        "tsleep": 1e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+    op = {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7, "tsleep": 1e-6, "twake": 7e-6,
+          "tfast": 1e-6, "tdead": 11e-6}
+    write_scalars(tmp_path / "op.dat", {**op, **change})
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
-    assert "before sleep" in error
-
-
-def test_wake_read_too_soon_after_sleep_fails(tmp_path, monkeypatch, capsys):
-    wake_run(tmp_path)
-    write_scalars(tmp_path / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7,
-                                        "tsleep": 3e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
-    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
-    assert (status, out) == (1, "")
-    assert "leave no 5 us of sleep" in error
+    assert reason in error
 
 
 def test_gain_change_figures(tmp_path, monkeypatch, capsys):
