@@ -136,8 +136,9 @@ Modes
      - 1
      - 0
      - 1
-     - A 10 pF MIM, an rppd and an NMOS switch from the output node to VSS, about 13 ohm in
-       all, take about two thirds of the output current away from the mixer.
+     - A 10 pF MIM, an rppd and an NMOS switch from the output node to VSS, about 14 ohm in
+       all at typ and 12 to 17 ohm over the corners (``step`` testbench, extracted), take about
+       two thirds of the output current away from the mixer.
 
 Each control enters a driver in the VDD domain (``ctrl_driver``), a NAND of the control with
 DVDD itself followed by an inverter. A DVDD-domain high therefore turns the driver's output

@@ -494,7 +494,7 @@ down.
 Gain step off-state capacitance
 -------------------------------
 
-The gain step (``ip/lna_step.sp``) needs about 13 ohm from OUT to VSS for a 10 dB step, so its
+The gain step (``ip/lna_step.sp``) needs about 14 ohm from OUT to VSS for a 10 dB step, so its
 switch is wide, and a MIM must block OUT's DC, which sits at VDD through Lload. Switched off,
 the step adds its MIM's bottom-plate capacitance to the substrate and the switch's and rppd's
 capacitance, all seen through the MIM, to OUT. The plan's budget for this was 60 fF, worked

@@ -61,7 +61,7 @@ gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X
 | asleep | 0 | 0 | 0 | IREF's switch open, the mirror gate and BIAS at VSS, M1 and M2 off |
 | waking | 1 | 1 | either | a transmission gate across Rf, so Cf charges from the mirror in tens of ns |
 | high gain | 1 | 0 | 0 | the specification's rows |
-| low gain | 1 | 0 | 1 | the gain step's switch on, about 13 ohm from OUT to VSS |
+| low gain | 1 | 0 | 1 | the gain step's switch on, about 14 ohm from OUT to VSS (12 to 17 ohm over the corners) |
 
 ## Results
 
