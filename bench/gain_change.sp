@@ -25,8 +25,6 @@ SPANLO gain change while amplifying
 .csparam irefnom=irefnom
 .csparam supply=vdd
 .csparam trimstart=0.75
-.csparam rsource=rsource
-.csparam rload=rload
 .csparam tup=tup
 .csparam tdown=tdown
 .csparam tstop=tstop

@@ -13,7 +13,6 @@ SPANLO low-gain kick response
 .include bench/controls.sp
 .include bench/trim.sp
 
-* KLU halves the run on the extracted core against the sparse solver, with the same figures
 .options method=gear reltol=1e-4
 
 .param rsource=50
@@ -23,8 +22,6 @@ SPANLO low-gain kick response
 .csparam irefnom=irefnom
 .csparam supply=vdd
 .csparam trimstart=0.75
-.csparam rsource=rsource
-.csparam rload=rload
 .csparam tkick=tkick
 .csparam akick=akick
 
@@ -71,9 +68,7 @@ let iref = i(viref)
 let iref_target = irefnom
 let isupply = -i(vdd)
 let tkick = tkick
-let rsource = rsource
-let rload = rload
-wrdata op.dat iref iref_target isupply tkick rsource rload
+wrdata op.dat iref iref_target isupply tkick
 set idle = $&isupply
 destroy
 

@@ -10,7 +10,10 @@ import numpy as np
 from .data import MeasureError, read_scalars, read_table
 from .loop import gain_at_phase_crossing, return_ratio
 from .spectrum import at_frequency, band, db20, hertz, noise_factor, rejection_db, require_cover, rollett
-from .transient import drift, kick_response, mean_over, settle_time, settled, tone_amplitude, transducer_gain_db, window
+from .transient import (
+    drift, kick_response, mean_over, running_mean, settle_time, settled, settling_after, tone_amplitude, tone_periods,
+    transducer_gain_db, window,
+)
 
 SPARAMETERS = ("s11", "s21", "s12", "s22")
 LOOP_VECTORS = tuple(f"t{loop}_{side}" for loop in (1, 2) for side in ("va", "vb", "ia", "ib"))
@@ -159,12 +162,6 @@ def idle(folder):
     ]
 
 
-def running_mean(time, values, grid, span):
-    """Time-weighted mean of values over the span before each time of the grid."""
-    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
-    return (np.interp(grid, time, integral) - np.interp(grid - span, time, integral)) / span
-
-
 def wake(folder):
     op = operating_point(folder, "wake", ("isupply", "vbias", "tsleep", "twake", "tfast", "tdead"))
     table = read_table(folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
@@ -200,9 +197,8 @@ def wake(folder):
     fast_end = twake + op["tfast"]
     if not twake < fast_end < tdead - INJECTION_WINDOW_S:
         raise MeasureError(f"FAST falls at {fast_end * 1e6:.4g} us, outside the wake from {twake * 1e6:.4g} to {tdead * 1e6:.4g} us")
-    before = mean_over(time, table["vbias"], fast_end - INJECTION_WINDOW_S, fast_end)
-    after = mean_over(time, table["vbias"], fast_end + INJECTION_WINDOW_S, fast_end + 2 * INJECTION_WINDOW_S)
-    bias_error = before - op["vbias"]
+    bias_before = mean_over(time, table["vbias"], fast_end - INJECTION_WINDOW_S, fast_end)
+    bias_after = mean_over(time, table["vbias"], fast_end + INJECTION_WINDOW_S, fast_end + 2 * INJECTION_WINDOW_S)
 
     # IREF's pin against the supply while the reference feeds the open switch
     asleep = ((time >= tsleep) & (time <= twake)) | (time >= tdead)
@@ -213,8 +209,8 @@ def wake(folder):
         ("wake_us", wake_s * 1e6),
         ("dead_dvdd_ua", dead * 1e6),
         ("iref_above_vdd_mv", above * 1e3),
-        ("fast_bias_error_mv", abs(bias_error) * 1e3),
-        ("fast_injection_mv", abs(after - before) * 1e3),
+        ("fast_bias_error_mv", abs(bias_before - op["vbias"]) * 1e3),
+        ("fast_injection_mv", abs(bias_after - bias_before) * 1e3),
     ]
 
 
@@ -240,41 +236,11 @@ def tran(folder):
 
 
 def kick_lg(folder):
-    op = operating_point(folder, "kick_lg", ("isupply", "tkick", "rsource", "rload"))
+    op = operating_point(folder, "kick_lg", ("isupply", "tkick"))
     kick = read_table(folder / "kick.dat", "time", real=("vout",))
     note("kick_lg", f"kick.dat holds {len(kick['time'])} samples, supply {op['isupply'] * 1e3:.4g} mA")
     response = kick_response(kick["time"], kick["vout"], op["tkick"])
     return [("lg_kick_decay_db", float(response.decay_db))]
-
-
-def tone_periods(time, values, frequency, start, stop):
-    """Mean and tone amplitude over each whole period of the tone from start to stop."""
-    period = 1 / frequency
-    count = int(np.floor((stop - start) * frequency * (1 + 1e-9)))
-    if count < 1:
-        raise MeasureError(f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns holds no whole period of the tone")
-    window(time, start, stop)
-    starts = start + np.arange(count) * period
-    points = 64
-    phase = 2 * np.pi * np.arange(points) / points
-    grid = starts[:, None] + (np.arange(points) / points) * period
-    samples = np.interp(grid, time, values)
-    means = samples.mean(axis=1)
-    amplitudes = 2 / points * np.abs(np.sum((samples - means[:, None]) * np.exp(-1j * phase), axis=1))
-    return starts, means, amplitudes
-
-
-def settling_after(starts, amplitudes, edge, end, final, tolerance=0.1):
-    """Time from the edge to the start of the first period after which every period up to the end
-    holds the tone within the tolerance of its final amplitude."""
-    after = np.flatnonzero((starts >= edge) & (starts < end))
-    outside = np.abs(amplitudes[after] / final - 1) > tolerance
-    if not outside.any():
-        return float(starts[after[0]] - edge)
-    last = int(np.flatnonzero(outside)[-1])
-    if last == len(after) - 1:
-        raise MeasureError(f"the tone is still {tolerance:.0%} away from its final amplitude {(end - edge) * 1e9:.4g} ns after the edge")
-    return float(starts[after[last + 1]] - edge)
 
 
 def gain_change(folder):

@@ -127,3 +127,39 @@ def transducer_gain_db(amplitude, vtone, rsource, rload):
     if amplitude == 0:
         raise MeasureError("the output holds no tone")
     return 20 * np.log10(2 * amplitude / vtone) + 10 * np.log10(rsource / rload)
+
+
+def running_mean(time, values, grid, span):
+    """Time-weighted mean of values over the span before each time of the grid."""
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    return (np.interp(grid, time, integral) - np.interp(grid - span, time, integral)) / span
+
+
+def tone_periods(time, values, frequency, start, stop):
+    """Mean and tone amplitude over each whole period of the tone from start to stop."""
+    period = 1 / frequency
+    count = int(np.floor((stop - start) * frequency * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns holds no whole period of the tone")
+    window(time, start, stop)
+    starts = start + np.arange(count) * period
+    points = 64
+    phase = 2 * np.pi * np.arange(points) / points
+    grid = starts[:, None] + (np.arange(points) / points) * period
+    samples = np.interp(grid, time, values)
+    means = samples.mean(axis=1)
+    amplitudes = 2 / points * np.abs(np.sum((samples - means[:, None]) * np.exp(-1j * phase), axis=1))
+    return starts, means, amplitudes
+
+
+def settling_after(starts, amplitudes, edge, end, final, tolerance=0.1):
+    """Time from the edge to the start of the first period after which every period up to the end
+    holds the tone within the tolerance of its final amplitude."""
+    after = np.flatnonzero((starts >= edge) & (starts < end))
+    outside = np.abs(amplitudes[after] / final - 1) > tolerance
+    if not outside.any():
+        return float(starts[after[0]] - edge)
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(after) - 1:
+        raise MeasureError(f"the tone is still {tolerance:.0%} away from its final amplitude {(end - edge) * 1e9:.4g} ns after the edge")
+    return float(starts[after[last + 1]] - edge)

@@ -245,7 +245,7 @@ def build_bench(folder, bench):
                      "vbias": 0.6 * (1 - np.exp(-time / 1e-6))})
         op["isupply"] = 5e-3
     if bench == "kick_lg":
-        op.update(isupply=5e-3, rsource=50.0, rload=50.0)
+        op.update(isupply=5e-3)
     if bench in ("tran", "kick_lg"):
         time = np.arange(15001) * 3e-12
         since = time - 2e-9
