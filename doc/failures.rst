@@ -536,11 +536,11 @@ IREF switch too narrow for the reference's headroom
 ---------------------------------------------------
 
 The first IREF switch, a 20 um PMOS between the IREF pin and the mirror, dropped 0.11 V at
-slow_hot and 0.10 V at slow_cold, because its gate sits at VSS while its source is only about
+slow_hot and 0.10 V at slow_cold (``sp``, schematic), because its gate sits at VSS while its source is only about
 0.9 V above it, and its bulk at VDD raises its threshold. The IREF pin then sat at 0.89 to
 0.91 V under a 1.08 V supply. The reference held from VDD still reached 0.44 mA, but the one
-held from VSS (``psrr``) ran out of gate drive at 0.405 mA at slow_hot, and the testbench
-refused the run. At 60 um the drop is 40 to 45 mV (40, 60 and 80 um gave 65, 45 and 34 mV
+held from VSS (``psrr``) ran out of gate drive at 0.405 mA at slow_hot (``signoff run``,
+extracted core), and the testbench refused the run. At 60 um the drop is 40 to 45 mV (40, 60 and 80 um gave 65, 45 and 34 mV
 at slow_hot on the schematic), and ``psrr`` trims to 0.44 mA at every corner.
 
 Supply glitch at the drivers' edges read as a slow wake
@@ -556,8 +556,17 @@ Operating points with KLU at slow_cold
 --------------------------------------
 
 With KLU for every simulation of ``signoff/lna.toml``, ``tran`` at typ took 300 CPU-seconds
-in place of 552 with the same figures, but the operating points of ``loop`` and of the
-low-gain kick failed at slow_cold ("Transient op failed, timestep too small"). The transient
+in place of 552 with the same figures (its deck run alone on the extracted core), but the operating points of ``loop`` and of the
+low-gain kick failed at slow_cold (schematic) ("Transient op failed, timestep too small"). The transient
 testbenches now switch to KLU just before each transient, so their operating points stay on
 the sparse solver. The IREF trim also stops once IREF is within 10 ppm, after four or five
 operating points in place of nine, with the same figures.
+
+Low-gain loop runs with an injection left on
+--------------------------------------------
+
+The first low-gain runs of ``loop`` read T2 at 0.94 and T1 near 1, flat from 0.5 to 20 GHz
+with a phase near 180 degrees, while K in low gain was 7.8 (typ, schematic). The high-gain
+runs end with the current injection into loop 2 still switched on, so the first low-gain run
+drove two loops at once. The deck now switches that injection off before the low-gain runs,
+which read T1 0.12 and T2 0.37 at typ.
