@@ -1,0 +1,105 @@
+// lna_ctrl: the gain-switched LNA's control logic, in the microcontroller's DVDD domain.
+//
+// Ports
+//   CLK       the microcontroller's 32 MHz clock
+//   RST_N     reset, active low: asserts asynchronously (the LNA sleeps at once), releases
+//             through a two-stage reset synchroniser
+//   EN_REQ    1 asks for the LNA awake; asynchronous to CLK
+//   GAIN_REQ  1 asks for high gain, 0 for low gain; asynchronous to CLK
+//   EN        to the core's enable driver: 1 awake
+//   FAST      to the fast-start switch across Rf: high for the first N_FAST cycles of a wake
+//   LG        to the gain step's switch: 1 low gain; 0 asleep
+//   READY     1 once the wake count has reached N_READY: the gain has settled
+//
+// Every output comes straight from a flop, so that no combinational glitch reaches the
+// drivers. EN_REQ passes two synchroniser flops that run on CLK itself; every other flop runs
+// on one gated clock, which the gate opens only while something has to move: a reset being
+// released, EN_REQ's synchronised level differing from EN, the wake count, or GAIN_REQ
+// differing from the gain synchroniser or the gain register. Asleep or settled, the gate is
+// shut, and only the EN_REQ synchroniser and the gate itself take the clock (by the kit's
+// Liberty a flop costs about 0.95 uA at 32 MHz).
+//
+// RST_N and GAIN_REQ reach the gate's enable without a synchroniser, because nothing behind
+// a shut gate could otherwise see them. The gate's latch is then the first place where they
+// meet the clock. A clock edge that the latch lets through late or short reaches only flops
+// whose D equals their Q, except the first stage of the reset or gain synchroniser, whose
+// second stage takes a whole cycle to settle.
+module lna_ctrl #(
+    parameter int N_FAST  = 32,  // FAST high for 1 us at 32 MHz: BIAS settles in about 0.4 us
+    parameter int N_READY = 40   // READY 0.25 us after FAST falls, 1.25 us into the wake
+) (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic EN_REQ,
+    input  logic GAIN_REQ,
+    output logic EN,
+    output logic FAST,
+    output logic LG,
+    output logic READY
+);
+    localparam int W = $clog2(N_READY + 1);
+
+    logic [1:0] rst_sync;   // reset synchroniser, behind the gate
+    logic       rst_n_s;    // RST_N, released on a clock edge
+    logic [1:0] en_sync;    // EN_REQ synchroniser, on CLK itself
+    logic       en_s;
+    logic [1:0] gain_sync;  // GAIN_REQ synchroniser, behind the gate
+    logic       gain_s;
+    logic [W-1:0] count;    // cycles since EN rose, held at N_READY once READY rises
+    logic       gclk;
+    logic       gate_en;
+
+    assign rst_n_s = rst_sync[1];
+    assign en_s    = en_sync[1];
+    assign gain_s  = gain_sync[1];
+
+    // The gate opens whenever the next state would differ from the present one.
+    // Shut while RST_N is low: every flop behind it is held cleared then.
+    assign gate_en = RST_N & ( ~rst_n_s                  // a reset being released
+                             | (en_s ^ EN)               // going to sleep or waking
+                             | (EN & ~READY)             // the wake count
+                             | (GAIN_REQ ^ gain_sync[0]) // a gain request on its way in
+                             | (gain_sync[0] ^ gain_s)
+                             | (EN & (LG ^ ~gain_s)));   // the gain register to follow
+
+    // the platform's clock gate: a latch open while CLK is low, then an AND
+    OPENROAD_CLKGATE u_gate (.CK(CLK), .E(gate_en), .GCK(gclk));
+
+    always_ff @(posedge gclk or negedge RST_N)
+        if (!RST_N) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+
+    always_ff @(posedge CLK or negedge rst_n_s)
+        if (!rst_n_s) en_sync <= 2'b00;
+        else          en_sync <= {en_sync[0], EN_REQ};
+
+    always_ff @(posedge gclk or negedge rst_n_s)
+        if (!rst_n_s) gain_sync <= 2'b11;   // high gain, as the core is drawn
+        else          gain_sync <= {gain_sync[0], GAIN_REQ};
+
+    always_ff @(posedge gclk or negedge rst_n_s)
+        if (!rst_n_s) begin
+            EN    <= 1'b0;
+            FAST  <= 1'b0;
+            LG    <= 1'b0;
+            READY <= 1'b0;
+            count <= '0;
+        end else if (!en_s) begin           // asleep, or EN_REQ dropped: all off at once
+            EN    <= 1'b0;
+            FAST  <= 1'b0;
+            LG    <= 1'b0;
+            READY <= 1'b0;
+            count <= '0;
+        end else if (!EN) begin             // the first cycle of a wake
+            EN    <= 1'b1;
+            FAST  <= 1'b1;
+            LG    <= ~gain_s;
+        end else begin
+            LG <= ~gain_s;
+            if (!READY) begin
+                count <= count + 1'b1;
+                if (count == W'(N_FAST - 1))  FAST  <= 1'b0;
+                if (count == W'(N_READY - 1)) READY <= 1'b1;
+            end
+        end
+endmodule
