@@ -1,29 +1,5 @@
-// lna_ctrl: the gain-switched LNA's control logic, in the microcontroller's DVDD domain.
-//
-// Ports
-//   CLK       the microcontroller's 32 MHz clock
-//   RST_N     reset, active low: asserts asynchronously (the LNA sleeps at once), releases
-//             through a two-stage reset synchroniser
-//   EN_REQ    1 asks for the LNA awake; asynchronous to CLK
-//   GAIN_REQ  1 asks for high gain, 0 for low gain; asynchronous to CLK
-//   EN        to the core's enable driver: 1 awake
-//   FAST      to the fast-start switch across Rf: high for the first N_FAST cycles of a wake
-//   LG        to the gain step's switch: 1 low gain; 0 asleep
-//   READY     1 once the wake count has reached N_READY: the gain has settled
-//
-// Every output comes straight from a flop, so that no combinational glitch reaches the
-// drivers. EN_REQ passes two synchroniser flops that run on CLK itself; every other flop runs
-// on one gated clock, which the gate opens only while something has to move: a reset being
-// released, EN_REQ's synchronised level differing from EN, the wake count, or GAIN_REQ
-// differing from the gain synchroniser or the gain register. Asleep or settled, the gate is
-// shut, and only the EN_REQ synchroniser and the gate itself take the clock (by the kit's
-// Liberty a flop costs about 0.95 uA at 32 MHz).
-//
-// RST_N and GAIN_REQ reach the gate's enable without a synchroniser, because nothing behind
-// a shut gate could otherwise see them. The gate's latch is then the first place where they
-// meet the clock. A clock edge that the latch lets through late or short reaches only flops
-// whose D equals their Q, except the first stage of the reset or gain synchroniser, whose
-// second stage takes a whole cycle to settle.
+// LNA control logic
+
 module lna_ctrl #(
     parameter int N_FAST  = 32,  // FAST high for 1 us at 32 MHz: BIAS settles in about 0.4 us
     parameter int N_READY = 40   // READY 0.25 us after FAST falls, 1.25 us into the wake
@@ -53,8 +29,11 @@ module lna_ctrl #(
     assign en_s    = en_sync[1];
     assign gain_s  = gain_sync[1];
 
-    // The gate opens whenever the next state would differ from the present one.
-    // Shut while RST_N is low: every flop behind it is held cleared then.
+    // Open the gate only while some flop behind it would change, because every flop that
+    // takes the clock costs about 0.95 uA at 32 MHz. It stays shut while RST_N is low. RST_N
+    // and GAIN_REQ reach it without a synchroniser, as nothing behind a shut gate could see
+    // them. A late or short edge from the gate's latch then reaches only flops whose D
+    // equals their Q, and the first stage of the reset or gain synchroniser.
     assign gate_en = RST_N & ( ~rst_n_s                  // a reset being released
                              | (en_s ^ EN)               // going to sleep or waking
                              | (EN & ~READY)             // the wake count
@@ -62,7 +41,6 @@ module lna_ctrl #(
                              | (gain_sync[0] ^ gain_s)
                              | (EN & (LG ^ ~gain_s)));   // the gain register to follow
 
-    // the platform's clock gate: a latch open while CLK is low, then an AND
     OPENROAD_CLKGATE u_gate (.CK(CLK), .E(gate_en), .GCK(gclk));
 
     always_ff @(posedge gclk or negedge RST_N)

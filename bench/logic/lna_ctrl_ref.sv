@@ -1,13 +1,10 @@
-// Reference model of lna_ctrl, written from the plan's mode table and wake sequence rather
-// than from the design: one process on the ungated clock, counting states instead of gating.
-//
-//   RST_N low       all outputs low at once; the controller restarts on the second rising
-//                   edge of CLK after RST_N rises, and EN_REQ's first sample is the third
-//   asleep          EN, FAST, LG, READY all low
-//   waking          EN rises on the edge after EN_REQ's second sample reads 1; FAST stays
-//                   high for n_fast cycles, READY rises n_ready cycles after EN
-//   awake           LG is the complement of GAIN_REQ as sampled two edges before
-//   EN_REQ sampled low at the second stage: everything low on the next edge
+// Reference model of lna_ctrl
+
+// Written from the mode table and the wake sequence rather than from the design: one process
+// on the ungated clock, counting edges. After RST_N rises the controller restarts on the
+// second rising edge, so EN_REQ's first sample is the third. EN rises on the edge after the
+// second synchroniser stage reads 1, FAST stays high for N_FAST cycles and READY rises
+// N_READY cycles after EN. LG is the complement of GAIN_REQ two edges before, while awake.
 module lna_ctrl_ref #(
     parameter int N_FAST  = 32,
     parameter int N_READY = 40

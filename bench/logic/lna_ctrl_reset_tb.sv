@@ -1,5 +1,7 @@
-// Reset test of lna_ctrl: from power-up, with every flop and the clock gate's latch unknown,
-// RST_N falls while EN_REQ and GAIN_REQ are still unknown and CLK runs. Every output must be
+// lna_ctrl reset test
+
+// From power-up, with every flop and the gate's latch unknown, RST_N falls while EN_REQ and
+// GAIN_REQ are still unknown and CLK runs. Every output must be
 // known 1 ns after RST_N falls and at every sample after that: twice a cycle through the
 // reset, through its release (the requests become known one cycle before it, because an
 // unknown request after release may rightly give an unknown output), and through a wake, a

@@ -1,6 +1,7 @@
-// Self-checking bench of lna_ctrl: the design and its reference model take the same inputs,
-// directed sequences first, then seeded random ones, and every comparison at which any output
-// differs counts as one failure. Comparisons fall in the middle of each clock cycle, and
+// lna_ctrl against its reference model
+
+// The design and its reference model take the same inputs, directed sequences first, then
+// seeded random ones, and every comparison at which any output differs counts as one failure. Comparisons fall in the middle of each clock cycle, and
 // 1 ns after each assertion of RST_N, which must act without a clock edge. Inputs change
 // away from CLK's rising edges, as an asynchronous source's would in most cycles; the
 // synchronisers' behaviour at a coincident edge is not what this bench checks.
