@@ -44,9 +44,9 @@ for corner in slow fast; do
 done
 
 echo "== flow: SPICE netlist"
-tools="OpenROAD $(openroad -version | tr -d ' '), $(yosys -V | cut -d' ' -f1,2)"
+tools="OpenROAD $(openroad -version | tr -d ' ') and $(yosys -V | cut -d' ' -f1,2)"
 python3 flow/netlist_spice.py "$results/6_final.v" "$cells_spice" "$work/lna_ctrl.sp" \
-    --source "$results/6_final.v of flow/run.sh ($tools)"
+    --run "flow/run.sh with $tools"
 
 # compare with the committed netlist
 status=0
