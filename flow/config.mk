@@ -10,7 +10,9 @@ export VERILOG_FILES = $(abspath $(LNA_CTRL_FLOW)/../rtl/lna_ctrl.sv)
 export SDC_FILE = $(LNA_CTRL_SDC)
 
 # The platform maps OPENROAD_CLKGATE onto sg13g2_lgcp_1 only with this define, and to a bare
-# wire without it.
+# wire without it. The cell stays in the platform's DONT_USE_CELLS, and its Liberty marks it
+# dont_use too. That only keeps the mapper and the resizer from choosing it, and an instance
+# from the map file is kept as it is.
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # corners

@@ -9,7 +9,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 
 # drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-# Each output drives the NAND input of one ctrl_driver (about 5 fF) and its wire.
+# Each output drives the input pair of one ctrl_driver (4 to 8 fF) and a short wire.
 set_load 0.01 [all_outputs]
 
 # derates
@@ -17,6 +17,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port delays
+# The requests are asynchronous, so their delays only give each port its clock, and the bound
+# that matters is the maximum delay below. The controls set analog switches that sample
+# nothing, so theirs only keep the clock-to-output time short.
 set requests [get_ports {EN_REQ GAIN_REQ RST_N}]
 set controls [get_ports {EN FAST LG READY}]
 set outside [at_mean_arrival CLK]
