@@ -4,17 +4,17 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk once make setup installs it)
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
-BENCHES := sp lg stab noise psrr idle wake tran loop driver
+BENCHES := sp lg stab noise psrr idle wake tran loop driver logic logic_reset flow
 TABLES := build/gmid/sizes.json
 
-.PHONY: all setup tables gds plots sim test signoff iref-ends crossings views datasheet yield linearity gain-change clean
+.PHONY: all setup tables gds plots sim test signoff logic flow logic-netlist iref-ends crossings views datasheet yield linearity gain-change clean
 
 all: test
 
 # Python packages and tools that the targets use
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 MODULES := numpy scipy skrf matplotlib pytest
-TOOLS := ngspice signoff magic netgen klayout
+TOOLS := ngspice signoff magic netgen klayout iverilog vvp yosys openroad
 PIP := -m pip install --no-cache-dir --disable-pip-version-check -q
 
 # Look the modules up without importing them, so that a machine that has them all
@@ -57,6 +57,19 @@ sim: setup tables gds
 	head -n 2 build/sim/$(firstword $(BENCHES))/spec/table.md || status=1; \
 	for bench in $(BENCHES); do tail -n +3 build/sim/$$bench/spec/table.md || status=1; done; \
 	exit $$status
+
+# the control logic's Icarus testbenches, and its routing by the stock OpenROAD flow
+logic:
+	bench/logic/sim.sh lna_ctrl_tb
+	bench/logic/sim.sh lna_ctrl_reset_tb
+
+flow: setup
+	flow/run.sh
+
+# Take the routed logic's transistor-level netlist into ip/ after a change to the RTL or the
+# flow. The flow testbench counts every line in which the two differ.
+logic-netlist: flow
+	cp build/flow/lna_ctrl.sp ip/lna_ctrl.sp
 
 # what CI runs
 test: setup tables

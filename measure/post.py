@@ -11,8 +11,8 @@ from .data import MeasureError, read_scalars, read_table
 from .loop import gain_at_phase_crossing, return_ratio
 from .spectrum import at_frequency, band, db20, hertz, noise_factor, rejection_db, require_cover, rollett
 from .transient import (
-    drift, kick_response, mean_over, running_mean, settle_time, settled, settling_after, tone_amplitude, tone_periods,
-    transducer_gain_db, window,
+    crossing, drift, kick_response, mean_over, running_mean, seconds, settle_time, settled, settling_after, tone_amplitude,
+    tone_periods, transducer_gain_db, window,
 )
 
 SPARAMETERS = ("s11", "s21", "s12", "s22")
@@ -24,6 +24,7 @@ SETTLED_S = 5e-9
 CLOCK_S = 1 / 32e6
 INJECTION_WINDOW_S = 100e-9
 AVERAGE_STEP_S = 1e-9
+LOGIC_LATENCY_CYCLES = 4
 
 
 def note(bench, text):
@@ -162,23 +163,56 @@ def idle(folder):
     ]
 
 
+def logic_events(time, table, op):
+    """The times at which the logic moved EN, FAST and READY, each checked against its place in
+    the sequence, because a logic that failed to compile or never left reset would still leave
+    the testbench a run."""
+    tclock, tsleep, twake, tdead = op["tclock"], op["tsleep"], op["twake"], op["tdead"]
+    level = table["ven"][time <= op["thold"]].max() / 2
+    if not level > 0.2:
+        raise MeasureError(f"EN reaches {2 * level:.3g} V while held awake, where it must be at DVDD")
+    held = window(time, op["thold"], tsleep)
+    if not table["ven"][held].min() > level:
+        raise MeasureError("EN falls between the end of the hold and EN_REQ's fall: the logic had not woken from its reset")
+    events = {
+        "sleep": crossing(time, table["ven"], level, tsleep, rising=False),
+        "enable": crossing(time, table["ven"], level, twake, rising=True),
+        "fast_rise": crossing(time, table["vfast"], level, twake, rising=True),
+        "fast_fall": crossing(time, table["vfast"], level, twake, rising=False),
+        "ready": crossing(time, table["vready"], level, twake, rising=True),
+    }
+    latest = {"sleep": tsleep, "enable": twake}
+    for name, edge in latest.items():
+        if not 0 < events[name] - edge < LOGIC_LATENCY_CYCLES * tclock:
+            raise MeasureError(f"the logic's {name} edge comes {seconds(events[name] - edge)} after its request")
+    if not abs(events["fast_rise"] - events["enable"]) < tclock / 4:
+        raise MeasureError(f"FAST rises {seconds(events['fast_rise'] - events['enable'])} after EN, where both take the same clock edge")
+    if not events["fast_rise"] < events["fast_fall"] < events["ready"] < tdead:
+        raise MeasureError("FAST's rise and fall and READY come out of order before DVDD falls")
+    return events
+
+
 def wake(folder):
-    op = operating_point(folder, "wake", ("isupply", "vbias", "tsleep", "twake", "tfast", "tdead"))
-    table = read_table(folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
+    op = operating_point(folder, "wake", ("isupply", "vbias", "trelease", "thold", "tsleep", "twake", "tdead", "tclock"))
+    table = read_table(
+        folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vlg", "vready")
+    )
     time = table["time"]
     note("wake", f"wake.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")
-    awake, tsleep, twake, tdead = op["isupply"], op["tsleep"], op["twake"], op["tdead"]
+    awake, thold, tsleep, twake, tdead = op["isupply"], op["thold"], op["tsleep"], op["twake"], op["tdead"]
     if not awake > 0:
         raise MeasureError(f"the awake op draws {awake * 1e3:.4g} mA, where it must be drawn from the supply")
-    if not (0 < tsleep and tsleep + SLEEP_READ_S + SLEEP_WINDOW_S <= twake < tdead and tdead + SLEEP_READ_S <= time[-1]):
+    if not (thold < tsleep and tsleep + SLEEP_READ_S + SLEEP_WINDOW_S <= twake < tdead and tdead + SLEEP_READ_S <= time[-1]):
         raise MeasureError(
             f"the events at {tsleep * 1e6:.4g}, {twake * 1e6:.4g} and {tdead * 1e6:.4g} us leave no "
             f"{SLEEP_READ_S * 1e6:.4g} us of sleep before each reading in a {time[-1] * 1e6:.4g} us run"
         )
     total = table["isupply"] + table["idvdd"]
+    events = logic_events(time, table, op)
+    note("wake", ", ".join(f"{name} {seconds(edge)}" for name, edge in events.items()))
 
     # A false operating point stops the bench, as in tran.
-    before = mean_over(time, table["isupply"], tsleep / 2, tsleep)
+    before = mean_over(time, table["isupply"], thold, tsleep)
     if not agrees(before, awake):
         raise MeasureError(f"the awake op draws {awake * 1e3:.5g} mA where the run draws {before * 1e3:.5g} mA before sleep")
 
@@ -186,17 +220,17 @@ def wake(folder):
     sleep = mean_over(time, total, twake - SLEEP_WINDOW_S, twake)
     dead = mean_over(time, total, time[-1] - SLEEP_WINDOW_S, time[-1])
 
-    # Take the supply current back within 1% of the awake op, averaged over one period of the
-    # 32 MHz clock, because each driver's edge rings the supply network for a fraction of a
-    # nanosecond (1.2% for 0.2 ns when FAST falls at fast_cold).
+    # Take the supply current back within 1% of the awake op from EN_REQ's rise, averaged over
+    # one period of the 32 MHz clock, because each driver's edge rings the supply network for a
+    # fraction of a nanosecond (1.2% for 0.2 ns when FAST falls at fast_cold).
     window(time, twake, tdead)
     grid = np.arange(twake + CLOCK_S, tdead - CLOCK_S, AVERAGE_STEP_S)
     wake_s = settle_time(grid, running_mean(time, table["isupply"], grid, CLOCK_S), awake) - twake
 
     # BIAS against the awake op as FAST falls, and the step that its fall puts on Cf
-    fast_end = twake + op["tfast"]
-    if not twake < fast_end < tdead - INJECTION_WINDOW_S:
-        raise MeasureError(f"FAST falls at {fast_end * 1e6:.4g} us, outside the wake from {twake * 1e6:.4g} to {tdead * 1e6:.4g} us")
+    fast_end = events["fast_fall"]
+    if not fast_end < tdead - INJECTION_WINDOW_S:
+        raise MeasureError(f"FAST falls at {fast_end * 1e6:.4g} us, too close to DVDD's fall at {tdead * 1e6:.4g} us")
     bias_before = mean_over(time, table["vbias"], fast_end - INJECTION_WINDOW_S, fast_end)
     bias_after = mean_over(time, table["vbias"], fast_end + INJECTION_WINDOW_S, fast_end + 2 * INJECTION_WINDOW_S)
 
@@ -207,6 +241,9 @@ def wake(folder):
     return [
         ("sleep_ua", sleep * 1e6),
         ("wake_us", wake_s * 1e6),
+        ("ready_us", (events["ready"] - twake) * 1e6),
+        ("ready_after_wake_us", (events["ready"] - twake - wake_s) * 1e6),
+        ("fast_high_us", (events["fast_fall"] - events["fast_rise"]) * 1e6),
         ("dead_dvdd_ua", dead * 1e6),
         ("iref_above_vdd_mv", above * 1e3),
         ("fast_bias_error_mv", abs(bias_before - op["vbias"]) * 1e3),

@@ -163,3 +163,18 @@ def settling_after(starts, amplitudes, edge, end, final, tolerance=0.1):
     if last == len(after) - 1:
         raise MeasureError(f"the tone is still {tolerance:.0%} away from its final amplitude {(end - edge) * 1e9:.4g} ns after the edge")
     return float(starts[after[last + 1]] - edge)
+
+
+def crossing(time, values, level, start, rising):
+    """Time of the first crossing of the level after start, in the given direction."""
+    after = np.flatnonzero(time >= start)
+    if len(after) < 2:
+        raise MeasureError(f"nothing follows {seconds(start)}")
+    samples = values[after]
+    above = samples > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if not len(edges):
+        raise MeasureError(f"no {'rise' if rising else 'fall'} through {level:.4g} after {seconds(start)}")
+    first = after[edges[0]]
+    fraction = (level - values[first]) / (values[first + 1] - values[first])
+    return float(time[first] + fraction * (time[first + 1] - time[first]))

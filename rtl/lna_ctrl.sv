@@ -15,11 +15,11 @@ module lna_ctrl #(
 );
     localparam int W = $clog2(N_READY + 1);
 
-    logic [1:0] rst_sync;   // reset synchroniser, behind the gate
+    logic [1:0] rst_sync;   // reset synchroniser
     logic       rst_n_s;    // RST_N, released on a clock edge
-    logic [1:0] en_sync;    // EN_REQ synchroniser, on CLK itself
+    logic [1:0] en_sync;    // EN_REQ synchroniser
     logic       en_s;
-    logic [1:0] gain_sync;  // GAIN_REQ synchroniser, behind the gate
+    logic [1:0] gain_sync;  // GAIN_REQ synchroniser
     logic       gain_s;
     logic [W-1:0] count;    // cycles since EN rose, held at N_READY once READY rises
     logic       gclk;
@@ -29,12 +29,15 @@ module lna_ctrl #(
     assign en_s    = en_sync[1];
     assign gain_s  = gain_sync[1];
 
-    // Open the gate only while some flop behind it would change, because every flop that
-    // takes the clock costs about 0.95 uA at 32 MHz. It stays shut while RST_N is low. RST_N
-    // and GAIN_REQ reach it without a synchroniser, as nothing behind a shut gate could see
-    // them. A late or short edge from the gate's latch then reaches only flops whose D
-    // equals their Q, and the first stage of the reset or gain synchroniser.
+    // Every flop sits behind one clock gate, which opens only while some flop would change,
+    // because a flop that takes the clock costs about 0.95 uA at 32 MHz, and an ungated
+    // synchroniser brings the clock buffers that balance it against the gated flops. The gate
+    // stays shut while RST_N is low. The three requests reach it without a synchroniser, as nothing behind a shut
+    // gate could see them. A late or short edge from the gate's latch then reaches only
+    // flops whose D equals their Q, and the first stage of a synchroniser.
     assign gate_en = RST_N & ( ~rst_n_s                  // a reset being released
+                             | (EN_REQ ^ en_sync[0])     // a request on its way in
+                             | (en_sync[0] ^ en_s)
                              | (en_s ^ EN)               // going to sleep or waking
                              | (EN & ~READY)             // the wake count
                              | (GAIN_REQ ^ gain_sync[0]) // a gain request on its way in
@@ -47,7 +50,7 @@ module lna_ctrl #(
         if (!RST_N) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
 
-    always_ff @(posedge CLK or negedge rst_n_s)
+    always_ff @(posedge gclk or negedge rst_n_s)
         if (!rst_n_s) en_sync <= 2'b00;
         else          en_sync <= {en_sync[0], EN_REQ};
 

@@ -151,9 +151,16 @@ def complex_sweep(folder, name, low, high, vectors, values):
     write_table(folder / name, "frequency", columns)
 
 
-def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0):
+CLOCK = 1 / 32e6
+WAKE_OP = {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7, "trelease": 0.05e-6, "thold": 0.5e-6,
+           "tsleep": 1e-6, "twake": 7e-6, "tdead": 11e-6, "tclock": CLOCK}
+
+
+def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0, logic=None):
     """Awake at 10 mA, asleep from 1 us, awake again from 7 us with a first-order rise of time
-    constant tau towards final times the op, and asleep from 11 us without DVDD."""
+    constant tau towards final times the op, and asleep from 11 us without DVDD. The logic's EN
+    falls and rises 2.3 clock periods after its requests, FAST falls at 8 us and READY rises
+    40 periods after EN; logic may change their edges."""
     time = np.concatenate((np.linspace(0, 7e-6, 701), 7e-6 + np.geomspace(1e-10, 4e-6, 2000), np.linspace(11.01e-6, 17e-6, 600)))
     isupply = np.full(len(time), awake)
     isupply[(time > 1e-6) & (time <= 7e-6)] = 0.5e-6
@@ -167,10 +174,17 @@ def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0):
     # BIAS 0.3 mV above the op while FAST is high, and 0.1 mV lower once it has fallen at 8 us
     vbias = np.where(isupply > 1e-3, 0.7003, 0.0)
     vbias[(time > 8e-6) & (isupply > 1e-3)] = 0.7002
+
+    edges = {"sleep": 1e-6 + 2.3 * CLOCK, "enable": 7e-6 + 2.3 * CLOCK, "fast_fall": 8e-6, "ready": 7e-6 + 42.3 * CLOCK,
+             **(logic or {})}
+    high = 1.2
+    ven = np.where((time < edges["sleep"]) | (time >= edges["enable"]), high, 0.0)
+    vfast = np.where((time >= edges["enable"]) & (time < edges["fast_fall"]), high, 0.0)
+    vready = np.where((time >= 1.3e-6 - 0.5e-6) & (time < edges["sleep"]) | (time >= edges["ready"]), high, 0.0)
     write_table(folder / "wake.dat", "time", {"time": time, "isupply": isupply, "idvdd": idvdd, "viref": viref,
-                                              "vsupply": vsupply, "vbias": vbias})
-    write_scalars(folder / "op.dat", {"iref": 4e-4, "iref_target": 4e-4, "isupply": awake, "vbias": 0.7,
-                                      "tsleep": 1e-6, "twake": 7e-6, "tfast": 1e-6, "tdead": 11e-6})
+                                              "vsupply": vsupply, "vbias": vbias, "ven": ven, "vfast": vfast,
+                                              "vlg": np.zeros(len(time)), "vready": vready})
+    write_scalars(folder / "op.dat", {**WAKE_OP, "isupply": awake})
 
 
 def gain_step_run(folder, swap=False):
@@ -357,6 +371,10 @@ def test_wake_figures(tmp_path, monkeypatch, capsys):
     assert values["iref_above_vdd_mv"] == pytest.approx(0.2, rel=1e-6)
     assert values["fast_bias_error_mv"] == pytest.approx(0.3, abs=0.005)
     assert values["fast_injection_mv"] == pytest.approx(0.1, abs=0.005)
+    # The edges fall between the samples, 5 ns apart near READY's rise.
+    assert values["ready_us"] == pytest.approx(42.3 * CLOCK * 1e6, abs=0.005)
+    assert values["ready_after_wake_us"] == pytest.approx((42.3 * CLOCK - expected) * 1e6, abs=0.006)
+    assert values["fast_high_us"] == pytest.approx((1e-6 - 2.3 * CLOCK) * 1e6, abs=0.005)
 
 
 @pytest.mark.parametrize("tau, final, reason", [
@@ -372,13 +390,14 @@ def test_wake_that_never_settles_fails(tmp_path, monkeypatch, capsys, tau, final
 
 def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch, capsys):
     wake_run(tmp_path)
-    table = read_table(tmp_path / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias"))
+    names = ("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vlg", "vready")
+    table = read_table(tmp_path / "wake.dat", "time", real=names)
 
     # 5% for 0.2 ns at 9 us, 2 us after the wake
     extra = 9e-6 + np.array([-0.1e-9, 0.0, 0.1e-9])
     time = np.sort(np.concatenate((table["time"], extra)))
     columns = {"time": time}
-    for name in ("isupply", "idvdd", "viref", "vsupply", "vbias"):
+    for name in names:
         columns[name] = np.interp(time, table["time"], table[name])
     columns["isupply"][np.flatnonzero(time == 9e-6)] *= 1.05
     write_table(tmp_path / "wake.dat", "time", columns)
@@ -390,13 +409,24 @@ def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch
 @pytest.mark.parametrize("change, reason", [
     ({"isupply": 10.2e-3}, "before sleep"),
     ({"tsleep": 3e-6}, "leave no 5 us of sleep"),
-    ({"tfast": 5e-6}, "FAST falls at 12 us"),
 ])
 def test_wake_with_a_false_operating_point_or_events_fails(tmp_path, monkeypatch, capsys, change, reason):
     wake_run(tmp_path)
-    op = {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7, "tsleep": 1e-6, "twake": 7e-6,
-          "tfast": 1e-6, "tdead": 11e-6}
-    write_scalars(tmp_path / "op.dat", {**op, **change})
+    write_scalars(tmp_path / "op.dat", {**WAKE_OP, **change})
+    status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
+    assert (status, out) == (1, "")
+    assert reason in error
+
+
+@pytest.mark.parametrize("logic, reason", [
+    ({"enable": 20e-6}, "no rise"),
+    ({"sleep": 1e-6 + 5 * CLOCK}, "sleep edge comes"),
+    ({"fast_fall": 9e-6}, "out of order"),
+    ({"fast_fall": 10.95e-6, "ready": 10.97e-6}, "too close to DVDD"),
+    ({"sleep": 0.4e-6}, "had not woken"),
+])
+def test_wake_with_logic_out_of_sequence_fails(tmp_path, monkeypatch, capsys, logic, reason):
+    wake_run(tmp_path, logic=logic)
     status, out, error = run_main(monkeypatch, capsys, tmp_path, "wake")
     assert (status, out) == (1, "")
     assert reason in error

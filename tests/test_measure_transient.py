@@ -355,3 +355,17 @@ def test_tone_run_shorter_than_window_fails():
     time, vout = tone_wave(0.05, stop=2e-9)
     with pytest.raises(MeasureError, match="shorter than"):
         transient.tone_amplitude(time, vout, FTONE)
+
+
+# logic edges
+
+@pytest.mark.parametrize("rising, start, expected", [(True, 0, 2.5), (False, 0, 6 + 1 / 6), (True, 3, 10.5)])
+def test_crossing_interpolates_the_first_edge_after_start(rising, start, expected):
+    time = np.arange(13.0)
+    values = np.array([0, 0, 0, 1, 1, 1, 1.5, 0, 0, 0, 0, 1, 1])
+    assert transient.crossing(time, values, 0.5 if rising else 1.25, start, rising) == pytest.approx(expected)
+
+
+def test_crossing_that_never_comes_fails():
+    with pytest.raises(MeasureError, match="no fall"):
+        transient.crossing(np.arange(5.0), np.ones(5), 0.5, 0, rising=False)
