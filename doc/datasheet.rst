@@ -339,9 +339,12 @@ fast_cold decays to -95.4 dB within 10 to 40 ns. Asleep, S21 is at most -24.7 dB
 8 GHz, from T1's mutual inductance and winding capacitance. All of these come from the
 sign-off run named under Electrical characteristics, on the extracted core and gain step.
 
-The ``wake`` testbench runs the sequence that your logic drives, from DVDD-domain sources
-with 100 ps edges through 1 kohm: awake from the operating point, asleep at 1 us, awake again
-at 7 us with FAST high for 1 us, and DVDD taken to 0 V at 11 us with EN still driven high.
+The ``wake`` testbench runs the control logic (below) in Icarus through ngspice's d_cosim, its
+outputs through DAC bridges with 100 ps edges and 1 kohm into the control drivers, from a
+32 MHz clock with 100 ps edges through 100 ohm. The logic leaves reset and wakes the amplifier
+while the testbench holds the controls awake, so that the transient starts from the awake
+operating point. EN_REQ then falls at 2.2 us and rises again at 8.2 us, and DVDD and the clock
+stop at 10.7 us with EN still driven high.
 
 .. list-table::
    :header-rows: 1
@@ -352,20 +355,31 @@ at 7 us with FAST high for 1 us, and DVDD taken to 0 V at 11 us with EN still dr
      - Worst
      - Limit
      - Unit
-   * - Supply current asleep, VDD and DVDD, 5.5 us into sleep, IREF's source on
-     - 0.21
-     - 0.25 (slow_hot)
+   * - Supply current asleep with the clock running, VDD and DVDD, 5.5 us into sleep, IREF's
+       source on, the control logic included
+     - 0.78
+     - 0.87 (slow_hot)
      - 10, and 3 at typ
      - uA
-   * - Time from EN's rise until the supply current, averaged over one 31.25 ns clock
+   * - of which the control logic, DVDD and its CLK pin, at transistor level
+     - 0.56
+     - 0.61 (slow_hot)
+     -
+     - uA
+   * - Time from EN_REQ's rise until the supply current, averaged over one 31.25 ns clock
        period, stays within 1% of the awake operating point
-     - 0.15
-     - 0.19 (slow_cold)
+     - 0.25
+     - 0.29 (slow_cold)
+     - 2
+     - us
+   * - READY after EN_REQ's rise
+     - 1.34
+     - 1.34
      - 2
      - us
    * - BIAS against the awake operating point as FAST falls (mean of the 100 ns before)
-     - 0.22
-     - 0.36 (slow_hot)
+     - 0.24
+     - 0.38 (fast_cold)
      - 1.6
      - mV
    * - Step on BIAS from FAST's fall (means of 100 ns before and 100 to 200 ns after)
@@ -373,9 +387,9 @@ at 7 us with FAST high for 1 us, and DVDD taken to 0 V at 11 us with EN still dr
      - 0.11 (fast_cold)
      - 0.5
      - mV
-   * - Supply current 6 us after DVDD falls to 0 V, EN still driven
-     - 0.21
-     - 0.25 (slow_hot)
+   * - Supply current 5.5 us after DVDD falls to 0 V, EN still driven
+     - 0.23
+     - 0.28 (slow_hot)
      - 10
      - uA
 
@@ -385,8 +399,81 @@ current leaves the 1% band for 0.2 ns, by 1.2% at most (``wake`` on the schemati
 awake operating point is checked against the same transient: the current before sleep must
 agree with it within 1%, or the testbench prints no figure. While asleep, the reference's
 PMOS drives the IREF pin up to VDD, and the pin rises at most 1.9 mV above it (fast_cold), briefly,
-as the supply settles after the edge. These figures do not include your logic's own current
-on DVDD.
+as the supply settles after the edge. d_cosim draws no supply current, so the control logic's
+share comes from a second run in the same testbench: the routed logic at transistor level
+(``ip/lna_ctrl.sp`` on the kit's standard cells), reset, asleep with the clock running, with the
+mean of DVDD's current over four clock periods and the charge that the clock driver puts into
+its CLK pin. The figures are from ``signoff sim signoff/lna.toml wake`` at the four corners on
+the extracted core and gain step, on the commit that put every flop of the logic behind its
+clock gate.
+
+Control logic
+=============
+
+``lna_ctrl`` (``rtl/lna_ctrl.sv``) sequences EN, FAST and LG from your requests and your
+32 MHz clock, in the DVDD domain. Each request passes a two-stage synchroniser, and every
+output comes from a flop. Every flop sits behind one clock gate that opens only while a flop
+would change, so asleep, and awake once READY is high, only the gate's latch takes the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - Your 32 MHz clock, 0 to DVDD.
+   * - RST_N
+     - input
+     - Low clears every output at once. The logic restarts on the second rising edge of CLK
+       after RST_N rises.
+   * - EN_REQ
+     - input
+     - High asks for the amplifier awake. It needs no timing against CLK.
+   * - GAIN_REQ
+     - input
+     - High asks for high gain, low for low gain. It needs no timing against CLK.
+   * - EN, FAST, LG
+     - outputs
+     - To the amplifier's controls of the same names.
+   * - READY
+     - output
+     - High once the wake has ended and the gain has settled.
+
+A wake runs as follows, counted from the rising edge of CLK that raises EN, 2 to 3 clock
+periods after EN_REQ rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Event
+     - Clock periods
+     - In the ``wake`` testbench
+   * - EN and FAST rise, LG as GAIN_REQ asks
+     - 0
+     - 0.07 us after EN_REQ
+   * - Supply current within 1% of the awake operating point
+     -
+     - 0.19 to 0.29 us after EN_REQ
+   * - FAST falls
+     - 32
+     - 1.07 us after EN_REQ
+   * - READY rises
+     - 40
+     - 1.34 us after EN_REQ
+
+EN_REQ's fall clears EN, FAST, LG and READY 2 to 3 periods later, at any point of a wake, so a
+wake cut short never raises READY. A change of GAIN_REQ while awake reaches LG 2 to 3 periods
+later and leaves READY high, because the gain settles within a nanosecond of LG's edge.
+
+Asleep, the logic draws 0.52 to 0.61 uA over the four corners at transistor level, with the
+clock running (``wake`` testbench). The stock OpenROAD flow routes it in 78 cells and
+1,397 um², with a setup slack of 1.649 ns at the kit's slow Liberty corner and a hold slack of
+0.101 ns at the fast one, both with a 5% derate and no routing or antenna violation (``flow``
+testbench, ``flow/run.sh``).
 
 A gain change while the amplifier carries a signal settles within a nanosecond, as the record
 of ``make gain-change`` under Long records shows.

@@ -422,8 +422,10 @@ Review of the gain-switched variant plan
 Before the gain-switched variant was built, its plan (the modes, ports, blocks, budgets and
 hazards) was checked by arithmetic on lumped networks, with no simulation. Three findings
 changed the circuit's plan and are listed here. The budget finding is row 31 above, whose
-measured CI time now includes the variant. Two more, on the control logic's sleep current and
-on the model in low gain, belong to the control logic and the model, which are not built yet.
+measured CI time now includes the variant. The finding on the control logic's sleep current is
+row 34. The one on the model in low gain (finding 25 of the plan's review, whose fix is a
+block simulation of the gain step at the corner with the low-gain load in place for β) is not
+done, because the model serves high gain only.
 Figures are from the extracted core and the extracted gain step, in the ``signoff run
 signoff/lna.toml`` named in the README, unless the row says otherwise.
 
@@ -464,3 +466,17 @@ signoff/lna.toml`` named in the README, unless the row says otherwise.
        0.36 mV of the awake operating point when FAST falls, and the fall steps it by 0.11 mV at
        most.
      - ``wake``, ``fast_bias`` and ``fast_injection`` at every corner
+   * - 34
+     - By the kit's Liberty a flop costs about 0.95 uA at 32 MHz, so an ungated controller of
+       about 16 flops draws 15 to 17 uA, and the EN_REQ synchroniser alone 1.9 uA. d_cosim
+       draws no supply current, so a sleep row fed by the logic through d_cosim reads only
+       the amplifier's current and passes.
+     - high
+     - Every flop of ``lna_ctrl`` sits behind one clock gate. The plan left the EN_REQ
+       synchroniser on the ungated clock, but with it there the routed logic drew 7.3 uA at
+       typ, because the clock tree tool added buffers to balance it against the gated flops
+       (Design failures). The sleep rows add the routed logic's current from a transistor-level
+       run of its netlist at each corner, 0.52 to 0.61 uA, to the amplifier's, for 0.68 to
+       0.87 uA in all (``signoff sim signoff/lna.toml wake``, extracted core and gain step).
+     - ``sleep`` at every corner and ``sleep_typ``, and ``flow_ungated_flops`` (flops clocked
+       with the gate shut, 0)

@@ -570,3 +570,56 @@ with a phase near 180 degrees, while K in low gain was 7.8 (typ, schematic). The
 runs end with the current injection into loop 2 still switched on, so the first low-gain run
 drove two loops at once. The deck now switches that injection off before the low-gain runs,
 which read T1 0.12 and T2 0.37 at typ.
+
+Control logic's sleep current with an ungated EN_REQ synchroniser
+-----------------------------------------------------------------
+
+The first routed ``lna_ctrl`` kept the EN_REQ synchroniser on the ungated clock, as the plan
+allows. At transistor level (``bench/logic/sleep.sp`` alone at typ) it drew 7.3 uA asleep,
+against 3 uA for the whole amplifier at typ. Besides its two flops and the clock gate, the
+clock branch held six buffers that the clock tree tool had added, most of them to balance the
+ungated synchroniser's latency against the gated flops. OpenSTA's power report at sleep
+activity gave 8.55 uA at the slow Liberty corner and 10.85 uA at the fast one with a tree of
+buf_2, 11.4 uA at the slow corner with the default buf_4 and 7.2 uA with buf_1, which left the
+clock pins too slow. The EN_REQ synchroniser now sits behind the gate too, and the gate's
+enable takes EN_REQ directly, as it already took RST_N and GAIN_REQ. CLK then drives the gate
+alone, with no buffer, and the logic draws 0.56 uA at typ with its CLK pin (0.43 and 0.47 uA
+by OpenSTA).
+
+Icarus simulation used up by the operating points
+-------------------------------------------------
+
+With the logic in the ``wake`` testbench through d_cosim, the IREF trim's operating points and
+the awake operating point ran the Icarus simulation, which ``libvvp`` can run only once in a
+process. The transient then printed "This VVP simulation has already run and can not be
+reused", found no ports, and ran with the logic's outputs frozen. The testbench now runs a
+single transient, whose own operating point is the awake one: XSPICE gates hold EN high and
+FAST and LG low until 1.7 us, while the logic leaves reset and wakes underneath, and the
+reference's gate is set by a servo in the operating point and let go 1 ns into the transient.
+Two servos failed first (schematic, typ). A voltage servo through an ideal switch moved the
+gate by 12 mV as the switch opened, so IREF fell 5% and the current before sleep missed the
+operating point by 1.9%. A current integrator into the hold capacitor settled where the PMOS's
+own gate leakage balanced it, at 0.358 mA, and with more gain it ran away during source
+stepping, whose lowered supply cannot deliver the fixed target (the gate at -1.6e8 V). The
+servo now drives the gate through a conductance that turns off at 1 ns, bounded by a tanh to
+0.4 to 1 V below the supply. IREF is within 2 ppm in the operating point and moves 0.02% as
+the servo lets go.
+
+d_cosim's ports and time
+------------------------
+
+The first d_cosim runs never moved an output. The Icarus shim maps the instance's first input
+onto the left bit of the module's first vector, so CLK reached GAIN_REQ's pin, and a module
+without a timescale gave the shim no time to step. ``bench/logic/lna_ctrl_cosim.sv`` wraps the
+design with vectors indexed from 0 on the left and its own timescale.
+
+Cost of the logic in the wake testbench
+---------------------------------------
+
+The 32 MHz clock's edges set the transient's step, so ``wake`` took 30,000 points and 341 s
+at typ on the extracted core, against 1,800 points and 40 s with the controls from sources.
+ngspice's xtrtol of 7 in place of the 1 that XSPICE devices impose took it only to 305 s, and
+was not kept. The clock now stops with DVDD, and the sequence is 2.8 us shorter, which leaves
+207 s. The routed logic at transistor level (934 MOSFETs) in the same transient took the
+schematic run from 32 s to more than 6 minutes before it was stopped, so the logic's sleep
+current comes from its own short run of 12 clock periods, 27 s a corner.
