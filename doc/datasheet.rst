@@ -440,7 +440,8 @@ would change, so asleep, and awake once READY is high, only the gate's latch tak
      - To the amplifier's controls of the same names.
    * - READY
      - output
-     - High once the wake has ended and the gain has settled.
+     - High once a wake has ended, 40 clock periods after EN rises. It is valid from the third
+       rising edge of CLK after EN_REQ changes.
 
 A wake runs as follows, counted from the rising edge of CLK that raises EN, 2 to 3 clock
 periods after EN_REQ rises.
@@ -466,8 +467,11 @@ periods after EN_REQ rises.
      - 1.34 us after EN_REQ
 
 EN_REQ's fall clears EN, FAST, LG and READY 2 to 3 periods later, at any point of a wake, so a
-wake cut short never raises READY. A change of GAIN_REQ while awake reaches LG 2 to 3 periods
-later and leaves READY high, because the gain settles within a nanosecond of LG's edge.
+wake cut short never raises READY. Keep EN_REQ low for at least three clock periods to end a
+wake, and read READY from the third rising edge after you change EN_REQ, because until then it
+can still show the state before the change. A change of GAIN_REQ while awake reaches LG 2 to 3
+periods later and leaves READY high, because the 6 GHz gain settles within 0.67 ns of LG's
+edge (``make gain-change``, extracted core).
 
 Asleep, the logic draws 0.52 to 0.61 uA over the four corners at transistor level, with the
 clock running (``wake`` testbench). The stock OpenROAD flow routes it in 78 cells and

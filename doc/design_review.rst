@@ -480,3 +480,60 @@ signoff/lna.toml`` named in the README, unless the row says otherwise.
        0.87 uA in all (``signoff sim signoff/lna.toml wake``, extracted core and gain step).
      - ``sleep`` at every corner and ``sleep_typ``, and ``flow_ungated_flops`` (flops clocked
        with the gate shut, 0)
+
+Review of the control logic
+---------------------------
+
+The control logic departs from the plan in one way: every flop, the EN_REQ synchroniser
+included, sits behind the clock gate, and the three requests reach the gate's enable without
+a synchroniser (row 34). That design was checked against the specification and the plan by
+working its cases through the RTL cycle by cycle and in short Icarus runs: the gate's latch
+going metastable as a request changes just before CLK rises, requests shorter than a cycle,
+RST_N at every phase, EN_REQ dropped during the count, gain changes during the count and after
+READY, power-up with unknown state, glitches on the outputs and the paths that the
+constraints leave untimed. A run of 200,000 random request changes, some coincident with CLK's
+edges, matched the reference model in all 959,000 cycles after reset. Where the latch can go
+metastable, the only flops whose D differs from their Q are the synchronisers' first stages,
+so a late or short gated edge does no more harm than a free-running synchroniser would. No
+finding of high or medium severity was made. The three of low severity follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 35
+     - Awake with READY high, EN_REQ falls and rises again 40 ns later. The fall reaches EN and
+       READY only on the third edge, 51 ns after the new rise, and a whole wake follows. A
+       microcontroller that reads READY just after raising EN_REQ sees a stale 1, and READY can
+       still rise up to two edges after EN_REQ has fallen.
+     - low
+     - Documented, with no change to the RTL, because gating READY with EN_REQ itself would put
+       an asynchronous edge on READY. READY is valid from the third rising edge of CLK after
+       EN_REQ changes, and EN_REQ must stay low for at least three clock periods to end a
+       wake.
+     - the datasheet's Control logic section. The reference model behaves the same way, so
+       the self-checking testbench cannot catch it.
+   * - 36
+     - A gain change while awake leaves READY high through LG's edge and the kick that the
+       shunt's switch puts on OUT, while the port description called READY the sign that the
+       gain has settled.
+     - low
+     - READY is described as the wake's flag. LG follows GAIN_REQ on the second or third edge,
+       and the 6 GHz gain settles within 0.67 ns of LG's edge, well inside a clock period.
+     - the datasheet's Control logic section, and the gain-change record (``make
+       gain-change``, extracted core)
+   * - 37
+     - A testbench that declares RST_N low from time zero gives no falling edge, and with the
+       gate shut by RST_N no clock edge either, so the outputs stay unknown through the reset
+       and for two edges after it. Silicon clears on the reset's level and is not affected.
+     - low
+     - The Icarus testbenches take RST_N from high (``lna_ctrl_tb.sv``) or unknown
+       (``lna_ctrl_reset_tb.sv``) to low after time zero. In the ``wake`` testbench d_cosim's
+       first input counts as a change from unknown, and READY reads 0 V from time zero.
+     - ``logic_unknown_outputs``, and READY in ``wake.dat`` of the ``wake`` testbench
+

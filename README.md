@@ -78,7 +78,7 @@ flow for ihp-sg13g2 (`flow/run.sh`), and its routed netlist at transistor level 
 | EN_REQ | in | 1 asks for the amplifier awake. It may change at any time. |
 | GAIN_REQ | in | 1 asks for high gain, 0 for low gain. It may change at any time. |
 | EN, FAST, LG | out | to the `lna` ports of the same names, each straight from a flop |
-| READY | out | 1 once the wake count has ended and the gain has settled |
+| READY | out | 1 once the wake count has ended, valid from the third clock edge after EN_REQ changes |
 
 Each request passes a two-stage synchroniser, so an output follows its request on the second
 or third rising edge of CLK. Every one of the 16 flops sits behind one clock gate, which opens
