@@ -245,8 +245,8 @@ Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit "Hold BIAS at FAST's fall and the step that its fall puts on Cf to rows of the wake testbench", which ended SIGNOFF PASS (every binding row met at
-the four corners and all three planted faults caught). The source column names what was
+made in a fresh clone of the commit "Add the review of the control logic to the design review, and say when READY is valid", which ended SIGNOFF PASS (every binding row met at
+the four corners and all four planted faults caught). The source column names what was
 simulated. The extracted core is Magic's capacitance extraction of the drawn core (M1, M2, MB,
 Rf, Cf and the switches) and of the drawn gain step, with the kit's RF transistors finger by
 finger, the lumped parts and the control drivers' schematic around them, and 20 fF on each route
@@ -403,9 +403,8 @@ as the supply settles after the edge. d_cosim draws no supply current, so the co
 share comes from a second run in the same testbench: the routed logic at transistor level
 (``ip/lna_ctrl.sp`` on the kit's standard cells), reset, asleep with the clock running, with the
 mean of DVDD's current over four clock periods and the charge that the clock driver puts into
-its CLK pin. The figures are from ``signoff sim signoff/lna.toml wake`` at the four corners on
-the extracted core and gain step, on the commit that put every flop of the logic behind its
-clock gate.
+its CLK pin. The figures are from the sign-off run named under Electrical characteristics, on
+the extracted core and gain step.
 
 Control logic
 =============

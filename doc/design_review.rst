@@ -412,7 +412,10 @@ not done, and row 31 gives the CI time measured since.
        ``signoff/lna.toml`` to 84 CPU-minutes. Solving the transients with KLU and stopping the
        IREF trim at 10 ppm brought that run to 62 CPU-minutes. ``.ci/run`` with the variant then
        took 66.5 CPU-minutes in a fresh clone (3,952 s user and 36 s system), within the 90 of
-       the two budgets together.
+       the two budgets together. The control logic added the flow (about 85 CPU-seconds) and a
+       ``wake`` testbench whose 32 MHz clock sets its step, about 260 CPU-seconds a corner
+       against 40 (Design failures, section Cost of the logic in the wake testbench). ``.ci/run``
+       with the logic took 84.9 CPU-minutes in a fresh clone (5,030 s user and 66 s system).
      - ``/usr/bin/time`` of ``.ci/run`` on a fresh clone, whose user and system time together
        must stay within 55 minutes
 
@@ -477,7 +480,7 @@ signoff/lna.toml`` named in the README, unless the row says otherwise.
        typ, because the clock tree tool added buffers to balance it against the gated flops
        (Design failures). The sleep rows add the routed logic's current from a transistor-level
        run of its netlist at each corner, 0.52 to 0.61 uA, to the amplifier's, for 0.68 to
-       0.87 uA in all (``signoff sim signoff/lna.toml wake``, extracted core and gain step).
+       0.87 uA in all (the CI run named in the README, extracted core and gain step).
      - ``sleep`` at every corner and ``sleep_typ``, and ``flow_ungated_flops`` (flops clocked
        with the gate shut, 0)
 

@@ -547,9 +547,16 @@ def number_text(value):
     return f"{value:.3g}"
 
 
+# testbenches that simulate no transistors of the amplifier, and what they do simulate
+LOGIC_SOURCES = {"logic": "RTL in Icarus", "logic_reset": "RTL in Icarus", "flow": "routed logic in OpenSTA"}
+
+
 def source_text(row, found, layout):
-    if row["figure"].split(".")[0] == "model":
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
         return "model"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     kinds = []
     for value in found:
         if value.netlist == "schematic":

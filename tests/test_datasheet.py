@@ -130,6 +130,14 @@ def test_stretch_and_project_rows_are_marked(tmp_path):
     assert "ended SIGNOFF OPEN" in text
 
 
+@pytest.mark.parametrize("name, source", [
+    ("logic_failures", "RTL in Icarus"), ("logic_unknown_outputs", "RTL in Icarus"), ("flow_setup", "routed logic in OpenSTA"),
+])
+def test_logic_rows_name_what_was_simulated(tmp_path, name, source):
+    lines, _ = table(tmp_path, base_values())
+    assert lines[about(name)].source == source
+
+
 def test_schematic_netlist_is_named(tmp_path):
     text = values_text(base_values())
     text = text.replace("psrr,typ,1.5,dB,configured", "psrr,typ,1.5,dB,schematic")

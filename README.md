@@ -111,7 +111,8 @@ the count) and of 100,000 seeded random cycles, and counts the cycles on which t
 requests unknown, and counts the samples at which any output is unknown. Both print zero.
 
 The flow (`make flow`) times the routed logic at the kit's slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5% derate. In the `flow` testbench of the run named
+(1.32 V, -40 C) Liberty corners with a 5% derate, with the flow's one parasitic extraction at
+both. In the `flow` testbench of the run named
 under Results it routed 78 cells (fill cells left out) in 1,397 um² with no routing or antenna
 violation, a setup slack of 1.649 ns at the slow corner and a hold slack of 0.101 ns at the
 fast one. Its power report at sleep activity, with the gate shut, gives 0.43 uA at the slow
@@ -122,12 +123,13 @@ transistor-level run of `ip/lna_ctrl.sp` (`bench/logic/sleep.sp`) at each corner
 ## Results
 
 The tables hold every row of `signoff/lna.toml` from the whole `signoff run` that `.ci/run`
-made in a fresh clone of the commit "Hold BIAS at FAST's fall and the step that its fall puts on Cf to rows of the wake testbench", which ended SIGNOFF PASS, with the typical corner
+made in a fresh clone of the commit "Add the review of the control logic to the design review, and say when READY is valid", which ended SIGNOFF PASS, with the typical corner
 and the worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes
 from the extracted layout of the core and of the gain step (Magic's capacitance extraction,
 with the kit's RF transistors finger by finger), with the lumped parts and the control drivers'
 schematic around them and 20 fF on each route from the core to a lumped part, except the model
-rows, which come from the Python model of that extracted circuit in high gain.
+rows, which come from the Python model of that extracted circuit in high gain, and the control
+logic's rows, which come from its RTL in Icarus and its routed netlist.
 
 | Row | Limit | typ | Worst | Worst at |
 |---|---|---|---|---|
@@ -191,8 +193,9 @@ The control logic's rows run once, with no corner of the transistors bearing on 
 | Flops clocked with the gate shut | at most 2 | 0 |
 | Lines in which `ip/lna_ctrl.sp` differs from the netlist just routed | 0 | 0 |
 
-Every binding row is met, and the NF stretch row too. The run caught all three planted faults:
-t1_polarity took T1 to 0.82 at fast_cold, mirror_ratio the idle power to 24.67 mW, and
+Every binding row is met, and the NF stretch row too. The run caught all four planted faults:
+fast_after_ready, which lets FAST fall only after READY rises, differed from the reference
+model on 14,209 comparisons, t1_polarity took T1 to 0.82 at fast_cold, mirror_ratio the idle power to 24.67 mW, and
 cascode_instances the model's S21 to 1.43 dB at slow_hot. `signoff run
 signoff/lna_core.toml` in the same CI run, the drawn core alone, also ended SIGNOFF PASS, and
 `signoff run signoff/lna_step.toml`, the gain step alone, ended SIGNOFF OPEN on its one row
@@ -312,9 +315,10 @@ builds the tables, runs the tests, draws both blocks and then runs `signoff run`
 configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
 second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
 `make setup` and `make test`. One run of `.ci/run` in a fresh clone with an empty HOME and
-PYTHONDONTWRITEBYTECODE unset, the run named under Results, took 66.5 CPU-minutes (3,952 s of
-user and 36 s of system time, from `/usr/bin/time`) and 14.7 minutes on 8 cores, against a
-budget of 55 CPU-minutes for the amplifier and 35 more for the gain-switched variant. Its
+PYTHONDONTWRITEBYTECODE unset, the run named under Results, took 84.9 CPU-minutes (5,030 s of
+user and 66 s of system time, from `/usr/bin/time`) and 14.6 minutes on 8 cores, against a
+budget of 55 CPU-minutes for the amplifier and 35 more for the gain-switched variant. The
+`wake` testbench with the logic takes about 260 CPU-seconds a corner, and the flow about 85. Its
 `tran` runs and the low-gain kick solve their transients with KLU. `make iref-ends` runs the ends of IREF's tolerance at
 slow_cold. `make crossings` runs one `signoff sim` for each corner that CI leaves out and each
 bench (`make -j 2 crossings` runs two at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp
