@@ -1,14 +1,12 @@
 // lna_ctrl reset test
 
 // From power-up, with every flop and the gate's latch unknown, RST_N falls while EN_REQ and
-// GAIN_REQ are still unknown and CLK runs. Every output must be
-// known 1 ns after RST_N falls and at every sample after that: twice a cycle through the
-// reset, through its release (the requests become known one cycle before it, because an
-// unknown request after release may rightly give an unknown output), and through a wake, a
-// gain change and a sleep. A second reset comes while awake, with the requests unknown again.
-//
-// Prints: unknown_outputs (samples at which any output is X or Z) and samples, then the four
-// outputs 1 ns after RST_N first fell, as bits.
+// GAIN_REQ are still unknown and CLK runs. Every output must be known 1 ns after RST_N falls
+// and at every sample after that, twice a cycle. The requests become known one cycle before
+// the release, because an unknown request after it may rightly give an unknown output. A
+// wake, a gain change and a second reset while awake follow, the last with the requests
+// unknown again. The testbench prints unknown_outputs (samples at which any output is X or
+// Z) and samples.
 `timescale 1ns / 1ps
 module lna_ctrl_reset_tb;
     localparam real PERIOD = 31.25;
