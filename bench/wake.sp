@@ -27,7 +27,6 @@ SPANLO sleep and wake
 .param tstop=16.2u
 .param tedge=100p
 .param tclock=31.25n
-.csparam trelease=trelease
 .csparam thold=thold
 .csparam tsleep=tsleep
 .csparam twake=twake
@@ -96,7 +95,7 @@ VLOAD LOAD VSS {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(viref) i(vdd) i(vdvdd) v(vdd) v(vss) v(iref) v(xdut.xopen.bias) v(en) v(fast) v(lg) v(ready)
+save i(viref) i(vdd) i(vdvdd) v(vdd) v(vss) v(iref) v(xdut.xopen.bias) v(en) v(fast) v(ready)
 shell iverilog -g2012 -o lna_ctrl.vvp $ROOT/bench/logic/lna_ctrl_cosim.sv $ROOT/rtl/lna_ctrl.sv $ROOT/bench/logic/openroad_clkgate.sv
 
 * Solve the transient with KLU, which halves it on the extracted core. Its op is the awake
@@ -109,13 +108,12 @@ let iref = {$run}.viref#branch[0]
 let iref_target = irefnom
 let isupply = -{$run}.vdd#branch[0]
 let vbias = {$run}.v(xdut.xopen.bias)[0] - {$run}.v(vss)[0]
-let trelease = trelease
 let thold = thold
 let tsleep = tsleep
 let twake = twake
 let tdead = tdead
 let tclock = tclock
-wrdata op.dat iref iref_target isupply vbias trelease thold tsleep twake tdead tclock
+wrdata op.dat iref iref_target isupply vbias thold tsleep twake tdead tclock
 setplot $run
 let isupply = -i(vdd)
 let idvdd = -i(vdvdd)
@@ -124,8 +122,7 @@ let vsupply = v(vdd) - v(vss)
 let vbias = v(xdut.xopen.bias) - v(vss)
 let ven = v(en) - v(vss)
 let vfast = v(fast) - v(vss)
-let vlg = v(lg) - v(vss)
 let vready = v(ready) - v(vss)
-wrdata wake.dat isupply idvdd viref vsupply vbias ven vfast vlg vready
+wrdata wake.dat isupply idvdd viref vsupply vbias ven vfast vready
 .endc
 .end

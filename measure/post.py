@@ -193,9 +193,9 @@ def logic_events(time, table, op):
 
 
 def wake(folder):
-    op = operating_point(folder, "wake", ("isupply", "vbias", "trelease", "thold", "tsleep", "twake", "tdead", "tclock"))
+    op = operating_point(folder, "wake", ("isupply", "vbias", "thold", "tsleep", "twake", "tdead", "tclock"))
     table = read_table(
-        folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vlg", "vready")
+        folder / "wake.dat", "time", real=("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vready")
     )
     time = table["time"]
     note("wake", f"wake.dat holds {len(time)} samples up to {time[-1] * 1e6:.4g} us")

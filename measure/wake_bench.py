@@ -11,11 +11,10 @@ from model.blocks import (
     CELL_FILES, SimulationError, header_lines, header_params, netlist_cells, run, setting_from_environment, write_spiceinit,
 )
 
-from .data import MeasureError, read_table
-from .post import CLOCK_S, wake
+from .data import MeasureError, read_scalars, read_table
+from .post import wake
 from .transient import mean_over
 
-READ_PERIODS = 4
 INCLUDE = re.compile(r"(?i)^\.include\s+(\S+)\s*$")
 
 
@@ -47,7 +46,9 @@ def logic_sleep(folder):
     table = read_table(folder / "sleep.dat", "time", real=("idvdd", "iclock", "ven", "vfast", "vlg", "vready", "vdvdd"))
     time = table["time"]
     tstop = time[-1]
-    tread = tstop - READ_PERIODS * CLOCK_S
+    tread = read_scalars(folder / "window.dat", ("tread",))["tread"]
+    if not time[0] < tread < tstop:
+        raise MeasureError(f"the reading starts at {tread * 1e9:.4g} ns, outside the run to {tstop * 1e9:.4g} ns")
     for name in ("ven", "vfast", "vlg", "vready"):
         if table[name][time >= tread].max() > 0.1 * table["vdvdd"][-1]:
             raise MeasureError(f"the routed logic's {name[1:].upper()} is high while it must sleep")

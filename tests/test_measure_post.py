@@ -152,7 +152,7 @@ def complex_sweep(folder, name, low, high, vectors, values):
 
 
 CLOCK = 1 / 32e6
-WAKE_OP = {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7, "trelease": 0.05e-6, "thold": 0.5e-6,
+WAKE_OP = {"iref": 4e-4, "iref_target": 4e-4, "isupply": 10e-3, "vbias": 0.7, "thold": 0.5e-6,
            "tsleep": 1e-6, "twake": 7e-6, "tdead": 11e-6, "tclock": CLOCK}
 
 
@@ -183,7 +183,7 @@ def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0, logic=Non
     vready = np.where((time >= 1.3e-6 - 0.5e-6) & (time < edges["sleep"]) | (time >= edges["ready"]), high, 0.0)
     write_table(folder / "wake.dat", "time", {"time": time, "isupply": isupply, "idvdd": idvdd, "viref": viref,
                                               "vsupply": vsupply, "vbias": vbias, "ven": ven, "vfast": vfast,
-                                              "vlg": np.zeros(len(time)), "vready": vready})
+                                              "vready": vready})
     write_scalars(folder / "op.dat", {**WAKE_OP, "isupply": awake})
 
 
@@ -390,7 +390,7 @@ def test_wake_that_never_settles_fails(tmp_path, monkeypatch, capsys, tau, final
 
 def test_wake_ignores_a_glitch_shorter_than_a_clock_period(tmp_path, monkeypatch, capsys):
     wake_run(tmp_path)
-    names = ("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vlg", "vready")
+    names = ("isupply", "idvdd", "viref", "vsupply", "vbias", "ven", "vfast", "vready")
     table = read_table(tmp_path / "wake.dat", "time", real=names)
 
     # 5% for 0.2 ns at 9 us, 2 us after the wake

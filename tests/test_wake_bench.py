@@ -10,7 +10,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from measure import wake_bench  # noqa: E402
-from measure.data import MeasureError, write_table  # noqa: E402
+from measure.data import MeasureError, write_scalars, write_table  # noqa: E402
 from model.blocks import Setting  # noqa: E402
 
 
@@ -41,6 +41,7 @@ def sleep_run(folder, high=None):
     for name in ("ven", "vfast", "vlg", "vready"):
         columns[name] = np.full(len(time), 1.2 if name == high else 0.0)
     write_table(folder / "sleep.dat", "time", columns)
+    write_scalars(folder / "window.dat", {"tread": 8 / 32e6})
 
 
 def test_logic_sleep_adds_the_clock_pin_charge(tmp_path):

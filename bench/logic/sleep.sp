@@ -49,5 +49,8 @@ let vlg = v(lg)
 let vready = v(ready)
 let vdvdd = v(dvdd)
 wrdata sleep.dat idvdd iclock ven vfast vlg vready vdvdd
+setplot new
+let tread = tread
+wrdata window.dat tread
 .endc
 .end
