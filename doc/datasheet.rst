@@ -476,7 +476,9 @@ Asleep, the logic draws 0.52 to 0.61 uA over the four corners at transistor leve
 clock running (``wake`` testbench). The stock OpenROAD flow routes it in 78 cells and
 1,397 um², with a setup slack of 1.649 ns at the kit's slow Liberty corner and a hold slack of
 0.101 ns at the fast one, both with a 5% derate and no routing or antenna violation (``flow``
-testbench, ``flow/run.sh``).
+testbench, ``flow/run.sh``). These figures and the times in the table above are from the
+sign-off run named under Electrical characteristics, with the amplifier's core and gain step
+extracted.
 
 A gain change while the amplifier carries a signal settles within a nanosecond, as the record
 of ``make gain-change`` under Long records shows.

@@ -596,7 +596,9 @@ reused", found no ports, and ran with the logic's outputs frozen. The testbench 
 single transient, whose own operating point is the awake one: XSPICE gates hold EN high and
 FAST and LG low until 1.7 us, while the logic leaves reset and wakes underneath, and the
 reference's gate is set by a servo in the operating point and let go 1 ns into the transient.
-Two servos failed first (schematic, typ). A voltage servo through an ideal switch moved the
+Three servos failed first (schematic, typ). A voltage servo through an ideal switch that
+opened 1 ps into the run stopped the transient with "timestep too small" at 10 fs. Opened at
+1 ns over 100 ps, the same servo moved the
 gate by 12 mV as the switch opened, so IREF fell 5% and the current before sleep missed the
 operating point by 1.9%. A current integrator into the hold capacitor settled where the PMOS's
 own gate leakage balanced it, at 0.358 mA, and with more gain it ran away during source
@@ -623,3 +625,13 @@ was not kept. The clock now stops with DVDD, and the sequence is 2.8 us shorter,
 207 s. The routed logic at transistor level (934 MOSFETs) in the same transient took the
 schematic run from 32 s to more than 6 minutes before it was stopped, so the logic's sleep
 current comes from its own short run of 12 clock periods, 27 s a corner.
+
+Unknown outputs read where there were none
+------------------------------------------
+
+The first reset test counted every sample as unknown, with the outputs printed as 0000:
+Icarus's ``$isunknown`` returned true on known values. The test now takes the XOR of the four
+outputs, which is X where any of them is X or Z. Its next run counted two unknown samples
+because it released RST_N with the requests still unknown, when an output may rightly follow
+an unknown request. The requests now become known one cycle before the release, and stay
+unknown through the reset itself.

@@ -100,7 +100,8 @@ directly, so that the gate can open for them.
 | RST_N falls | every output falls at once, without a clock edge, and the amplifier sleeps |
 | RST_N rises with EN_REQ high | the controller wakes the amplifier 4 to 5 clock periods later, as from sleep |
 
-The times in the first table come from the `wake` testbench, where the logic runs in Icarus
+The times in the first table come from the `wake` testbench of the run named under Results, on
+the extracted core and gain step, where the logic runs in Icarus
 through ngspice's d_cosim with its outputs through DAC bridges with 100 ps edges into the
 control drivers, and EN_REQ rises 0.3 clock periods after a rising edge of CLK.
 `bench/logic/lna_ctrl_tb.sv` compares the RTL with a reference model written beside it
@@ -118,7 +119,7 @@ violation, a setup slack of 1.649 ns at the slow corner and a hold slack of 0.10
 fast one. Its power report at sleep activity, with the gate shut, gives 0.43 uA at the slow
 corner and 0.47 uA at the fast one. The sleep rows take the logic's share from a
 transistor-level run of `ip/lna_ctrl.sp` (`bench/logic/sleep.sp`) at each corner instead,
-0.52 to 0.61 uA with the current into the CLK pin.
+0.52 to 0.61 uA with the current into the CLK pin in the same run.
 
 ## Results
 
