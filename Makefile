@@ -4,7 +4,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk once make setup installs it)
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
-BENCHES := sp lg stab noise psrr idle wake tran loop driver logic logic_reset flow
+BENCHES := sp lg stab stab_gs noise noise_gs psrr idle wake tran loop loop_gs driver logic logic_reset flow
 TABLES := build/gmid/sizes.json
 
 .PHONY: all setup tables gds plots sim test signoff logic flow logic-netlist iref-ends crossings views datasheet yield linearity gain-change clean

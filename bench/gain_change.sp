@@ -7,6 +7,7 @@ SPANLO gain change while amplifying
 .include ip/ctrl_driver.sp
 .include ip/lna_step.sp
 .include ip/lna.sp
+.include ip/lna_gs.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
 .include bench/reference.sp
@@ -38,7 +39,7 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna_gs
 
 * logic supply and controls, LG high from 10 to 30 ns through 1 kohm with 100 ps edges
 VDVDD DVDD VSS {dvdd}
@@ -51,7 +52,7 @@ RLG LGS LG 1k
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
-.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.xlna.bias)=0.75
 XMIX RFOUT MIXD VSS mixer_input
 
 * tone at -30 dBm available on the board
@@ -66,7 +67,7 @@ VLOAD LOAD VSS {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(viref) i(vdd) v(mixd) v(vss) v(xdut.xopen.out)
+save i(viref) i(vdd) v(mixd) v(vss) v(xdut.xopen.xlna.out)
 
 op
 let iref = i(viref)
@@ -82,7 +83,7 @@ destroy
 option klu
 tran 2p $&tstop 0 2p
 let vout = v(mixd) - v(vss)
-let vnode = v(xdut.xopen.out) - v(vss)
+let vnode = v(xdut.xopen.xlna.out) - v(vss)
 wrdata change.dat vout vnode
 .endc
 .end

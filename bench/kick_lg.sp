@@ -7,6 +7,7 @@ SPANLO low-gain kick response
 .include ip/ctrl_driver.sp
 .include ip/lna_step.sp
 .include ip/lna.sp
+.include ip/lna_gs.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
 .include bench/reference.sp
@@ -32,12 +33,12 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna_gs
 XCTL EN FAST LG DVDD VSS controls lg=1
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
-.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.xlna.bias)=0.75
 XMIX RFOUT MIXD VSS mixer_input
 
 * kick on the board, off until alter switches it on

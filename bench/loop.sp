@@ -5,7 +5,6 @@ SPANLO transformer loops, double injection
 .include ip/notch.sp
 .include ip/lna_core.sp
 .include ip/ctrl_driver.sp
-.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
@@ -16,7 +15,6 @@ SPANLO transformer loops, double injection
 .csparam irefnom=irefnom
 .csparam supply=vdd
 .csparam trimstart=0.75
-.csparam dvddlevel=dvdd
 
 * supply, package and reference
 VDD VDDB 0 {vdd}
@@ -25,7 +23,7 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier with both loops open, and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS S1 G S2 X lna_open
+XDUT RFIN RFOUT IREF EN FAST DVDD VDD VSS S1 G S2 X OUT lna_open
 XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
@@ -86,30 +84,5 @@ let t2_vb = ac3.v(x)
 let t2_ia = ac4.i(va2)
 let t2_ib = -ac4.i(vinj2)
 wrdata loop.dat t1_va t1_vb t1_ia t1_ib t2_va t2_vb t2_ia t2_ib
-
-* the same four runs in low gain, plots ac5 to ac8
-alter @iinj2[acmag] = 0
-alter @v.xctl.vlg[dc] = $&dvddlevel
-op
-alter @vinj1[acmag] = 1
-ac lin 781 0.5g 20g
-alter @vinj1[acmag] = 0
-alter @iinj1[acmag] = 1
-ac lin 781 0.5g 20g
-alter @iinj1[acmag] = 0
-alter @vinj2[acmag] = 1
-ac lin 781 0.5g 20g
-alter @vinj2[acmag] = 0
-alter @iinj2[acmag] = 1
-ac lin 781 0.5g 20g
-let t1_va = ac5.v(s1)
-let t1_vb = ac5.v(g)
-let t1_ia = ac6.i(va1)
-let t1_ib = -ac6.i(vinj1)
-let t2_va = ac7.v(s2)
-let t2_vb = ac7.v(x)
-let t2_ia = ac8.i(va2)
-let t2_ib = -ac8.i(vinj2)
-wrdata loop_lg.dat t1_va t1_vb t1_ia t1_ib t2_va t2_vb t2_ia t2_ib
 .endc
 .end

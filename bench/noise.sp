@@ -5,7 +5,6 @@ SPANLO noise figure into the mixer
 .include ip/notch.sp
 .include ip/lna_core.sp
 .include ip/ctrl_driver.sp
-.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
@@ -20,7 +19,6 @@ SPANLO noise figure into the mixer
 .csparam irefnom=irefnom
 .csparam supply=vdd
 .csparam trimstart=0.75
-.csparam dvddlevel=dvdd
 .csparam rsource=rsource
 
 * supply, package and reference
@@ -30,7 +28,7 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST DVDD VDD VSS lna
 XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
@@ -66,12 +64,5 @@ alter @rsource[dtemp] = $&tsource
 noise v(mixd, vss) v1 lin 781 0.5g 20g
 setplot noise1
 wrdata noise.dat inoise_spectrum
-
-* low gain
-alter @v.xctl.vlg[dc] = $&dvddlevel
-op
-noise v(mixd, vss) v1 lin 781 0.5g 20g
-setplot noise3
-wrdata noise_lg.dat inoise_spectrum
 .endc
 .end

@@ -5,7 +5,6 @@ SPANLO S-parameters into the mixer
 .include ip/notch.sp
 .include ip/lna_core.sp
 .include ip/ctrl_driver.sp
-.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
@@ -24,7 +23,7 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST DVDD VDD VSS lna
 XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of

@@ -5,7 +5,6 @@ SPANLO stability, amplifier alone
 .include ip/notch.sp
 .include ip/lna_core.sp
 .include ip/ctrl_driver.sp
-.include ip/lna_step.sp
 .include ip/lna.sp
 .include bench/package.sp
 .include bench/reference.sp
@@ -15,7 +14,6 @@ SPANLO stability, amplifier alone
 .csparam irefnom=irefnom
 .csparam supply=vdd
 .csparam trimstart=0.75
-.csparam dvddlevel=dvdd
 
 * supply, package and reference
 VDD VDDB 0 {vdd}
@@ -24,7 +22,7 @@ XREF IREFS VDD VSS reference_vdd
 VIREF IREFS IREF 0
 
 * amplifier
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST DVDD VDD VSS lna
 XCTL EN FAST LG DVDD VSS controls
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
@@ -52,16 +50,5 @@ let s21 = S_2_1
 let s12 = S_1_2
 let s22 = S_2_2
 wrdata stab.dat s11 s21 s12 s22
-destroy
-
-* low gain
-alter @v.xctl.vlg[dc] = $&dvddlevel
-op
-sp lin 781 0.5g 20g
-let s11 = S_1_1
-let s21 = S_2_1
-let s12 = S_1_2
-let s22 = S_2_2
-wrdata stab_lg.dat s11 s21 s12 s22
 .endc
 .end

@@ -7,6 +7,7 @@ SPANLO sleep and wake
 .include ip/ctrl_driver.sp
 .include ip/lna_step.sp
 .include ip/lna.sp
+.include ip/lna_gs.sp
 .include bench/package.sp
 .include bench/mixer_input.sp
 .include bench/reference.sp
@@ -41,11 +42,11 @@ XREF IREFS VDD VSS reference_vdd_held trimstart=0.75
 VIREF IREFS IREF 0
 
 * amplifier and mixer input
-XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna
+XDUT RFIN RFOUT IREF EN FAST LG DVDD VDD VSS lna_gs
 
 * Start every op near the bias. The filter node is reached only through Rf's hundreds of
 * kilohms, and from zero Newton on the extracted core can stall in source stepping.
-.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.bias)=0.75 v(xref.gate)={vdd-0.75}
+.nodeset v(iref)=0.75 v(xdut.g)=0.75 v(xdut.xopen.xlna.bias)=0.75 v(xref.gate)={vdd-0.75}
 XMIX RFOUT MIXD VSS mixer_input
 
 * logic supply, and the microcontroller's clock and requests
@@ -95,7 +96,7 @@ VLOAD LOAD VSS {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(viref) i(vdd) i(vdvdd) v(vdd) v(vss) v(iref) v(xdut.xopen.bias) v(en) v(fast) v(ready)
+save i(viref) i(vdd) i(vdvdd) v(vdd) v(vss) v(iref) v(xdut.xopen.xlna.bias) v(en) v(fast) v(ready)
 shell iverilog -g2012 -o lna_ctrl.vvp $ROOT/bench/logic/lna_ctrl_cosim.sv $ROOT/rtl/lna_ctrl.sv $ROOT/bench/logic/openroad_clkgate.sv
 
 * Solve the transient with KLU, which halves it on the extracted core. Its op is the awake
@@ -107,7 +108,7 @@ setplot new
 let iref = {$run}.viref#branch[0]
 let iref_target = irefnom
 let isupply = -{$run}.vdd#branch[0]
-let vbias = {$run}.v(xdut.xopen.bias)[0] - {$run}.v(vss)[0]
+let vbias = {$run}.v(xdut.xopen.xlna.bias)[0] - {$run}.v(vss)[0]
 let thold = thold
 let tsleep = tsleep
 let twake = twake
@@ -119,7 +120,7 @@ let isupply = -i(vdd)
 let idvdd = -i(vdvdd)
 let viref = v(iref) - v(vss)
 let vsupply = v(vdd) - v(vss)
-let vbias = v(xdut.xopen.bias) - v(vss)
+let vbias = v(xdut.xopen.xlna.bias) - v(vss)
 let ven = v(en) - v(vss)
 let vfast = v(fast) - v(vss)
 let vready = v(ready) - v(vss)

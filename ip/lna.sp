@@ -2,11 +2,12 @@
 
 * The loop secondaries end on ports of their own (S1 at the gate, S2 at the cascode node) so
 * that the loop testbench can break them. The lna subcircuit closes them onto G and X.
-.subckt lna RFIN RFOUT IREF EN FAST LG DVDD VDD VSS
-XOPEN RFIN RFOUT IREF EN FAST LG DVDD VDD VSS G G X X lna_open
+.subckt lna RFIN RFOUT IREF EN FAST DVDD VDD VSS
+XOPEN RFIN RFOUT IREF EN FAST DVDD VDD VSS G G X X OUT lna_open
 .ends lna
 
-.subckt lna_open RFIN RFOUT IREF EN FAST LG DVDD VDD VSS S1 G S2 X
+* OUT is a port so that the gain-switched top level can hang its step there.
+.subckt lna_open RFIN RFOUT IREF EN FAST DVDD VDD VSS S1 G S2 X OUT
 
 * L1 notch at the pad
 XNOTCH RFIN VSS notch
@@ -36,7 +37,6 @@ XCORE G BIAS X D IREF ENVB FASTV FASTVB VDD VSS lna_core
 * controls into the supply's domain. The core takes only the complement of EN.
 XDEN EN DVDD ENV ENVB VDD VSS ctrl_driver
 XDFAST FAST DVDD FASTV FASTVB VDD VSS ctrl_driver
-XDLG LG DVDD LGV LGVB VDD VSS ctrl_driver
 
 * load and output coupling, 6.0 nH with 3.5 pF
 XLLOAD VDD OUT VSS inductor l=6.043n q=10 csub=20f
@@ -45,9 +45,6 @@ XCOUT OUT RFOUT cap_cmim w=48.31u l=48.31u
 * Damp the load with about 250 ohm because the bare current-source output leaves |S22| near 1,
 * and with T1's reverse path K falls below 1.
 XRDAMP VDD OUT VSS rppd w=2u l=1.678u
-
-* low-gain shunt
-XSTEP OUT LGV VSS lna_step
 
 * supply decoupling
 XCDEC VDD VSS cap_cmim w=150u l=150u
@@ -62,5 +59,4 @@ CWI IREF VSS 5f
 CWENB ENVB VSS 10f
 CWF FASTV VSS 10f
 CWFB FASTVB VSS 10f
-CWLG LGV VSS 10f
 .ends lna_open

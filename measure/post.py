@@ -54,48 +54,57 @@ def sweep(folder, bench, name, real=(), complex=()):
     return table
 
 
-def sp(folder):
-    operating_point(folder, "sp")
-    table = sweep(folder, "sp", "sp.dat", complex=SPARAMETERS)
-    frequency = table["frequency"]
-    require_cover(frequency, 1.5e9, 9.25e9, "sp.dat")
-
-    # gain and match over the bands
-    s21_db = db20(table["s21"], frequency, "S21")
-    s11_db = db20(table["s11"], frequency, "S11")
+def gain_and_match(frequency, s21, s11, file):
+    """S21 and S11 over the band, and L1's rejection, from one sweep with 1.575 GHz on its grid."""
+    require_cover(frequency, 1.5e9, 9.25e9, file)
+    s21_db = db20(s21, frequency, "S21")
+    s11_db = db20(s11, frequency, "S11")
     band_main = band(frequency, 3.5e9, 8e9)
     band_wide = band(frequency, 3.5e9, 9.25e9)
     s21_min = float(s21_db[band_main].min())
     s21_1575 = at_frequency(frequency, s21_db, 1.575e9)
+    return s21_min, float(s11_db[band_main].max()), float(s21_db[band_wide].min()), s21_1575
+
+
+def sp(folder):
+    operating_point(folder, "sp")
+    table = sweep(folder, "sp", "sp.dat", complex=SPARAMETERS)
+    s21_min, s11_max, s21_wide, s21_1575 = gain_and_match(table["frequency"], table["s21"], table["s11"], "sp.dat")
     return [
         ("s21_min_db", s21_min),
-        ("s11_max_db", float(s11_db[band_main].max())),
-        ("s21_min_9g25_db", float(s21_db[band_wide].min())),
+        ("s11_max_db", s11_max),
+        ("s21_min_9g25_db", s21_wide),
         ("s21_1575_db", s21_1575),
         ("notch_rejection_db", s21_min - s21_1575),
     ]
 
 
-def stability(folder, name):
-    table = sweep(folder, "stab", name, complex=SPARAMETERS)
+def stability(folder, bench, name):
+    table = sweep(folder, bench, name, complex=SPARAMETERS)
     frequency = table["frequency"]
     require_cover(frequency, 0.5e9, 20e9, name)
 
     inside = band(frequency, 0.5e9, 20e9)
     k, delta = rollett(*(table[vector][inside] for vector in SPARAMETERS))
-    note("stab", f"{name}: least K at {hertz(frequency[inside][np.argmin(k)])}")
+    note(bench, f"{name}: least K at {hertz(frequency[inside][np.argmin(k)])}")
     return float(k.min()), float(delta.max())
 
 
 def stab(folder):
     operating_point(folder, "stab")
-    k_min, delta_max = stability(folder, "stab.dat")
-    lg_k_min, lg_delta_max = stability(folder, "stab_lg.dat")
-    return [("k_min", k_min), ("delta_max", delta_max), ("lg_k_min", lg_k_min), ("lg_delta_max", lg_delta_max)]
+    k_min, delta_max = stability(folder, "stab", "stab.dat")
+    return [("k_min", k_min), ("delta_max", delta_max)]
 
 
-def noise_figure(folder, name, rsource):
-    table = sweep(folder, "noise", name, real=("inoise_spectrum",))
+def stab_gs(folder):
+    operating_point(folder, "stab_gs")
+    k_min, delta_max = stability(folder, "stab_gs", "stab.dat")
+    lg_k_min, lg_delta_max = stability(folder, "stab_gs", "stab_lg.dat")
+    return [("gs_k_min", k_min), ("gs_delta_max", delta_max), ("lg_k_min", lg_k_min), ("lg_delta_max", lg_delta_max)]
+
+
+def noise_figure(folder, bench, name, rsource):
+    table = sweep(folder, bench, name, real=("inoise_spectrum",))
     frequency = table["frequency"]
     require_cover(frequency, 3.5e9, 8e9, name)
 
@@ -109,9 +118,14 @@ def noise_figure(folder, name, rsource):
 
 def noise(folder):
     op = operating_point(folder, "noise", ("rsource",))
+    return [("nf_max_db", noise_figure(folder, "noise", "noise.dat", op["rsource"]))]
+
+
+def noise_gs(folder):
+    op = operating_point(folder, "noise_gs", ("rsource",))
     return [
-        ("nf_max_db", noise_figure(folder, "noise.dat", op["rsource"])),
-        ("lg_nf_max_db", noise_figure(folder, "noise_lg.dat", op["rsource"])),
+        ("gs_nf_max_db", noise_figure(folder, "noise_gs", "noise.dat", op["rsource"])),
+        ("lg_nf_max_db", noise_figure(folder, "noise_gs", "noise_lg.dat", op["rsource"])),
     ]
 
 
@@ -313,8 +327,8 @@ def gain_change(folder):
     ]
 
 
-def loop_gains(folder, name):
-    table = sweep(folder, "loop", name, complex=LOOP_VECTORS)
+def loop_gains(folder, bench, name):
+    table = sweep(folder, bench, name, complex=LOOP_VECTORS)
     frequency = table["frequency"]
     require_cover(frequency, 0.5e9, 20e9, name)
 
@@ -330,16 +344,22 @@ def loop_gains(folder, name):
 
     gain = gain_at_phase_crossing(frequency[inside], ratios[1])
     if gain is None:
-        note("loop", f"{name}: T1 does not cross 180 degrees, so the loop stayed degenerative from 0.5 to 20 GHz")
+        note(bench, f"{name}: T1 does not cross 180 degrees, so the loop stayed degenerative from 0.5 to 20 GHz")
         gain = 0.0
     return gain, float(np.abs(ratios[2]).max())
 
 
 def loop(folder):
     operating_point(folder, "loop")
-    t1, t2 = loop_gains(folder, "loop.dat")
-    lg_t1, lg_t2 = loop_gains(folder, "loop_lg.dat")
-    return [("t1_gain_at_zero_phase", t1), ("t2_gain_max", t2), ("lg_t1", lg_t1), ("lg_t2", lg_t2)]
+    t1, t2 = loop_gains(folder, "loop", "loop.dat")
+    return [("t1_gain_at_zero_phase", t1), ("t2_gain_max", t2)]
+
+
+def loop_gs(folder):
+    operating_point(folder, "loop_gs")
+    t1, t2 = loop_gains(folder, "loop_gs", "loop.dat")
+    lg_t1, lg_t2 = loop_gains(folder, "loop_gs", "loop_lg.dat")
+    return [("gs_t1", t1), ("gs_t2", t2), ("lg_t1", lg_t1), ("lg_t2", lg_t2)]
 
 
 def gain_step(folder):
@@ -355,6 +375,7 @@ def gain_step(folder):
             raise MeasureError(f"{name} is not on the grid of sp_hg.dat")
     frequency = tables["hg"]["frequency"]
     inside = band(frequency, 3.5e9, 8e9)
+    s21_min, s11_max, _, s21_1575 = gain_and_match(frequency, tables["hg"]["s21"], tables["hg"]["s11"], "sp_hg.dat")
 
     # step from the high-gain S21, and the match and isolation in the other modes
     s21_db = {mode: db20(table["s21"], frequency, f"S21 in {mode}")[inside] for mode, table in tables.items()}
@@ -363,6 +384,10 @@ def gain_step(folder):
     asleep = read_scalars(folder / "op_sleep.dat", ("iref", "vbias"))
     note("lg", f"asleep, IREF {asleep['iref'] * 1e9:.4g} nA and BIAS {asleep['vbias'] * 1e3:.4g} mV")
     return [
+        ("gs_s21_min_db", s21_min),
+        ("gs_s11_max_db", s11_max),
+        ("gs_s21_1575_db", s21_1575),
+        ("gs_notch_db", s21_min - s21_1575),
         ("lg_step_min_db", float(step.min())),
         ("lg_step_max_db", float(step.max())),
         ("lg_s11_max_db", float(lg_s11_db.max())),
@@ -371,8 +396,8 @@ def gain_step(folder):
 
 
 BENCHES = {
-    "sp": sp, "lg": gain_step, "stab": stab, "noise": noise, "psrr": psrr, "idle": idle, "wake": wake, "tran": tran,
-    "kick_lg": kick_lg, "loop": loop,
+    "sp": sp, "lg": gain_step, "stab": stab, "stab_gs": stab_gs, "noise": noise, "noise_gs": noise_gs, "psrr": psrr,
+    "idle": idle, "wake": wake, "tran": tran, "kick_lg": kick_lg, "loop": loop, "loop_gs": loop_gs,
     "gain_change": gain_change,
 }
 

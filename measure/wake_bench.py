@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import (
-    CELL_FILES, SimulationError, header_lines, header_params, netlist_cells, run, setting_from_environment, write_spiceinit,
+    SimulationError, bench_cells, header_lines, header_params, replaced_files, run, setting_from_environment, write_spiceinit,
 )
 
 from .data import MeasureError, read_scalars, read_table
@@ -22,10 +22,11 @@ def note(text):
     print(f"wake: {text}", file=sys.stderr, flush=True)
 
 
-def deck_text(setting, source, dropped=()):
+def deck_text(setting, source, cells=()):
     """A testbench with the corner's header and the netlist under test, its own copies of the
-    cells that the netlist defines left out and its paths made absolute."""
+    named cells left out and its paths made absolute."""
     lines = source.read_text().replace("$ROOT", str(setting.root)).splitlines()
+    dropped = replaced_files(setting, lines, cells, source) if cells else set()
     kept = [lines[0], *header_lines(setting)]
     for line in lines[1:]:
         match = INCLUDE.match(line.strip())
@@ -58,14 +59,12 @@ def logic_sleep(folder):
     return logic + clock
 
 
-def main():
+def main(arguments):
     try:
+        cells = bench_cells(arguments)
         setting = setting_from_environment(Path.cwd())
         write_spiceinit(setting.folder)
-        defined = netlist_cells(setting)
-        if defined != set(CELL_FILES):
-            raise SimulationError(f"the netlist under test defines {sorted(defined)}, where the testbench needs {sorted(CELL_FILES)}")
-        run(setting, "wake", deck_text(setting, setting.root / "bench" / "wake.sp", set(CELL_FILES.values())))
+        run(setting, "wake", deck_text(setting, setting.root / "bench" / "wake.sp", cells))
         run(setting, "sleep", deck_text(setting, setting.root / "bench" / "logic" / "sleep.sp"))
         figures = dict(wake(setting.folder))
         logic = logic_sleep(setting.folder)
@@ -81,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -13,14 +13,13 @@ from .amplifier import Block, build, kit_parts, read_design
 from .blocks import (
     CORE_PORTS,
     MIXER_PORTS,
-    STEP_PORTS,
     SimulationError,
+    bench_cells,
     note,
     setting_from_environment,
     simulate_core,
     simulate_kit_parts,
     simulate_mixer,
-    simulate_step,
     simulate_whole,
     write_spiceinit,
 )
@@ -68,14 +67,15 @@ def figures(frequency, model, measured, nf_db, k, delta, time, output):
     return results, s21_db, s11_db
 
 
-def main():
+def main(arguments):
     root = Path.cwd()
+    cells = bench_cells(arguments)
     setting = setting_from_environment(root)
     write_spiceinit(setting.folder)
     note(f"corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V, core from {setting.netlist.name}")
 
     # transistors, and the bias that the blocks take
-    bias, whole = simulate_whole(setting)
+    bias, whole = simulate_whole(setting, cells)
     frequency = whole["frequency"]
     measured = np.zeros((len(frequency), 2, 2), complex)
     for row in (1, 2):
@@ -95,21 +95,18 @@ def main():
     same_grid("core", core_frequency, frequency)
     mixer_op, mixer_frequency, mixer_admittance, mixer_noise = simulate_mixer(setting, bias)
     same_grid("mixer", mixer_frequency, frequency)
-    step_frequency, step_admittance, step_noise = simulate_step(setting)
-    same_grid("gain step", step_frequency, frequency)
     core = Block(CORE_PORTS, core_admittance, core_noise)
     mixer = Block(MIXER_PORTS, mixer_admittance, mixer_noise)
-    step = Block(STEP_PORTS, step_admittance, step_noise)
     note(f"core drain current {core_op['i_d'] * 1e3:.4f} mA, X port {core_op['i_x'] * 1e6:.2f} uA; mixer drain {mixer_op['i_drain'] * 1e3:.4f} mA")
 
     # gain and noise into the mixer
-    network, ports = build(gain_design, frequency, setting.temp, kit, core, mixer, step)
+    network, ports = build(gain_design, frequency, setting.temp, kit, core, mixer)
     model = network.sparameters(ports)
     factor = network.noise_factor(*ports)
 
     # stability of the amplifier alone
     stability_design = read_design(root, STABILITY_BENCH, setting.header)
-    alone, alone_ports = build(stability_design, frequency, setting.temp, kit, core, mixer, step)
+    alone, alone_ports = build(stability_design, frequency, setting.temp, kit, core, mixer)
     alone_s = alone.sparameters(alone_ports)
     k, delta = rollett(alone_s[:, 0, 0], alone_s[:, 1, 0], alone_s[:, 0, 1], alone_s[:, 1, 1])
 
@@ -145,7 +142,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (SimulationError, MeasureError, NetlistError, NetworkError, PulseError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

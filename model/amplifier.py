@@ -22,7 +22,6 @@ DESIGN_FILES = (
     "ip/notch.sp",
     "ip/lna_core.sp",
     "ip/ctrl_driver.sp",
-    "ip/lna_step.sp",
     "ip/lna.sp",
     "bench/package.sp",
     "bench/mixer_input.sp",
@@ -33,8 +32,8 @@ KIT_PARTS = ("cap_cmim", "rppd")
 HIERARCHY = ("lna", "lna_open", "notch", "package")
 
 # The reference is a current source, open at RF, and the core block takes IREF itself. The
-# control levels and their drivers only hold the switches' gates, which the core and step blocks
-# tie to the same rails.
+# control levels and their drivers only hold the switches' gates, which the core block ties to
+# the same rails.
 LEFT_OUT = {"reference_vdd", "controls", "ctrl_driver"}
 
 
@@ -184,14 +183,13 @@ def part_params(design, kind, instance):
     return {**design.subckts[kind].defaults, **instance.params}
 
 
-def build(design, frequency, temp, kit, core, mixer, step):
+def build(design, frequency, temp, kit, core, mixer):
     network = Network(frequency)
     scale_l = design.scales.get("scale_l", 1.0)
     scale_k = design.scales.get("scale_k", 1.0)
     scale_q = design.scales.get("scale_q", 1.0)
     core_ports = [port.lower() for port in design.subckts["lna_core"].ports]
     mixer_ports = [port.lower() for port in design.subckts["mixer_input"].ports]
-    step_ports = [port.lower() for port in design.subckts["lna_step"].ports]
 
     def visit(name, kind, nodes, instance):
         if kind == "inductor":
@@ -223,9 +221,6 @@ def build(design, frequency, temp, kit, core, mixer, step):
         elif kind == "lna_core":
             pins = dict(zip(core_ports, nodes))
             network.add(block_stamp(name, [pins[port] for port in core.ports], pins["vss"], core.admittance, core.noise))
-        elif kind == "lna_step":
-            pins = dict(zip(step_ports, nodes))
-            network.add(block_stamp(name, [pins[port] for port in step.ports], pins["vss"], step.admittance, step.noise))
         elif kind == "mixer_input":
             pins = dict(zip(mixer_ports, nodes))
             network.add(block_stamp(name, [pins[port] for port in mixer.ports], pins["vss"], mixer.admittance, mixer.noise))

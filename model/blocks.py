@@ -15,9 +15,8 @@ SWEEP = "lin 781 0.5g 20g"
 
 CORE_PORTS = ("g", "bias", "x", "d", "vdd")
 MIXER_PORTS = ("in", "drain")
-STEP_PORTS = ("out",)
 
-# design files whose subcircuits the netlist under test may hold in their place
+# drawn blocks, and the design files whose subcircuits the netlist under test holds in their place
 CELL_FILES = {"lna_core": "ip/lna_core.sp", "lna_step": "ip/lna_step.sp"}
 
 # The quadrature readout puts -j f0/f on one current, so one noise run gives the imaginary part
@@ -98,6 +97,33 @@ def netlist_cells(setting):
     return found
 
 
+def bench_cells(arguments):
+    """The drawn blocks that a command bench's deck holds, named on its command line as in the
+    bench's cell key, because signoff does not tell a command its cell key."""
+    if not arguments:
+        raise SimulationError("name the drawn blocks of the testbench's cell key on its command line")
+    unknown = [name for name in arguments if name not in CELL_FILES]
+    if unknown:
+        raise SimulationError(f"{', '.join(unknown)}: no drawn block of that name (known: {', '.join(CELL_FILES)})")
+    return tuple(dict.fromkeys(arguments))
+
+
+def replaced_files(setting, lines, cells, source):
+    """The design files of a deck that the netlist under test replaces: exactly those of the
+    named cells. The deck must include each once and the netlist must define each, and no other."""
+    defined = netlist_cells(setting)
+    missing = [cell for cell in cells if cell not in defined]
+    if missing:
+        raise SimulationError(f"{setting.netlist} holds no {', '.join(missing)}")
+    extra = sorted(defined - set(cells))
+    if extra:
+        raise SimulationError(f"{setting.netlist} defines {', '.join(extra)}, which the testbench's cell key does not name")
+    for cell in cells:
+        if sum(line.strip() == f".include {CELL_FILES[cell]}" for line in lines) != 1:
+            raise SimulationError(f"{source.name} must include {CELL_FILES[cell]} once, because the cell key names {cell}")
+    return {CELL_FILES[cell] for cell in cells}
+
+
 def header_lines(setting):
     return [f".include {setting.header}", f".include {setting.netlist}"]
 
@@ -113,19 +139,14 @@ def header_params(setting):
 BIAS_VECTORS = ("vg", "vbias", "vx", "vd", "vvdd", "vout", "iref")
 
 
-def whole_deck(setting):
+def whole_deck(setting, cells):
     """The S-parameter bench on the extracted core, which also saves the bias of the blocks."""
     source = setting.root / "bench" / "sp.sp"
     lines = source.read_text().splitlines()
     anchor = "wrdata op.dat iref iref_target"
     if sum(line.strip() == anchor for line in lines) != 1:
         raise SimulationError(f"{source} must hold the line '{anchor}' once")
-    for cell, path in CELL_FILES.items():
-        if sum(line.strip() == f".include {path}" for line in lines) != 1:
-            raise SimulationError(f"{source} must include {path} once")
-    replaced = {CELL_FILES[cell] for cell in netlist_cells(setting)}
-    if CELL_FILES["lna_core"] not in replaced:
-        raise SimulationError(f"{setting.netlist} holds no lna_core")
+    replaced = replaced_files(setting, lines, cells, source)
 
     # swap the schematic core for the netlist under test, and repeat the corner's params after
     # the last design file
@@ -153,8 +174,8 @@ def whole_deck(setting):
     return "\n".join(deck) + "\n"
 
 
-def simulate_whole(setting):
-    run(setting, "whole", whole_deck(setting))
+def simulate_whole(setting, cells):
+    run(setting, "whole", whole_deck(setting, cells))
     bias = read_scalars(setting.folder / "bias.dat", BIAS_VECTORS)
     table = read_table(setting.folder / "sp.dat", "frequency", complex=("s11", "s21", "s12", "s22"))
     return bias, table
@@ -284,17 +305,6 @@ def simulate_core(setting, bias):
     run(setting, "core", text)
     op = read_scalars(setting.folder / "core_op.dat", [f"i_{port}" for port in ports])
     return op, *read_block(setting, "core", ports, names)
-
-
-def simulate_step(setting):
-    """The gain step at OUT, switched off as in high gain. OUT sits at the supply through Lload."""
-    ports = STEP_PORTS
-    sources = [f"Vout out 0 dc {setting.vdd:.12g} ac 0"]
-    instance = "Xstep out 0 0 lna_step"
-    includes = () if "lna_step" in netlist_cells(setting) else (CELL_FILES["lna_step"],)
-    text, names = block_deck(setting, "SPANLO gain step block", instance, sources, ports, "step", includes)
-    run(setting, "step", text)
-    return read_block(setting, "step", ports, names)
 
 
 def simulate_mixer(setting, bias):

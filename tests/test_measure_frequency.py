@@ -28,11 +28,7 @@ def run_ngspice(folder, deck):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def run_post(monkeypatch, capsys, folder, bench):
-    # Give the low-gain run the same sweep, so each low-gain figure must equal its high-gain one.
-    for name in ("stab", "noise"):
-        if name == bench and (folder / f"{name}.dat").is_file():
-            shutil.copy(folder / f"{name}.dat", folder / f"{name}_lg.dat")
+def figures_of(monkeypatch, capsys, folder, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
     status = post.main([bench])
@@ -45,10 +41,21 @@ def run_post(monkeypatch, capsys, folder, bench):
         assert figures == {}, "a failing bench printed figures"
     print(earlier, end="")
     print(f"{bench}: status {status}, {figures or captured.err.strip().splitlines()[-1]}")
-    for name, value in list(figures.items()):
-        if name.startswith("lg_"):
-            assert value == figures[{"lg_nf_max_db": "nf_max_db"}.get(name, name[3:])]
     return status, figures, captured.err
+
+
+def run_post(monkeypatch, capsys, folder, bench):
+    status, figures, error = figures_of(monkeypatch, capsys, folder, bench)
+
+    # Give the gain-switched testbench's low-gain run the same sweep, so each of its figures must
+    # equal the amplifier's.
+    if bench in ("stab", "noise") and status == 0:
+        shutil.copy(folder / f"{bench}.dat", folder / f"{bench}_lg.dat")
+        gs_status, gs_figures, _ = figures_of(monkeypatch, capsys, folder, f"{bench}_gs")
+        assert gs_status == 0
+        for name, value in gs_figures.items():
+            assert value == figures[name.split("_", 1)[1]]
+    return status, figures, error
 
 
 def write_op(folder, iref=4e-4, **extra):

@@ -77,22 +77,32 @@ def ratio(table, number):
     return loop.return_ratio(*(table[f"t{number}_{side}"] for side in SIDES))
 
 
-def run_post(monkeypatch, capsys, folder):
-    # Give the low-gain run the same sweep, so each low-gain figure must equal its high-gain one.
-    if (folder / "loop.dat").is_file():
-        shutil.copy(folder / "loop.dat", folder / "loop_lg.dat")
+def figures_of(monkeypatch, capsys, folder, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
-    status = post.main(["loop"])
+    status = post.main([bench])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
     if status != 0:
         assert figures == {}, "a failing bench printed figures"
     print(earlier, end="")
-    print(f"loop: status {status}, {figures}, {captured.err.strip().splitlines()[-1]}")
-    if status == 0:
-        assert (figures["lg_t1"], figures["lg_t2"]) == (figures["t1_gain_at_zero_phase"], figures["t2_gain_max"])
+    print(f"{bench}: status {status}, {figures}, {captured.err.strip().splitlines()[-1]}")
     return status, {name: float(value) for name, value in figures.items()}, captured.err
+
+
+def run_post(monkeypatch, capsys, folder):
+    status, figures, error = figures_of(monkeypatch, capsys, folder, "loop")
+
+    # Give the gain-switched testbench's low-gain run the same sweep, so each of its figures must
+    # equal the amplifier's.
+    if status == 0:
+        shutil.copy(folder / "loop.dat", folder / "loop_lg.dat")
+        gs_status, gs_figures, _ = figures_of(monkeypatch, capsys, folder, "loop_gs")
+        assert gs_status == 0
+        pairs = {"t1_gain_at_zero_phase": ("gs_t1", "lg_t1"), "t2_gain_max": ("gs_t2", "lg_t2")}
+        for name, others in pairs.items():
+            assert [gs_figures[other] for other in others] == [figures[name]] * 2
+    return status, figures, error
 
 
 # circuits

@@ -188,21 +188,26 @@ def wake_run(folder, awake=10e-3, tau=0.1e-6, above=0.2e-3, final=1.0, logic=Non
 
 
 def gain_step_run(folder, swap=False):
-    """High gain 12.04 dB, a step from 9 dB at 3.5 GHz to 11 dB at 8 GHz and 20 dB outside the
-    band, low-gain S11 of -20 dB inside and -1 dB outside, and asleep S21 of -26 dB with one
-    in-band point at -20 dB."""
-    frequency = np.linspace(2e9, 11e9, 181)
+    """High gain 12.04 dB in the band with S21 at 1.575 GHz 30 dB lower and a 10 dB dip at
+    4 GHz, S11 of -14 dB with one in-band point at -10 dB, a step from 9 dB at 3.5 GHz to 11 dB
+    at 8 GHz and 20 dB outside the band, low-gain S11 of -20 dB inside and -1 dB outside, and
+    asleep S21 of -26 dB with one in-band point at -20 dB."""
+    frequency = np.linspace(0.5e9, 20e9, 781)
     inside = (frequency >= 3.5e9) & (frequency <= 8e9)
     step = np.where(inside, 9 + 2 * (frequency - 3.5e9) / 4.5e9, 20.0)
     high = np.full(len(frequency), 4.0 + 0j)
-    low = 4.0 * 10 ** (-step / 20) + 0j
+    high[np.argmin(np.abs(frequency - 1.575e9))] = 4.0 * 10 ** (-30 / 20)
+    high[np.argmin(np.abs(frequency - 4e9))] = 4.0 * 10 ** (-10 / 20)
+    low = high * 10 ** (-step / 20)
     if swap:
         high, low = low, high
     lg_s11 = np.where(inside, 0.1, 0.89) + 0j
     sleep_s21 = np.where(inside, 0.05, 0.5) + 0j
     sleep_s21[np.argmin(np.abs(frequency - 5e9))] = 0.1
     flat = np.full(len(frequency), 0.2 + 0j)
-    write_table(folder / "sp_hg.dat", "frequency", {"frequency": frequency, "s11": flat, "s21": high})
+    hg_s11 = flat.copy()
+    hg_s11[np.argmin(np.abs(frequency - 7e9))] = 10 ** (-10 / 20)
+    write_table(folder / "sp_hg.dat", "frequency", {"frequency": frequency, "s11": hg_s11, "s21": high})
     write_table(folder / "sp_lg.dat", "frequency", {"frequency": frequency, "s11": lg_s11, "s21": low})
     write_table(folder / "sp_sleep.dat", "frequency", {"frequency": frequency, "s11": flat, "s21": sleep_s21})
     write_scalars(folder / "op_sleep.dat", {"iref": 1e-9, "vbias": 1e-6})
@@ -238,20 +243,22 @@ def build_bench(folder, bench):
     if bench == "wake":
         wake_run(folder)
         return sorted(path.name for path in folder.iterdir())
-    if bench in ("sp", "stab"):
-        complex_sweep(folder, f"{bench}.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 4, 0.01, 0.3))
-    if bench == "stab":
-        complex_sweep(folder, "stab_lg.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 1.2, 0.01, 0.1))
-    elif bench == "noise":
+    if bench in ("sp", "stab", "stab_gs"):
+        complex_sweep(folder, f"{bench.removesuffix('_gs')}.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 4, 0.01, 0.3))
+        if bench == "stab_gs":
+            complex_sweep(folder, "stab_lg.dat", 0.5e9, 20e9, ("s11", "s21", "s12", "s22"), (0.2j, 1.2, 0.01, 0.1))
+    elif bench in ("noise", "noise_gs"):
         frequency = np.linspace(3e9, 9e9, 41)
         write_table(folder / "noise.dat", "frequency", {"frequency": frequency, "inoise_spectrum": np.full(41, 1.6e-9)})
-        write_table(folder / "noise_lg.dat", "frequency", {"frequency": frequency, "inoise_spectrum": np.full(41, 2.4e-9)})
+        if bench == "noise_gs":
+            write_table(folder / "noise_lg.dat", "frequency", {"frequency": frequency, "inoise_spectrum": np.full(41, 2.4e-9)})
         op["rsource"] = 50.0
     elif bench == "psrr":
         complex_sweep(folder, "psrr.dat", 0.5e6, 200e6, ("vgate", "vsupply"), (0.01, 1))
-    elif bench == "loop":
+    elif bench in ("loop", "loop_gs"):
         complex_sweep(folder, "loop.dat", 0.5e9, 20e9, post.LOOP_VECTORS, (-3, 1, -3, 1) * 2)
-        complex_sweep(folder, "loop_lg.dat", 0.5e9, 20e9, post.LOOP_VECTORS, (-4, 1, -4, 1) * 2)
+        if bench == "loop_gs":
+            complex_sweep(folder, "loop_lg.dat", 0.5e9, 20e9, post.LOOP_VECTORS, (-4, 1, -4, 1) * 2)
     elif bench in ("idle", "tran"):
         time = np.linspace(0, 20e-6, 2001)
         write_table(folder / "powerup.dat", "time",
@@ -328,6 +335,11 @@ def test_gain_step_is_high_gain_less_low_gain_inside_the_band(tmp_path, monkeypa
     assert sorted((values["lg_step_min_db"], values["lg_step_max_db"])) == pytest.approx(sorted((9 * sign, 11 * sign)), abs=1e-6)
     if not swap:
         assert values["lg_s11_max_db"] == pytest.approx(-20, abs=1e-6)
+
+        # high gain of the gain-switched amplifier: 12.04 dB less the dip, and 30 dB to L1
+        assert values["gs_s21_min_db"] == pytest.approx(20 * np.log10(4) - 10, abs=1e-6)
+        assert values["gs_s11_max_db"] == pytest.approx(-10, abs=1e-6)
+        assert values["gs_notch_db"] == pytest.approx(-10 + 30, abs=1e-6)
     assert values["off_s21_max_db"] == pytest.approx(-20, abs=1e-6)
 
 
@@ -341,19 +353,19 @@ def test_gain_step_on_another_grid_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_low_gain_figures_come_from_the_low_gain_files(tmp_path, monkeypatch, capsys):
-    for bench in ("stab", "noise", "loop"):
+    for bench in ("stab_gs", "noise_gs", "loop_gs"):
         build_bench(tmp_path, bench)
         status, out, error = run_main(monkeypatch, capsys, tmp_path, bench)
         assert status == 0, error
         values = figures(out)
-        if bench == "stab":
-            assert values["lg_k_min"] != pytest.approx(values["k_min"])
-        elif bench == "noise":
+        if bench == "stab_gs":
+            assert values["lg_k_min"] != pytest.approx(values["gs_k_min"])
+        elif bench == "noise_gs":
             # 2.4e-9 V/sqrt(Hz) over the 50 ohm source's 0.8949e-9 is 8.57 dB
             assert values["lg_nf_max_db"] == pytest.approx(20 * np.log10(2.4e-9 / np.sqrt(4 * 1.380649e-23 * 290 * 50)), abs=1e-3)
-            assert values["nf_max_db"] < values["lg_nf_max_db"]
+            assert values["gs_nf_max_db"] < values["lg_nf_max_db"]
         else:
-            assert values["lg_t2"] != pytest.approx(values["t2_gain_max"])
+            assert values["lg_t2"] != pytest.approx(values["gs_t2"])
 
 
 def test_wake_figures(tmp_path, monkeypatch, capsys):

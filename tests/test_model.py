@@ -199,11 +199,9 @@ def stand_in_blocks(count):
     mixer[:, 0, 0] = 0.02
     mixer[:, 1, 0] = -0.02
     mixer[:, 1, 1] = 1e-5
-    step = np.full((count, 1, 1), 2e-3j)
     return (
         Block(blocks.CORE_PORTS, core, np.zeros_like(core)),
         Block(blocks.MIXER_PORTS, mixer, np.zeros_like(mixer)),
-        Block(blocks.STEP_PORTS, step, np.zeros_like(step)),
     )
 
 
@@ -217,8 +215,8 @@ def kit_values(design):
 
 def model_s21(root, frequency):
     design = read_design(root, "bench/sp.sp")
-    core, mixer, step = stand_in_blocks(len(frequency))
-    network, ports = build(design, frequency, 27.0, kit_values(design), core, mixer, step)
+    core, mixer = stand_in_blocks(len(frequency))
+    network, ports = build(design, frequency, 27.0, kit_values(design), core, mixer)
     return network.sparameters(ports)[:, 1, 0]
 
 
@@ -266,28 +264,35 @@ def test_a_crossing_header_moves_the_lumped_parts(tmp_path):
 def test_decks_repeat_the_crossing_params_after_the_design_files(tmp_path):
     (tmp_path / "header.spice").write_text(HEADER)
     (tmp_path / "cells.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core g bias\n.ends\n")
-    text = whole_deck(setting(tmp_path))
+    text = whole_deck(setting(tmp_path), ("lna_core",))
     lines = text.splitlines()
     last_include = max(number for number, line in enumerate(lines) if line.startswith(".include"))
     assert lines[last_include + 1:last_include + 5] == [".param vdd=1.08", ".param scale_l=0.9", ".param scale_k=1.1", ".param scale_q=0.9"]
     assert "ip/lna_core.sp" not in text
-    assert "ip/lna_step.sp" in text
+    assert "ip/lna_step.sp" not in text
     deck, _ = block_deck(setting(tmp_path), "title", "Xmixer in drain 0 mixer_input", [], ("in", "drain"), "mixer", ("ip/inductor.sp",))
     lines = deck.splitlines()
     assert lines.index(".param scale_l=0.9") > lines.index(f".include {REPO / 'ip/inductor.sp'}")
 
 
-def test_whole_deck_takes_each_drawn_cell_from_the_netlist(tmp_path):
+def test_whole_deck_takes_the_core_from_the_netlist(tmp_path):
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(".subckt lna_core g bias\n.ends\n.subckt lna_step out lg vss\n.ends\n")
-    text = whole_deck(setting(tmp_path))
-    assert "ip/lna_core.sp" not in text and "ip/lna_step.sp" not in text
+    (tmp_path / "cells.spice").write_text(".subckt lna_core g bias\n.ends\n")
+    text = whole_deck(setting(tmp_path), ("lna_core",))
+    assert "ip/lna_core.sp" not in text
     assert f".include {REPO / 'ip/lna.sp'}" in text
 
     # a netlist without the core is not the one under test
     (tmp_path / "cells.spice").write_text(".subckt lna_step out lg vss\n.ends\n")
     with pytest.raises(blocks.SimulationError, match="holds no lna_core"):
-        whole_deck(setting(tmp_path))
+        whole_deck(setting(tmp_path), ("lna_core",))
+
+
+def test_whole_deck_refuses_a_block_that_lna_does_not_hold(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(".subckt lna_core g bias\n.ends\n.subckt lna_step out lg vss\n.ends\n")
+    with pytest.raises(blocks.SimulationError, match="must include ip/lna_step.sp once"):
+        whole_deck(setting(tmp_path), ("lna_core", "lna_step"))
 
 
 def test_unknown_part_fails(tmp_path):
@@ -296,9 +301,9 @@ def test_unknown_part_fails(tmp_path):
     path = tmp_path / "ip" / "lna.sp"
     path.write_text(path.read_text().replace("XCB2 B2 VSS cap_cmim", "XCB2 B2 VSS cap_rfcmim"))
     design = read_design(tmp_path, "bench/sp.sp")
-    core, mixer, step = stand_in_blocks(3)
+    core, mixer = stand_in_blocks(3)
     with pytest.raises((NetlistError, KeyError)):
-        build(design, FREQUENCY[:3], 27.0, kit_values(design), core, mixer, step)
+        build(design, FREQUENCY[:3], 27.0, kit_values(design), core, mixer)
 
 
 # figures

@@ -11,7 +11,7 @@ sys.path.insert(0, str(REPO))
 
 from measure import wake_bench  # noqa: E402
 from measure.data import MeasureError, write_scalars, write_table  # noqa: E402
-from model.blocks import Setting  # noqa: E402
+from model.blocks import Setting, SimulationError, bench_cells  # noqa: E402
 
 
 def setting(tmp_path):
@@ -23,15 +23,39 @@ def setting(tmp_path):
 
 
 def test_deck_takes_the_header_and_drops_the_cells_that_the_netlist_defines(tmp_path):
-    text = wake_bench.deck_text(setting(tmp_path), REPO / "bench" / "wake.sp", set(wake_bench.CELL_FILES.values()))
+    text = wake_bench.deck_text(setting(tmp_path), REPO / "bench" / "wake.sp", ("lna_core", "lna_step"))
     lines = text.splitlines()
     assert lines[0] == "SPANLO sleep and wake"
     assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
-    assert f".include {REPO / 'ip' / 'lna.sp'}" in lines
+    assert f".include {REPO / 'ip' / 'lna.sp'}" in lines and f".include {REPO / 'ip' / 'lna_gs.sp'}" in lines
     assert not any(line.endswith(("lna_core.sp", "lna_step.sp")) for line in lines)
     assert "$ROOT" not in text and str(REPO / "rtl" / "lna_ctrl.sv") in text
     # The corner's params come again after the design files.
     assert lines[lines.index(".control") - 2:lines.index(".control")] == [".param vdd=1.2", ".param dvdd=1.2"]
+
+
+def test_deck_missing_a_named_block_is_refused(tmp_path):
+    # lna's S-parameter testbench holds no gain step, so it can't serve a cell key that names one
+    with pytest.raises(SimulationError, match="must include ip/lna_step.sp once"):
+        wake_bench.deck_text(setting(tmp_path), REPO / "bench" / "sp.sp", ("lna_core", "lna_step"))
+
+
+def test_netlist_missing_a_named_block_is_refused(tmp_path):
+    chosen = setting(tmp_path)
+    chosen.netlist.write_text(".subckt lna_core G\n.ends\n")
+    with pytest.raises(SimulationError, match="holds no lna_step"):
+        wake_bench.deck_text(chosen, REPO / "bench" / "wake.sp", ("lna_core", "lna_step"))
+
+
+def test_netlist_with_a_block_that_the_cell_key_leaves_out_is_refused(tmp_path):
+    with pytest.raises(SimulationError, match="defines lna_step, which the testbench's cell key does not name"):
+        wake_bench.deck_text(setting(tmp_path), REPO / "bench" / "wake.sp", ("lna_core",))
+
+
+@pytest.mark.parametrize("arguments, reason", [([], "name the drawn blocks"), (["lna_core", "nokit_cell"], "nokit_cell: no drawn block")])
+def test_cell_key_on_the_command_line_is_checked(arguments, reason):
+    with pytest.raises(SimulationError, match=reason):
+        bench_cells(arguments)
 
 
 def sleep_run(folder, high=None):
