@@ -95,7 +95,7 @@ iref-ends: tables gds
 # doc/crossings.rst. CROSSINGS and CROSSING_BENCHES narrow the runs, and make -j runs them
 # in parallel.
 CROSSINGS ?= $(shell $(PYTHON) -m measure.crossings --corners)
-CROSSING_BENCHES ?= tran sp stab noise psrr loop
+CROSSING_BENCHES ?= tran sp stab noise psrr loop lg stab_gs noise_gs loop_gs
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix crossing-run/,$(addprefix $(crossing)/,$(CROSSING_BENCHES))))
 
 crossings: $(CROSSING_RUNS)

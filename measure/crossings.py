@@ -14,7 +14,7 @@ REPO = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/lna.toml"
 RECORD = REPO / "doc" / "crossings.rst"
 OUT = Path("build") / "crossings"
-BENCHES = ("tran", "sp", "stab", "noise", "psrr", "loop")
+BENCHES = ("tran", "sp", "stab", "noise", "psrr", "loop", "lg", "stab_gs", "noise_gs", "loop_gs")
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 # A row with no limit is measured, never met or missed.
@@ -178,6 +178,10 @@ def write_record(corners, benches, results, path=RECORD):
         "model and moves with them. The package does not move. Every MIM moves with the kit's cap",
         "corner, whose bcs and wcs scale the MIM's area capacitance by 0.9 and 1.1. The crossings,",
         "and the reason for each mixed one, are defined in crossings/lna.toml.",
+        "",
+        "The testbenches tran, sp, stab, noise, psrr and loop hold lna, the amplifier without the",
+        "gain step, and lg, stab_gs, noise_gs and loop_gs hold lna_gs, the gain-switched amplifier,",
+        "in high gain and in low gain.",
         "",
         "You regenerate this page with ``make crossings``, which runs ``signoff sim`` once for every",
         "bench and crossing with no mismatch samples (``make -j`` runs several at a time) and then",
