@@ -532,6 +532,32 @@ step over the corners. Every binding row still holds with it, with S21 at slow_h
 ``signoff/lna_step.toml`` and the lost margin stay in ``signoff/pending`` with their best
 figures. A lower capacitance needs another kind of step, which would change the architecture.
 
+A step without a MIM was then estimated before anything was drawn: one sg13_lv_pmos from OUT
+to VDD (L 0.13 um, 5 um fingers), gate at VSS in low gain and at VDD in high gain. The figures
+come from ngspice runs of the single device with the kit's models at typ, slow_hot and
+fast_cold, and from a copy of the ``lg`` testbench on the schematic core with the PMOS in the
+step's place. Neither deck is kept in the project.
+
+* Matching today's shunt resistance at slow_hot (17.6 ohm at 6 GHz) takes 230 um. Switched off,
+  it adds 128 to 131 fF of its own (about 86 fF of gate-drain overlap and 43 fF of drain
+  junction at typ, 0.56 fF/um, whatever the finger count), and 159 to 162 fF with OUT's 12 fF
+  landing and about 19 fF of drain wiring scaled from today's switch.
+* In the amplifier the PMOS works with only about 85 mV across it, so 196 um already gives
+  today's step at slow_hot (8.53 dB against 8.57 dB). That device adds 109 to 111 fF, or 137 to
+  139 fF with its landing and wiring.
+* The bare PMOS's resistance moves 2.5 times from fast_cold to slow_hot, against 1.45 times for
+  today's rppd and NMOS. With 196 um the step spans 8.5 dB at slow_hot to 15.5 dB at fast_cold,
+  so no width keeps it within 8 to 12 dB at every corner, and a series rppd to flatten it needs
+  a wider device and more capacitance.
+* In low gain the PMOS carries part of M2's DC current past Lload's 13 ohm, so OUT and M2's
+  drain rise by 76 to 83 mV at slow_hot.
+
+The estimate comes to 21 to 23 fF below today's step at best, short of the 30 fF that would
+justify drawing it, and the step's spread alone rules it out. So the PMOS step was not drawn,
+and the step_off row carries the three recorded attempts (plate and bottom plate, smaller MIMs
+with narrower switches, and this estimate) as out of reach. This is why the product has two top
+levels: lna leaves the step out and keeps its margin, and lna_gs carries it.
+
 IREF switch too narrow for the reference's headroom
 ---------------------------------------------------
 
