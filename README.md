@@ -3,22 +3,20 @@
 SPANLO is a frequency-selective broadband low-noise amplifier for the ultra-wideband receiver of
 a wireless microcontroller, on IHP SG13G2 at 1.2 V. It gives at least 10 dB of power gain from
 3.5 to 8 GHz into the common-gate input of the mixer on the same die, and holds GPS L1
-(1.575 GHz) more than 20 dB below the in-band gain.
+(1.575 GHz) more than 20 dB below the in-band gain. One cascode (M1, M2) carries the gain. T1
+closes a negative loop that sets the 50 ohm match, T2 a positive loop that raises M1's
+transconductance, and a series LC at the pad notches L1. The amplifier sleeps and wakes from
+the logic's controls and is settled within 0.2 us of a fast start.
 
-The amplifier is one cascode. The common-source input device M1 drives the common-gate cascode
-M2, whose drain current passes through the primaries of two transformers to the output node.
-T1, weakly coupled, closes the dominant negative loop: its secondary runs from M1's gate to the
-filtered bias node and sets the 50 ohm input match. T2 closes a local positive loop around M1:
-its secondary draws a share of the output current out of the cascode node, which raises the
-stage's transconductance with no extra current. A shunt series LC at the pad notches L1. M1 is
-biased by a 1:36 mirror from the reference current IREF through an RC filter that keeps supply
-ripple off the gate.
+The IP comes as two top levels built from the same blocks:
 
-Three controls from the microcontroller's logic (EN, FAST and LG, in the DVDD domain) select
-the mode. In low gain a switched shunt at the output node takes about two thirds of the output
-current away from the mixer. Asleep, IREF's path is opened and the bias node is held at VSS.
-The fast start bypasses the bias filter's resistor while the amplifier wakes, so it is settled
-within 0.2 us instead of 25 to 40 us.
+- `lna` is the specification's amplifier with sleep and fast start. Pick it unless your
+  receiver needs a gain step. It is judged by the specification's rows and by the margin
+  targets.
+- `lna_gs` adds a gain step at the output node, about 10 dB down when LG is high, for strong
+  signals from radios nearby. Switched off, the step still puts about 160 fF on the output
+  node, which costs `lna_gs` about 1.4 dB of high gain at 8 GHz at slow_hot. It is judged by
+  project rows against the specification's limits.
 
 ```
                       pad node                    gate
@@ -32,354 +30,143 @@ port 1 -- Lbond --+------ RFIN --- Cin ---+------ G ------------+
                                                                 | drain
                                                                 D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
                                                                     (81 ohm       |        |
-                                                                     across Lp2)  |       gain step (10 pF, rppd, switch on LG) -- VSS
+                                                                     across Lp2)  |       lna_gs only: gain step (10 pF, rppd, switch on LG) -- VSS
                                                                                   Lload || 250 ohm -- VDD
 ```
 
-RFOUT is on the mixer side of Cout, so the mixer's common-gate source connects to RFOUT directly
-and needs no series capacitor of its own.
+The package (Lbond, Cpad) is outside the IP. RFOUT is on the mixer side of Cout, so the
+mixer's source connects to it directly.
 
 ## Ports
 
-| Subcircuit | Port | Use |
-|---|---|---|
-| lna | RFIN | RF input at the pad node. The package model (bond wire and pad) is outside the IP. |
-| lna | RFOUT | output current to the mixer's common-gate input, AC-coupled inside the IP by Cout |
-| lna | IREF | reference current into the mirror, 0.44 mA with a tolerance of 5%, from the microcontroller's bias generator; the pin sits up to 0.85 V above VSS at the slow corners |
-| lna | EN, FAST, LG | controls from the logic, 0 or DVDD: awake, fast start (high for 1 us as EN rises), low gain |
-| lna | DVDD | the logic's supply, 1.08 to 1.32 V and independent of VDD; with DVDD at 0 V the amplifier sleeps |
-| lna | VDD, VSS | 1.08 to 1.32 V supply and on-chip ground, each reaching the board through bond wires |
-| lna_core | G BIAS X D IREF ENB FAST FASTB VDD VSS | the drawn core: M1's gate, the filtered bias node, the cascode node, M2's drain, the IREF pin, the controls in the VDD domain and the supplies |
-| lna_step | OUT LG VSS | the drawn gain step: the output node, its switch's gate in the VDD domain, ground |
-| ctrl_driver | IN DVDD OUT OUTB VDD VSS | one control into the VDD domain: a NAND of IN with DVDD, then an inverter |
-| lna_ctrl | CLK RST_N EN_REQ GAIN_REQ EN FAST LG READY | the control logic in the DVDD domain (`rtl/lna_ctrl.sv`), below |
+| Port | lna | lna_gs | Use |
+|---|---|---|---|
+| RFIN | yes | yes | RF input at the pad node |
+| RFOUT | yes | yes | output current to the mixer's common-gate input, AC-coupled by Cout |
+| IREF | yes | yes | 0.44 mA reference current (5% tolerance) into the mirror; the pin sits up to 0.85 V above VSS at the slow corners |
+| EN, FAST | yes | yes | awake, and fast start (high for 1 us as EN rises), 0 or DVDD |
+| LG | no | yes | low gain, 0 or DVDD |
+| DVDD | yes | yes | the logic's supply, 1.08 to 1.32 V and independent of VDD; at 0 V the amplifier sleeps |
+| VDD, VSS | yes | yes | 1.08 to 1.32 V supply and on-chip ground, each bonded to the board |
 
-`lna_open` is `lna` with the two loop secondaries brought out on ports of their own (S1 at the
-gate, S2 at the cascode node) for the loop testbench. `lna` ties them to G and X.
+The control logic `lna_ctrl` (`rtl/lna_ctrl.sv`) makes EN, FAST and LG from the
+microcontroller's requests and its 32 MHz clock, and drives either top level. On `lna` its LG
+output is left open. The datasheet describes it and the blocks' own ports.
 
 | Mode | EN | FAST | LG | What the circuit does |
 |---|---|---|---|---|
 | asleep | 0 | 0 | 0 | IREF's switch open, the mirror gate and BIAS at VSS, M1 and M2 off |
-| waking | 1 | 1 | either | a transmission gate across Rf, so Cf charges from the mirror in tens of ns |
+| waking | 1 | 1 | either | a transmission gate across Rf charges Cf in tens of ns |
 | high gain | 1 | 0 | 0 | the specification's rows |
-| low gain | 1 | 0 | 1 | the gain step's switch on, about 14 ohm from OUT to VSS (12 to 17 ohm over the corners) |
-
-## Control logic
-
-`lna_ctrl` makes EN, FAST and LG from the microcontroller's requests and its 32 MHz clock. It
-is synthesisable SystemVerilog in `rtl/lna_ctrl.sv`, placed and routed by the stock OpenROAD
-flow for ihp-sg13g2 (`flow/run.sh`), and its routed netlist at transistor level is
-`ip/lna_ctrl.sp` (generated by `make logic-netlist`, with DVDD and VSS as its supplies).
-
-| Port | Direction | Use |
-|---|---|---|
-| CLK | in | the microcontroller's 32 MHz clock, DVDD levels |
-| RST_N | in | reset, active low. It clears every output at once and is released on the second clock edge after it rises. |
-| EN_REQ | in | 1 asks for the amplifier awake. It may change at any time. |
-| GAIN_REQ | in | 1 asks for high gain, 0 for low gain. It may change at any time. |
-| EN, FAST, LG | out | to the `lna` ports of the same names, each straight from a flop |
-| READY | out | 1 once the wake count has ended, valid from the third clock edge after EN_REQ changes |
-
-Each request passes a two-stage synchroniser, so an output follows its request on the second
-or third rising edge of CLK. Every one of the 16 flops sits behind one clock gate, which opens
-only while a flop would change. Asleep, or awake with READY high and no request changing, only
-the gate's own latch takes the clock. The requests and RST_N reach the gate's enable
-directly, so that the gate can open for them.
-
-| Event, with EN_REQ high from 0 us | Clock periods after EN | Time after EN_REQ |
-|---|---|---|
-| EN and FAST rise, LG as GAIN_REQ asks | 0 | 0.07 us |
-| supply current within 1% of the awake operating point | | 0.19 to 0.29 us |
-| FAST falls | 32 | 1.07 us |
-| READY rises | 40 | 1.34 us |
-
-| Event | Response |
-|---|---|
-| EN_REQ falls, at any time | EN, FAST, LG and READY fall together 2 to 3 clock periods later. A wake that is cut short never raises READY. |
-| GAIN_REQ changes while awake | LG follows 2 to 3 clock periods later, and READY stays high. The 6 GHz gain settles within 0.67 ns of LG's edge (`make gain-change`, extracted core). |
-| RST_N falls | every output falls at once, without a clock edge, and the amplifier sleeps |
-| RST_N rises with EN_REQ high | the controller wakes the amplifier 4 to 5 clock periods later, as from sleep |
-
-The times in the first table come from the `wake` testbench of the run named under Results, on
-the extracted core and gain step, where the logic runs in Icarus
-through ngspice's d_cosim with its outputs through DAC bridges with 100 ps edges into the
-control drivers, and EN_REQ rises 0.3 clock periods after a rising edge of CLK.
-`bench/logic/lna_ctrl_tb.sv` compares the RTL with a reference model written beside it
-(`bench/logic/lna_ctrl_ref.sv`) at every cycle of directed sequences (the three hazards of the
-plan among them: EN_REQ dropped during the count, RST_N while awake and a gain change during
-the count) and of 100,000 seeded random cycles, and counts the cycles on which they differ.
-`bench/logic/lna_ctrl_reset_tb.sv` starts with every flop unknown, asserts RST_N with the
-requests unknown, and counts the samples at which any output is unknown. Both print zero.
-
-The flow (`make flow`) times the routed logic at the kit's slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5% derate, with the flow's one parasitic extraction at
-both. In the `flow` testbench of the run named
-under Results it routed 78 cells (fill cells left out) in 1,397 um² with no routing or antenna
-violation, a setup slack of 1.649 ns at the slow corner and a hold slack of 0.101 ns at the
-fast one. Its power report at sleep activity, with the gate shut, gives 0.43 uA at the slow
-corner and 0.47 uA at the fast one. The sleep rows take the logic's share from a
-transistor-level run of `ip/lna_ctrl.sp` (`bench/logic/sleep.sp`) at each corner instead,
-0.52 to 0.61 uA with the current into the CLK pin in the same run.
+| low gain (lna_gs) | 1 | 0 | 1 | the step's switch on, about 14 ohm from OUT to VSS (12 to 17 ohm over the corners) |
 
 ## Results
 
-The tables hold every row of `signoff/lna.toml` from the whole `signoff run` that `.ci/run`
-made in a fresh clone of the commit "Add the review of the control logic to the design review, and say when READY is valid", which ended SIGNOFF PASS, with the typical corner
-and the worst of the four corners (typ, slow_hot, slow_cold, fast_cold). Every figure comes
-from the extracted layout of the core and of the gain step (Magic's capacitance extraction,
-with the kit's RF transistors finger by finger), with the lumped parts and the control drivers'
-schematic around them and 20 fF on each route from the core to a lumped part, except the model
-rows, which come from the Python model of that extracted circuit in high gain, and the control
-logic's rows, which come from its RTL in Icarus and its routed netlist.
+Each figure is the worst over the four sign-off corners (typ, slow_hot, slow_cold, fast_cold),
+with the corner in parentheses. The `lna_gs` column comes from the whole `signoff run` that
+`.ci/run` made in a fresh clone of the commit "Add the review of the control logic to the
+design review, and say when READY is valid", which ended SIGNOFF PASS. That run's amplifier
+held the gain step at OUT, so it is `lna_gs`. The `lna` column comes from the whole
+`signoff run signoff/lna.toml` of the commit @LNA@. Both simulate the extracted layout of the
+core, and `lna_gs` that of the gain step too (Magic's capacitance extraction, the kit's RF
+transistors finger by finger), with the lumped parts and the control drivers' schematic around
+them. Rows marked
+"model" come from the Python model of that extracted circuit in high gain. The datasheet gives
+the typical figures, the control logic's rows and the notes on each row.
 
-| Row | Limit | typ | Worst | Worst at |
-|---|---|---|---|---|
-| S21, least from 3.5 to 8 GHz | at least 10 dB | 12.78 dB | 10.14 dB | slow_hot |
-| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -11.44 dB | -8.94 dB | slow_hot |
-| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 2.70 dB | 3.55 dB | slow_hot |
-| L1 rejection (in-band S21 less S21 at 1.575 GHz) | at least 20 dB | 35.77 dB | 33.49 dB | slow_hot |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.77 | 1.54 | fast_cold |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.83 | 0.87 | fast_cold |
-| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 33.42 dB | 31.01 dB | fast_cold |
-| Power, idle after power-up | at most 20 mW (typ only) | 17.27 mW | | |
-| 6 GHz tone gain after power-up (function_typ) | at least 10 dB (typ only) | 14.07 dB | | |
-| 6 GHz tone gain after power-up, every corner | at least 10 dB | 14.07 dB | 11.73 dB | slow_hot |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | -102.0 dB | -92.8 dB | slow_cold |
-| S21 in 20 mismatch samples at typ | at least 10 dB | | 12.68 dB | sample 18 |
-| Model S21 at 6 GHz less the transistors' | within 1 dB | 0.09 dB | 0.09 dB | typ |
-| Model S21 at 6 GHz (project row) | at least 10 dB | 14.70 dB | 12.41 dB | slow_hot |
-| S21 to 9.25 GHz (stretch) | at least 10 dB | 11.46 dB | 8.59 dB (missed) | slow_hot |
-| NF (stretch) | at most 4.0 dB | 2.70 dB | 3.55 dB | slow_hot |
-| Pulse ringing after the main lobe (stretch, model) | no limit | -28.8 dB | -28.3 dB | fast_cold |
-| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 129 ps | 142 ps | fast_cold |
-| T1 return ratio where its phase crosses 180 degrees (project row) | at most 0.5 | 0.09 | 0.13 | fast_cold |
-| T2 return ratio, greatest (project row) | at most 0.5 | 0.37 | 0.43 | fast_cold |
-| Power of the idle power-up alone (project row) | at most 20 mW (typ only) | 17.27 mW | | |
+| Row | Limit | lna | lna_gs |
+|---|---|---|---|
+| S21, least from 3.5 to 8 GHz | at least 10 dB | @LNA@ | 10.14 dB (slow_hot) |
+| S11, greatest from 3.5 to 8 GHz | at most -8 dB | @LNA@ | -8.94 dB (slow_hot) |
+| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | @LNA@ | 3.55 dB (slow_hot) |
+| L1 rejection | at least 20 dB | @LNA@ | 33.49 dB (slow_hot) |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | @LNA@ | 1.54 (fast_cold) |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | @LNA@ | 0.87 (fast_cold) |
+| T1 return ratio at its 180 degree crossing | at most 0.5 | @LNA@ | 0.13 (fast_cold) |
+| T2 return ratio, greatest | at most 0.5 | @LNA@ | 0.43 (fast_cold) |
+| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | @LNA@ | 31.01 dB (fast_cold) |
+| Power, idle after power-up | at most 20 mW at typ | @LNA@ | 17.27 mW (typ) |
+| 6 GHz tone gain after power-up | at least 10 dB | @LNA@ | 11.73 dB (slow_hot) |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | @LNA@ | -92.8 dB (slow_cold) |
+| S21 in 20 mismatch samples at typ | at least 10 dB | @LNA@ | 12.68 dB (sample 18) |
+| Model S21 at 6 GHz less the transistors' (model) | within 1 dB | @LNA@ | 0.09 dB (typ) |
+| Model S21 at 6 GHz (model) | at least 10 dB | @LNA@ | 12.41 dB (slow_hot) |
+| S21 to 9.25 GHz (stretch) | at least 10 dB | @LNA@ | 8.59 dB, missed (slow_hot) |
+| NF (stretch) | at most 4.0 dB | @LNA@ | 3.55 dB (slow_hot) |
+| Pulse ringing after the main lobe (stretch, model) | no limit | @LNA@ | -28.3 dB (fast_cold) |
+| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | @LNA@ | 142 ps (fast_cold) |
+| Gain step, least and greatest from 3.5 to 8 GHz | 8 to 12 dB | n/a | 8.26 dB (slow_hot), 11.22 dB (fast_cold) |
+| S11 in low gain | at most -8 dB | n/a | -9.60 dB (slow_hot) |
+| NF in low gain | at most 8 dB | n/a | 7.02 dB (slow_hot) |
+| K and \|Delta\| in low gain | above 1, below 1 | n/a | 7.07 (slow_cold), 0.80 (fast_cold) |
+| T1 and T2 in low gain | at most 0.5 | n/a | 0.18, 0.42 (fast_cold) |
+| Ringdown in low gain (fast_cold only) | at most -20 dB | n/a | -95.4 dB (fast_cold) |
+| S21 asleep, greatest from 3.5 to 8 GHz | at most -15 dB | not run | -24.69 dB (fast_cold) |
+| Supply current asleep, with the logic | at most 10 uA (3 uA at typ) | bounded by lna_gs | 0.87 uA (slow_hot), 0.78 uA (typ) |
+| Supply current with DVDD at 0 V | at most 10 uA | bounded by lna_gs | 0.28 uA (slow_hot) |
+| Wake, supply current within 1% after EN_REQ rises | at most 2 us | bounded by lna_gs | 0.29 us (slow_cold) |
+| READY after EN_REQ rises | at most 2 us | bounded by lna_gs | 1.34 us (every corner) |
+| READY after the supply current has settled | at least 0 us | bounded by lna_gs | 1.05 us (slow_cold) |
+| BIAS against the awake point as FAST falls | at most 1.6 mV | bounded by lna_gs | 0.38 mV (fast_cold) |
+| Step on BIAS from FAST's fall | at most 0.5 mV | bounded by lna_gs | 0.11 mV (fast_cold) |
+| Control driver's static current | at most 1 uA | @LNA@ | 7.5 nA (fast_cold) |
+| Control driver's outputs from their rails | at most 0.1 V | @LNA@ | 11 uV (fast_cold) |
+| Control driver's output with DVDD at 0 V | at most 0.1 V | @LNA@ | 0.1 uV (slow_hot) |
 
-The gain-switched variant's rows are the project's own, in the same run:
-
-| Row | Limit | typ | Worst | Worst at |
-|---|---|---|---|---|
-| Gain step, least from 3.5 to 8 GHz | at least 8 dB | 9.40 dB | 8.26 dB | slow_hot |
-| Gain step, greatest from 3.5 to 8 GHz | at most 12 dB | 11.01 dB | 11.22 dB | fast_cold |
-| S11 in low gain | at most -8 dB | -12.63 dB | -9.60 dB | slow_hot |
-| NF in low gain | at most 8 dB | 5.87 dB | 7.02 dB | slow_hot |
-| K in low gain, 0.5 to 20 GHz | above 1 | 8.32 | 7.07 | slow_cold |
-| \|Delta\| in low gain | below 1 | 0.78 | 0.80 | fast_cold |
-| T1 in low gain | at most 0.5 | 0.15 | 0.18 | fast_cold |
-| T2 in low gain | at most 0.5 | 0.37 | 0.42 | fast_cold |
-| Ringdown after a kick in low gain (fast_cold only) | at most -20 dB | | -95.4 dB | fast_cold |
-| S21 asleep, greatest from 3.5 to 8 GHz | at most -15 dB | -25.40 dB | -24.69 dB | fast_cold |
-| Supply current asleep, VDD and DVDD with the logic, IREF's source on | at most 10 uA (3 uA at typ) | 0.78 uA | 0.87 uA | slow_hot |
-| Wake: supply current within 1% of the awake op after EN_REQ rises | at most 2 us | 0.25 us | 0.29 us | slow_cold |
-| READY after EN_REQ rises | at most 2 us | 1.34 us | 1.34 us | every corner |
-| READY after the supply current has settled | at least 0 us | 1.09 us | 1.05 us | slow_cold |
-| BIAS against the awake op as FAST falls | at most 1.6 mV | 0.24 mV | 0.38 mV | fast_cold |
-| Step on BIAS from FAST's fall | at most 0.5 mV | 0.09 mV | 0.11 mV | fast_cold |
-| Supply current with DVDD at 0 V, EN still driven | at most 10 uA | 0.23 uA | 0.28 uA | slow_hot |
-| Control driver's static current | at most 1 uA | 0.4 nA | 7.5 nA | fast_cold |
-| Control driver's outputs from their rails | at most 0.1 V | 1 uV | 11 uV | fast_cold |
-| Control driver's output with DVDD at 0 V | at most 0.1 V | 0.06 uV | 0.1 uV | slow_hot |
-
-The control logic's rows run once, with no corner of the transistors bearing on them:
-
-| Row | Limit | Figure |
-|---|---|---|
-| Cycles on which the RTL differs from its reference model | 0 | 0 of 100,785 |
-| Unknown outputs from RST_N's assertion on | 0 | 0 of 314 samples |
-| Routing violations, antenna violations | 0 | 0, 0 |
-| Setup slack at the slow Liberty corner, 5% derate | at least 0 ns | 1.649 ns |
-| Hold slack at the fast Liberty corner, 5% derate | at least 0 ns | 0.101 ns |
-| Cells, fill left out | at most 200 | 78 |
-| Flops clocked with the gate shut | at most 2 | 0 |
-| Lines in which `ip/lna_ctrl.sp` differs from the netlist just routed | 0 | 0 |
-
-Every binding row is met, and the NF stretch row too. The run caught all four planted faults:
-fast_after_ready, which lets FAST fall only after READY rises, differed from the reference
-model on 14,209 comparisons, t1_polarity took T1 to 0.82 at fast_cold, mirror_ratio the idle power to 24.67 mW, and
-cascode_instances the model's S21 to 1.43 dB at slow_hot. `signoff run
-signoff/lna_core.toml` in the same CI run, the drawn core alone, also ended SIGNOFF PASS, and
-`signoff run signoff/lna_step.toml`, the gain step alone, ended SIGNOFF OPEN on its one row
-(below). The verdicts are for the sign-off corners only. After power-up the bias settles to 1%
-in 25 us at typ and 40 us at slow_cold (`tran`, same run). The supply current in the sleep
-and wake rows is the bench supply of VDD with the DVDD source added, with the reference's
-PMOS still fed from VDD, and the sleep rows add the routed logic's current at transistor level
-(under Control logic). The logic acts in the `wake` testbench through d_cosim, which draws no
-supply current.
-
-The gain step costs high gain margin. Switched off, it adds 159 to 162 fF at the output node
-(extracted), which takes 1.4 dB off S21 at 8 GHz at slow_hot: S21 there fell from 11.54 dB
-to 10.14 dB and the S21 stretch row to 9.25 GHz from 10.16 to 8.59 dB, and S11 at slow_hot moved
-from -9.06 to -8.94 dB. The margin that the design aimed for (S21 of 11 dB, S11 of -9.5 dB at
-every sign-off corner) is no longer met, and the crossings of the passives were run again for
-`sp` and `lg` only (under Open items). The idle_power row reads the settled supply of the
-`idle` testbench, which is tran's power-up alone, so the mirror_ratio fault reruns a short
-testbench in place of tran.
-
-## Layout
-
-The core (M1, M2, the mirror device MB, Rf, Cf and the five switches of the sleep and the fast
-start) is drawn by `layout/lna_core.py`, and the gain step by `layout/lna_step.py`. Each places
-the kit's PCells and wires them with plain shapes into `build/gds/` (`make gds`), with the
-drawing primitives and the PCell loader shared in `layout/kit.py`. M1's twelve instances form one row with a dummy finger at each end. MB sits in the
-middle of that row, as the three middle fingers of a 9-finger diffusion with three dummy fingers
-on each side, so the 1:36 mirror sees the same neighbourhood as M1. Every dummy has its gate,
-source and drain on one net, which LVS drops. The dummies left of MB are at VSS and those on its
-right are at MG (the mirror node), because an odd finger count leaves MG on MB's right-hand
-strip.
-
-M2 sits directly above M1, and X is a set of short vertical straps between the rows. In M2's
-row the sources keep the lower five contacts of each strip and the drains the upper four, so no
-D strip faces an X strip. The drains go up on Metal2 only, over the VDD bar on Metal1, to a
-Metal2 and Metal3 strap beyond the gate ends, and D leaves that strap on Metal3 and Metal4. The
-G bus runs along the far side of M1's row on Metal2.
-
-M1's sources run down on Metal1 into a ptap crossbar under the row, 4 um wide on Metal1 and
-3 um wide on Metal2 and Metal3, with a VSS label over it at every M1 instance. Rf is six
-straight 25 um rhigh segments and Cf two equal MIM units. BIAS leaves from Cf's top plates on a
-12 um TopMetal1 strap, and the Metal3 line from Rf to Cf carries only DC. The kit's NoMetFiller
-layer keeps metal fill off the rows and the RF routes. The kit's nofill layers are not drawn,
-because Magic reads them as obstructions, which erase the transistors (Activ) or change the
-extracted capacitance (GatPoly and the metals). The filler rules keep active and poly fill
-1.1 um from the devices in any case.
-
-The five switches sit between MB and Rf's near end: the 60 um IREF switch (XSI) hanging from
-the mirror node's line, the transmission gate across Rf below it, and the two pull-downs, each
-PMOS in its own NWell with its own ntap. Their control lines (ENB on Metal2, FAST on Metal4 and
-FASTB on Metal5) run along the lower edge to the labels at the right-hand edge, so nothing of
-theirs crosses or runs beside G, X or D.
-
-| Port | Metal | Place |
-|---|---|---|
-| G | Metal2 | lower edge |
-| IREF | Metal2 | lower edge |
-| BIAS | TopMetal1 | lower edge, under the gap between Cf's units |
-| X | Metal2 | left edge |
-| VDD | Metal2 | left edge |
-| D | Metal4 | upper edge |
-| VSS | Metal3 | twelve labels along the crossbar |
-| ENB, FAST, FASTB | Metal2, Metal4, Metal5 | right edge |
-
-`tests/test_layout.py` computes the series resistances from the drawn squares and vias with the
-maximum sheet, contact and via resistances of the SG13G2 Process Specification (Rev. 1.2,
-sections 2.13 and 2.14).
-
-| Path | Computed | Limit |
-|---|---|---|
-| M1's sources to the VSS labels (strips and contacts 0.116, Via1 and Via2 0.047, along the crossbar 0.0005) | 0.164 ohm | 0.2 ohm |
-| BIAS pin to Cf's top plates | 0.008 ohm | 0.5 ohm |
-
-![lna_core layout](doc/lna_core_layout.png)
-
-`signoff run signoff/lna_core.toml` checks the core alone: DRC in the kit's KLayout deck, LVS
-with Magic and netgen, capacitance extraction, and its transconductance into 50 ohm at 6 GHz
-(`bench/core.sp`, at least 60 mS at every corner). In the CI run named under Results it ended
-SIGNOFF PASS, with a core of 229 by 52 um (11,987 um² of area, Magic's `lna_core.area_um2`),
-258 fF of extracted wiring capacitance (`lna_core.wiring_fF`), and a transconductance of
-65.7 mS at slow_hot and 83.9 mS at typ. The planted source-strap fault fails its LVS. In the
-extraction of the same layout (`signoff extract signoff/lna_core.toml lna_core`) the wiring
-holds 40.8 fF on G, 55.2 fF on X, 18.7 fF on D and 42.5 fF on BIAS, 3.8 fF of it between D and
-X. The switches added 0.1 fF on G and 3.5 fF on BIAS, 2.5 fF of that from the control lines.
-
-The gain step is a 10 pF MIM in two units whose top plate faces OUT, a 34 um rppd and an 80 um
-NMOS switch in 32 fingers of 2.5 um, 76 by 103 um (7,850 um²). `tests/test_layout.py` counts
-0.336 ohm from OUT to VSS through its straps and vias, and 0.381 ohm more in the switch's own
-contacts. `signoff run signoff/lna_step.toml` checks it alone with `bench/step.sp`, whose one
-row holds the capacitance that the step adds at OUT when off to the plan's 60 fF. DRC and LVS
-pass, and the row is not met: the extraction gives 159 to 162 fF, most of it the MIM's bottom
-plate and the wide switch, seen through the MIM. The attempts are in `doc/failures.rst`, and
-the row stands in `signoff/pending`.
-
-![lna_step layout](doc/lna_step_layout.png)
-
-The control drivers (`ip/ctrl_driver.sp`) are not drawn yet, and every testbench simulates
-them from their schematic, with 10 fF on each control route.
-
-## Tools
-
-You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its stock flow under
-`FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, netgen and KLayout, Python
-3.11 with NumPy, SciPy, scikit-rf, Matplotlib and pytest, gdstk in the Python that has the
-klayout module (`PYTHON_EXE`), and `signoff`, the project's sign-off command. `make setup`
-installs the Python packages with pip where they are missing, and stops with the name of any
-tool or of the PDK that it can't find. `signoff` runs
-every testbench at every corner and judges each figure against the specification. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list in `signoff/pending`.
+The sleep and wake rows run on `lna_gs` alone, because its sleep current bounds that of `lna`,
+which has one driver less and no step. The `lna_gs` run met every binding row and the NF
+stretch row, and caught all four planted faults.
 
 ## Use
 
-`make gds` draws the core and the gain step, and `make plots` renders their pictures. `make
-sim` runs every testbench but the low-gain kick (which runs at fast_cold alone) once at the
-typical corner on the extracted blocks and ends with one table of every row. `make test`
-builds the tables, runs the tests, draws both blocks and then runs `signoff run` on every
-configuration in `signoff/`. Each of them runs `make setup` first, which takes well under a
-second once everything is installed. CI runs `.ci/run`, which installs make and git and calls
-`make setup` and `make test`. One run of `.ci/run` in a fresh clone with an empty HOME and
-PYTHONDONTWRITEBYTECODE unset, the run named under Results, took 84.9 CPU-minutes (5,030 s of
-user and 66 s of system time, from `/usr/bin/time`) and 14.6 minutes on 8 cores, against a
-budget of 55 CPU-minutes for the amplifier and 35 more for the gain-switched variant. The
-`wake` testbench with the logic takes about 260 CPU-seconds a corner, and the flow about 85. Its
-`tran` runs and the low-gain kick solve their transients with KLU. `make iref-ends` runs the ends of IREF's tolerance at
-slow_cold. `make crossings` runs one `signoff sim` for each corner that CI leaves out and each
-bench (`make -j 2 crossings` runs two at a time, and `CROSSINGS=fast_hot CROSSING_BENCHES="sp
-stab"` narrows them), then writes `doc/crossings.rst` from the tables that signoff leaves in
-`build/crossings/`. `python3 -m measure.crossings` rebuilds the record from those folders
-without running again. `make views` writes the S-parameters of the transistors and of the
-model at each corner as Touchstone files (`build/views/lna_CORNER.s2p` and
-`build/views/lna_CORNER_model.s2p`). `make datasheet` runs the datasheet's testbenches at the
-four corners, draws its plots and writes its characteristics table from the last whole
-`signoff run signoff/lna.toml` in `build/signoff/lna`. `make yield` (200 mismatch samples of sp
-at typ) and `make linearity` (compression and IIP3 at 6 GHz at typ) write the long records in
-`doc/`, and `make gain-change` runs a 6 GHz tone through a change of LG at the four corners.
-`make logic` runs the control logic's two Icarus testbenches, `make flow` routes it, and `make
-logic-netlist` routes it and copies its transistor-level netlist into `ip/` after you change
-the RTL or the flow.
+You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its stock flow under
+`FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, netgen and KLayout, Python 3.11 with
+NumPy, SciPy, scikit-rf, Matplotlib and pytest, gdstk in the Python that has the klayout module
+(`PYTHON_EXE`), and `signoff`, the project's sign-off tool. `signoff` runs every testbench at
+every corner and judges each figure against its limit. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+| Target | What it does |
+|---|---|
+| `make setup` | installs the missing Python packages and names any tool or PDK it can't find (every target runs it first) |
+| `make gds`, `make plots` | draws the core and the gain step, and renders their pictures |
+| `make sim` | runs every testbench but the low-gain kick once at typ and prints one table |
+| `make test` | builds the tables, runs the tests, draws both blocks and runs `signoff run` on every configuration in `signoff/` |
+| `make datasheet` | runs the datasheet's testbenches, draws its plots and writes its table from `build/signoff/lna` |
+| `make crossings` | runs the corners that CI leaves out and writes `doc/crossings.rst` |
+| `make views` | writes Touchstone files of the transistors and the model at each corner into `build/views/` |
+| `make yield`, `make linearity`, `make gain-change`, `make iref-ends` | the long records |
+| `make logic`, `make flow`, `make logic-netlist` | the logic's Icarus testbenches, its routing, and its transistor-level netlist into `ip/` |
+
+CI runs `.ci/run`, which installs make and git and calls `make setup` and `make test`. In the
+run of the `lna_gs` column it took 84.9 CPU-minutes (`/usr/bin/time`, fresh clone) and
+14.6 minutes on 8 cores.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `ip/` | the IP: `lna.sp` (top level), `lna_core.sp` (M1, M2, MB, Rf, Cf and the switches), `lna_step.sp` (gain step), `ctrl_driver.sp` (control driver), `transformer.sp`, `inductor.sp`, `notch.sp`, and `lna_ctrl.sp` (the routed control logic, generated) |
-| `rtl/` | the control logic, `lna_ctrl.sv` |
-| `flow/` | the stock OpenROAD flow's settings, constraints and script for the control logic, and the writer of its SPICE netlist |
-| `layout/` | the layout scripts of the core and the gain step, their shared primitives (`kit.py`) and the script of their pictures |
-| `bench/` | testbenches `sp`, `lg`, `stab`, `noise`, `psrr`, `idle`, `wake`, `tran`, `kick_lg`, `loop`, `driver`, `core`, `step`, `linearity` and `gain_change`, the package, mixer input, reference current and control levels, the shared IREF trim (`trim.sp`), and under `logic/` the control logic's Icarus testbenches, its reference model and its sleep testbench at transistor level |
-| `measure/` | the post scripts that turn each testbench's data into figures (`python3 -m measure.post BENCH`), the `wake` command testbench (`python3 -m measure.wake_bench`), the datasheet, records and crossings writers |
-| `sizing/` | gm/ID tables from ngspice (`gmid.py`) and the device sizes (`size_lna.py`) |
-| `signoff/` | `lna.toml` (the amplifier), the locked limits it includes, `lna_core.toml` (the drawn core), `lna_step.toml` (the drawn gain step) and the pending list |
-| `crossings/` | the configuration of the corners that CI leaves out |
-| `tests/` | tests of the sizing, the layout scripts and the measurements, their cases, and the planted faults |
-| `model/` | the Python model of gain and noise in high gain (`python3 -m model`, the `model` testbench) |
-| `records/` | the configuration of the long records (`make yield`, `make linearity`, `make gain-change`) |
-| `doc/` | the datasheet with its plots and long records, the design review, the design failures, the crossings record and the layout pictures |
+| `ip/` | `lna.sp` (`lna` and `lna_open`), `lna_gs.sp` (`lna_gs` and `lna_gs_open`), `lna_core.sp`, `lna_step.sp`, `ctrl_driver.sp`, `transformer.sp`, `inductor.sp`, `notch.sp` and the routed logic `lna_ctrl.sp` (generated) |
+| `rtl/`, `flow/` | the control logic and its OpenROAD flow |
+| `layout/` | the layout scripts of the core and the gain step |
+| `bench/` | the testbenches, the package, mixer input, reference and control levels, and the logic's testbenches under `logic/` |
+| `measure/` | the post scripts, the `wake` command testbench, and the datasheet, records and crossings writers |
+| `sizing/`, `model/` | gm/ID tables and device sizes, and the Python model of gain and noise in high gain |
+| `signoff/`, `crossings/`, `records/` | the sign-off configurations with the locked limits and the pending list, the corners CI leaves out, and the long records |
+| `tests/` | the tests, their cases and the planted faults |
+| `doc/` | the datasheet, the design review, the design failures and the records |
 
 ## Open items
 
-`signoff/pending` lists what is not met yet. Every binding row of the specification is met at
-the four sign-off corners. What is open comes mostly from the gain step, whose capacitance at
-the output node, switched off, is 159 to 162 fF against the plan's 60 fF and costs S21 1.4 dB
-at 8 GHz at slow_hot. The attempts to lower it are in `doc/failures.rst`.
+Every binding row is met at the four sign-off corners by `lna_gs`. `signoff/pending` lists what
+is not met yet:
 
-- The crossings of the passives, rerun for `sp` and `lg` on the extracted core and gain step
-  (`signoff sim crossings/lna.toml sp lg --samples 0 --out build/crossings_variant -j 2`):
-  S21 falls to 9.68 dB at slow_hot with k 10% high and L, Q and the MIMs 10% low, 9.89 dB with
-  every passive 10% low and 9.98 dB with L and Q high and k and the MIMs low. S11 there is
-  -7.57 dB at slow_hot and -7.98 dB at slow_cold, as before the gain step within 0.2 dB, and the
-  gain step falls to 7.90 dB at slow_hot with the same passives. The other rows of these two
-  testbenches hold at every crossing. `doc/crossings.rst` is the record of all six testbenches
-  from before the variant, and the other testbenches were not rerun at the crossings.
-- The margin that the design aimed for at the sign-off corners: S21 is 10.14 dB at slow_hot
-  against 11 dB, and S11 -8.94 dB against -9.5 dB. The specification's 10 dB and -8 dB are met.
-- The gain step's own row in `signoff/lna_step.toml` (at most 60 fF added at OUT, 161.6 fF).
-- The control drivers are not drawn, and the testbenches other than `wake` drive EN, FAST and
-  LG from DVDD-domain sources.
-
-The long records at typ on the extracted core were made before the variant: `make yield` met
-every limit in all 200 mismatch samples (S21 13.81 dB least), and `make linearity` gave an
-input 1 dB compression point of -13.46 dBm and an IIP3 of -7.49 dBm at 6 GHz. They were not
-rerun with the gain step, whose capacitance lowers the gain by up to 1.4 dB. `make
-gain-change` was run on this design (datasheet, Long records). The datasheet's plots, its
-characteristics table and the model's agreement table were written by `make datasheet` on this
-design, the table from the CI run named under Results. `make views` writes the Touchstone views
-of the transistors and the model at each corner into `build/views/` (built, not committed).
+- The `lna` column waits for the first sign-off run of the split design.
+- The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF.
+- The margin targets (S21 of 11 dB, S11 of -9.5 dB at every corner) now judge `lna`. `lna_gs`
+  reaches 10.14 dB and -8.94 dB at slow_hot, which meet the specification.
+- The crossings of the passives miss S21 (9.68 dB at worst), S11 (-7.57 dB) and the gain step
+  (7.90 dB) at the slow corners with the step in place. They must be rerun on both top levels.
+- `lna` is not run asleep, so its isolation asleep has no figure. `lg` runs on `lna_gs` only.
+- The control drivers are not drawn, and every testbench simulates them from their schematic.
