@@ -11,11 +11,123 @@ transformer (T2) closes a positive loop around the input device alone, which rai
 transconductance with no extra current. The input device is biased from your reference current
 by a 1:36 mirror, through an RC filter that keeps supply ripple off its gate.
 
-Three controls from your logic's supply domain (DVDD) select the mode. In low gain a shunt at
-the output takes about two thirds of the output current away from the mixer, about 10 dB less
-gain with the input still matched. Asleep, the reference current's path is opened and the
-input device's gate is held at VSS, so the amplifier draws leakage only. A fast start wakes
-it within about 0.2 us, against the bias filter's 25 to 40 us.
+Controls from your logic's supply domain (DVDD) select the mode. Asleep, the reference
+current's path is opened and the input device's gate is held at VSS, so the amplifier draws
+leakage only. A fast start wakes it within about 0.2 us, against the bias filter's 25 to
+40 us. The gain-switched top level adds a low-gain mode, in which a shunt at the output takes
+about two thirds of the output current away from the mixer, about 10 dB less gain with the
+input still matched.
+
+Top levels
+==========
+
+The IP comes as two top levels built from the same blocks, and you instantiate one of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 32 36
+
+   * - Top level
+     - Ports
+     - Blocks
+     - Judged by
+   * - ``lna``
+     - RFIN RFOUT IREF EN FAST DVDD VDD VSS
+     - ``lna_core`` with the switches of the sleep and the fast start, two control drivers (EN
+       and FAST) and the lumped parts
+     - the specification's locked rows, and the margin targets at the four corners: S21 at
+       least 11 dB from 3.5 to 8 GHz and at least 10 dB to 9.25 GHz, S11 at most -9.5 dB and
+       NF at most 4.0 dB
+   * - ``lna_gs``
+     - RFIN RFOUT IREF EN FAST LG DVDD VDD VSS
+     - ``lna``, the gain step ``lna_step`` at OUT and a third control driver for LG
+     - project rows on its high gain at every corner (``gs_s21_min_db`` at least 10 dB,
+       ``gs_s11_max_db`` at most -8 dB, ``gs_nf_max_db`` at most 5.0 dB, ``gs_notch_db`` at
+       least 20 dB, ``gs_k_min`` above 1, ``gs_delta_max`` below 1, ``gs_t1`` and ``gs_t2`` at
+       most 0.5), and the rows of low gain, sleep and wake
+
+Choose ``lna`` unless your receiver needs the gain step. Switched off, the step adds 159 to
+162 fF at the output node, which costs ``lna_gs`` about 1.4 dB of S21 at 8 GHz at slow_hot
+(section Cost of the gain step). ``lna_ctrl`` drives either top level, and its LG output is
+left open on ``lna``.
+
+``ip/lna.sp`` holds ``lna`` and ``lna_open``, which is ``lna`` with the loop secondaries on ports
+of their own (S1 at the gate, S2 at the cascode node) and the output node brought out on OUT,
+for the loop testbenches. ``lna`` ties S1 to G and S2 to X. ``ip/lna_gs.sp`` holds ``lna_gs`` and
+``lna_gs_open``, which instantiates ``lna_open`` and adds the LG driver, the step and 10 fF on
+the LG route. The blocks are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Block
+     - Ports
+     - Contents
+   * - ``lna_core``
+     - G BIAS X D IREF ENB FAST FASTB VDD VSS
+     - The drawn core (M1, M2, MB, Rf, Cf and the five switches). Its ports are M1's gate, the
+       filtered bias node, the cascode node, M2's drain, the IREF pin, the controls in the VDD
+       domain and the supplies.
+   * - ``lna_step``
+     - OUT LG VSS
+     - The drawn gain step: the output node, its switch's gate in the VDD domain, and ground.
+   * - ``ctrl_driver``
+     - IN DVDD OUT OUTB VDD VSS
+     - One control into the VDD domain, a NAND of IN with DVDD followed by an inverter.
+   * - ``lna_ctrl``
+     - CLK RST_N EN_REQ GAIN_REQ EN FAST LG READY
+     - The control logic in the DVDD domain (section Control logic).
+
+Each testbench holds one amplifier and one reference current trimmed through its own source,
+so a testbench can't switch between the top levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Testbench
+     - Circuit
+     - Figures
+   * - ``sp``
+     - ``lna``
+     - S21, S11 and L1 rejection, and S21 in 20 mismatch samples at typ
+   * - ``stab``, ``noise``, ``psrr``
+     - ``lna``
+     - K and \|Δ\|, the noise figure, and the supply rejection at M1's gate
+   * - ``idle``, ``tran``
+     - ``lna``
+     - idle power, bias settling, the ringdown after a kick and the 6 GHz tone after power-up
+   * - ``loop``
+     - ``lna_open``
+     - the T1 and T2 return ratios
+   * - ``model``
+     - ``lna``
+     - the Python model's rows (section Model)
+   * - ``lg``
+     - ``lna_gs``
+     - high gain from 0.5 to 20 GHz with the mixer, so that S21 at 1.575 GHz and the in-band
+       least come from one sweep, then low gain and asleep
+   * - ``stab_gs``, ``noise_gs``, ``loop_gs``
+     - ``lna_gs``, ``lna_gs_open``
+     - K, \|Δ\|, the noise figure and the loop return ratios, each in high and in low gain
+   * - ``kick_lg``
+     - ``lna_gs``
+     - the ringdown after a kick in low gain, at fast_cold alone
+   * - ``wake``
+     - ``lna_gs``
+     - the sleep and wake rows with the control logic acting. ``lna_gs`` is the superset, so its
+       sleep current bounds that of ``lna``, which has one driver less and no step.
+   * - ``gain_change``
+     - ``lna_gs``
+     - a record, not a row (section Long records)
+   * - ``driver``
+     - ``ctrl_driver``
+     - the driver's static current and output levels. It stays on the driver alone, because its
+       static current can't be read beside an awake amplifier.
+   * - ``core``, ``step``
+     - ``lna_core``, ``lna_step``
+     - each drawn block's own row (section Layout)
 
 Block diagram
 =============
@@ -26,7 +138,8 @@ Rf. They are not drawn in the diagram.
 
 The bond wire (Lbond) and the pad capacitance (Cpad) belong to the package and are not part of
 the IP. Every figure in this datasheet is taken with a 500 pH bond wire and a 150 fF pad in
-place, and with the mixer's common-gate input device as the load.
+place, and with the mixer's common-gate input device as the load. RFOUT is on the mixer's side
+of Cout, so the mixer's source connects to RFOUT directly and needs no series capacitor.
 
 ::
 
@@ -41,13 +154,14 @@ place, and with the mixer's common-gate input device as the load.
                                                                    | drain
                                                                    D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
                                                                        (81 ohm       |        |
-                                                                        across Lp2)  |       gain step (10 pF, rppd, switch on LG) -- VSS
+                                                                        across Lp2)  |       lna_gs only: gain step (10 pF, rppd, switch on LG) -- VSS
                                                                                      Lload || 250 ohm -- VDD
 
 Ports
 =====
 
-The IP is the subcircuit ``lna`` (RFIN RFOUT IREF EN FAST LG DVDD VDD VSS).
+The ports of ``lna`` are RFIN RFOUT IREF EN FAST DVDD VDD VSS, in this order, and ``lna_gs``
+adds LG after FAST.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +200,8 @@ The IP is the subcircuit ``lna`` (RFIN RFOUT IREF EN FAST LG DVDD VDD VSS).
    * - LG
      - input, DVDD domain
      - 0 or DVDD
-     - High: low gain. It may change at any time while the amplifier is awake.
+     - ``lna_gs`` only. High: low gain. It may change at any time while the amplifier is
+       awake.
    * - DVDD
      - supply
      - 1.08 to 1.32 V
@@ -100,8 +215,8 @@ The IP is the subcircuit ``lna`` (RFIN RFOUT IREF EN FAST LG DVDD VDD VSS).
    * - VSS
      - ground
      - 0 V
-     - On-chip ground of M1's sources, the mirror, the notch, the gain step and the decoupling
-       capacitor. It reaches the board through bond wires.
+     - On-chip ground of M1's sources, the mirror, the notch, the decoupling capacitor and, in
+       ``lna_gs``, the gain step. It reaches the board through bond wires.
 
 Modes
 =====
@@ -132,7 +247,7 @@ Modes
      - 0
      - 0
      - The specification's rows.
-   * - low gain
+   * - low gain (``lna_gs``)
      - 1
      - 0
      - 1
@@ -140,7 +255,8 @@ Modes
        all at typ and 12 to 17 ohm over the corners (``step`` testbench, extracted), take about
        two thirds of the output current away from the mixer.
 
-Each control enters a driver in the VDD domain (``ctrl_driver``), a NAND of the control with
+Each control enters a driver in the VDD domain (``ctrl_driver``, two in ``lna`` and three in
+``lna_gs``), a NAND of the control with
 DVDD itself followed by an inverter. A DVDD-domain high therefore turns the driver's output
 fully on whether DVDD sits above or below VDD, and a dead DVDD reads as low, which puts the
 amplifier to sleep. Each driver draws at most 7.5 nA in either state (fast_cold, with DVDD
@@ -233,27 +349,66 @@ The ends of IREF's tolerance (0.418 and 0.462 mA) were run at slow_cold on the e
 before the gain switching was added (``make iref-ends``): S21 is 13.87 and 13.98 dB, S11
 -9.62 and -9.77 dB, NF 2.06 dB, K 1.47 and 1.48 and the supply rejection 36.4 and 36.6 dB.
 
-Note that the corners outside sign-off are not all met. With the gain step in place, S21 falls
-to 9.68 dB at slow_hot with the couplings 10% high and the inductors, Q and MIMs 10% low, and
-to 9.89 and 9.98 dB at two more slow_hot crossings. With the inductors and Q 10% high and the
-couplings and MIMs 10% low, S11 rises to -7.57 dB at slow_hot and -7.98 dB at slow_cold, and the
-gain step falls to 7.90 dB at slow_hot (``signoff sim crossings/lna.toml sp lg``, extracted
-core and gain step). The Crossings record holds every figure of all six testbenches from
-before the variant, and the design failures explain what is left.
+Note that the corners outside sign-off are not all met. The crossings of the passives were
+last run with the gain step in place, for ``sp`` and ``lg`` alone (``signoff sim
+crossings/lna.toml sp lg --samples 0 --out build/crossings_variant -j 2``, extracted core and
+gain step), so their figures are those of ``lna_gs``. S21 falls to 9.68 dB at slow_hot with the
+couplings 10% high and the inductors, Q and MIMs 10% low, to 9.89 dB with every passive 10%
+low, and to 9.98 dB with the inductors and Q high and the couplings and MIMs low. With that
+last set S11 rises to -7.57 dB at slow_hot and -7.98 dB at slow_cold, within 0.2 dB of the
+figures before the gain step (-7.40 and -7.88 dB, which ``lna`` is expected to give), and the
+gain step falls to 7.90 dB at slow_hot. The other rows of the two testbenches hold at every
+crossing. The Crossings record holds every figure of all six testbenches from before the
+variant, and the other four testbenches were not rerun at the crossings. The crossings are
+still to be run on each top level. The design failures explain what is left.
 
 Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit "Add the review of the control logic to the design review, and say when READY is valid", which ended SIGNOFF PASS (every binding row met at
-the four corners and all four planted faults caught). The source column names what was
+made in a fresh clone of the commit "Add the review of the control logic to the design review,
+and say when READY is valid", which ended SIGNOFF PASS (every binding row and the NF stretch row
+met at the four corners, and all four planted faults caught). That run's amplifier held the gain
+step at OUT, so its figures are those of ``lna_gs`` in high gain. The README's results table
+sets the worst of them beside those of ``lna``. The source column names what was
 simulated. The extracted core is Magic's capacitance extraction of the drawn core (M1, M2, MB,
 Rf, Cf and the switches) and of the drawn gain step, with the kit's RF transistors finger by
 finger, the lumped parts and the control drivers' schematic around them, and 20 fF on each route
-from the core to a lumped part. Stretch rows are printed and gate nothing. You regenerate the
-table after a whole sign-off run with ``python3 -m measure.datasheet --table build/signoff/lna``.
+from the core to a lumped part. The model rows come from the Python model of that extracted
+circuit in high gain, and the control logic's rows from its RTL in Icarus and its routed
+netlist. Stretch rows are printed and gate nothing. You regenerate the table after a whole
+sign-off run with ``python3 -m measure.datasheet --table build/signoff/lna``.
 
 .. include:: characteristics.rst
+
+The verdicts hold for the sign-off corners only. The least S21 of the 20 mismatch samples at
+typ is that of sample 18. The idle power row reads the settled supply of the ``idle``
+testbench, which is the power-up of ``tran`` alone, so the ``mirror_ratio`` fault reruns a short
+testbench in place of ``tran``. The supply current of the sleep and wake rows is that of the
+bench's VDD source with the DVDD source added, with the reference's PMOS still fed from VDD,
+and the sleep rows add the routed logic's current at transistor level (section Control logic).
+
+The same run caught each planted fault on its row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fault
+     - Failing figure
+   * - ``fast_after_ready``
+     - FAST falls only after READY rises. The RTL differed from its reference model on 14,209
+       comparisons.
+   * - ``t1_polarity``
+     - T1 return ratio 0.82 at fast_cold
+   * - ``mirror_ratio``
+     - idle power 24.67 mW
+   * - ``cascode_instances``
+     - the model's S21 at 6 GHz 1.43 dB at slow_hot
+
+In the same CI run ``signoff run signoff/lna_core.toml``, the drawn core alone, ended SIGNOFF
+PASS, and ``signoff run signoff/lna_step.toml``, the gain step alone, ended SIGNOFF OPEN on its
+one row (section Layout).
 
 Typical curves
 ==============
@@ -261,7 +416,8 @@ Typical curves
 The curves come from ``signoff sim signoff/lna.toml sp lg stab noise psrr model --samples 0
 --out build/datasheet -j 4`` on the commit "Share the layout scripts' drawing primitives, grid
 and layers with the PCell loader in layout/kit.py", on the extracted core and gain step at the
-four corners. That commit holds the circuit of the sign-off run above. They are drawn by
+four corners. That commit holds the circuit of the sign-off run above, so the high-gain
+curves are those of ``lna_gs``. They are drawn by
 ``python3 -m measure.datasheet build/datasheet``, and ``make datasheet`` runs both. In each plot
 the grey band is 3.5 to 8 GHz and the dashed lines are the specification's limits.
 
@@ -329,6 +485,11 @@ measures the gain of a 6 GHz tone at every corner (the function rows of the tabl
 
 Low gain, sleep and wake
 ========================
+
+Low gain belongs to ``lna_gs`` alone. Sleep and wake are run on ``lna_gs`` only, because its
+sleep current bounds that of ``lna``, which has one driver less, and the step's switch is off
+asleep. The isolation asleep is measured on ``lna_gs`` alone (``lg``), so ``lna`` has no
+figure for it yet.
 
 In low gain the step is 8.26 to 11.22 dB from 3.5 to 8 GHz over the four corners (9.40 to
 11.01 dB at typ), the input match is -9.60 dB or better and the noise figure 7.02 dB at most,
@@ -406,13 +567,40 @@ mean of DVDD's current over four clock periods and the charge that the clock dri
 its CLK pin. The figures are from the sign-off run named under Electrical characteristics, on
 the extracted core and gain step.
 
+Cost of the gain step
+=====================
+
+Switched off, the gain step adds 159 to 162 fF at the output node (``step`` testbench on its
+extraction), most of it the MIM's bottom plate and the wide switch, seen through the 10 pF MIM.
+In the sign-off run named under Electrical characteristics that took 1.4 dB off S21 at 8 GHz
+at slow_hot, against the margin pass before the step was added. There the least S21 from 3.5 to
+8 GHz fell from 11.54 to 10.14 dB, the stretch row to 9.25 GHz from 10.16 to 8.59 dB, and S11
+moved from -9.06 to -8.94 dB. The specification's 10 dB and -8 dB still hold, but the margin
+that the design aimed for (S21 of 11 dB and S11 of -9.5 dB at every sign-off corner) does not.
+A plain 160 fF capacitor in the step's place gives the same loss within 0.1 dB, and the same
+step at RFOUT gives 10.11 dB, so the capacitance sets the loss and the place does not. The
+attempts to lower it are in the design failures (section Gain step off-state capacitance).
+
+The product was therefore split into the two top levels. ``lna`` leaves the step out and carries
+the margin targets, and ``lna_gs`` keeps it and is judged against the specification's limits.
+Both share every lumped part, so a retune of one moves the other. At the match S21 scales with
+Rin/(Rs + Rin), and a 10% lower Rin costs ``lna_gs`` about 0.47 dB at every frequency, more than
+its 0.14 dB of margin at slow_hot. A retune of a shared part must therefore also hold
+``gs_s21_min_db`` at slow_hot.
+
 Control logic
 =============
 
 ``lna_ctrl`` (``rtl/lna_ctrl.sv``) sequences EN, FAST and LG from your requests and your
-32 MHz clock, in the DVDD domain. Each request passes a two-stage synchroniser, and every
-output comes from a flop. Every flop sits behind one clock gate that opens only while a flop
-would change, so asleep, and awake once READY is high, only the gate's latch takes the clock.
+32 MHz clock, in the DVDD domain. It is synthesisable SystemVerilog, placed and routed by the
+stock OpenROAD flow for ihp-sg13g2 (``flow/run.sh``, ``make flow``). Its routed netlist at
+transistor level, with DVDD and VSS as its supplies, is ``ip/lna_ctrl.sp``, which ``make
+logic-netlist`` routes and copies into ``ip/`` after you change the RTL or the flow. Each
+request passes a two-stage synchroniser, so an output follows its request on the second or
+third rising edge of CLK, and every output comes from a flop. All 16 flops sit behind one
+clock gate that opens only while a flop would change. Asleep, and awake with READY high and no
+request changing, only the gate's latch takes the clock. The requests and RST_N reach the gate's
+enable directly, so that the gate can open for them.
 
 .. list-table::
    :header-rows: 1
@@ -470,15 +658,66 @@ wake cut short never raises READY. Keep EN_REQ low for at least three clock peri
 wake, and read READY from the third rising edge after you change EN_REQ, because until then it
 can still show the state before the change. A change of GAIN_REQ while awake reaches LG 2 to 3
 periods later and leaves READY high, because the 6 GHz gain settles within 0.67 ns of LG's
-edge (``make gain-change``, extracted core).
+edge (``make gain-change``, extracted core). RST_N's fall clears every output at once, without
+a clock edge, and the amplifier sleeps. When RST_N rises with EN_REQ high, the logic wakes the
+amplifier 4 to 5 clock periods later, as from sleep.
 
-Asleep, the logic draws 0.52 to 0.61 uA over the four corners at transistor level, with the
-clock running (``wake`` testbench). The stock OpenROAD flow routes it in 78 cells and
-1,397 um², with a setup slack of 1.649 ns at the kit's slow Liberty corner and a hold slack of
-0.101 ns at the fast one, both with a 5% derate and no routing or antenna violation (``flow``
-testbench, ``flow/run.sh``). These figures and the times in the table above are from the
-sign-off run named under Electrical characteristics, with the amplifier's core and gain step
-extracted.
+The times in the table above come from the ``wake`` testbench of the sign-off run named under
+Electrical characteristics, on the extracted core and gain step. The logic runs there in Icarus
+through ngspice's d_cosim, its outputs pass DAC bridges with 100 ps edges into the control
+drivers, and EN_REQ rises 0.3 clock periods after a rising edge of CLK.
+
+``make logic`` runs the logic's two Icarus testbenches. ``bench/logic/lna_ctrl_tb.sv`` compares
+the RTL with a reference model written beside it (``bench/logic/lna_ctrl_ref.sv``) at every
+cycle of directed sequences and of 100,000 seeded random cycles, and counts the cycles on which
+they differ. The directed sequences include the three hazards of EN_REQ dropped during the wake
+count, RST_N while awake and a gain change during the count. ``bench/logic/lna_ctrl_reset_tb.sv``
+starts with every flop unknown, asserts RST_N with the requests unknown, and counts the samples
+at which any output is unknown. Both print zero.
+
+The flow times the routed logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate, with the flow's one parasitic extraction at both. It routes
+78 cells (fill cells left out) in 1,397 um² with no routing or antenna violation, a setup
+slack of 1.649 ns at the slow corner and a hold slack of 0.101 ns at the fast one. Its power
+report at sleep activity, with the gate shut, gives 0.43 uA at the slow corner and 0.47 uA at
+the fast one. The sleep rows take the logic's share from a transistor-level run of
+``ip/lna_ctrl.sp`` at each corner instead (``bench/logic/sleep.sp``, run by the ``wake``
+testbench), 0.52 to 0.61 uA with the clock running and the current into the CLK pin counted.
+
+The logic's rows run once, because no corner of the transistors bears on them. In the sign-off
+run named under Electrical characteristics they read as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Row
+     - Limit
+     - Figure
+   * - Cycles on which the RTL differs from its reference model
+     - 0
+     - 0 of 100,785
+   * - Unknown outputs from RST_N's assertion on
+     - 0
+     - 0 of 314 samples
+   * - Routing violations, antenna violations
+     - 0
+     - 0, 0
+   * - Setup slack at the slow Liberty corner, 5% derate
+     - at least 0 ns
+     - 1.649 ns
+   * - Hold slack at the fast Liberty corner, 5% derate
+     - at least 0 ns
+     - 0.101 ns
+   * - Cells, fill left out
+     - at most 200
+     - 78
+   * - Flops clocked with the gate shut
+     - at most 2
+     - 0
+   * - Lines in which ``ip/lna_ctrl.sp`` differs from the netlist just routed
+     - 0
+     - 0
 
 A gain change while the amplifier carries a signal settles within a nanosecond, as the record
 of ``make gain-change`` under Long records shows.
@@ -525,7 +764,8 @@ group-delay row is the spread of the group delay from 3.5 to 8 GHz. Neither gate
 The group delay is longest near the band's lower edge, where the input network's high-pass and
 the notch turn the phase (last column of the table above). ``make views`` writes
 the model's and the transistors' S-parameters at every corner as Touchstone files
-(``build/views/lna_CORNER_model.s2p`` and ``build/views/lna_CORNER.s2p``).
+(``build/views/lna_CORNER_model.s2p`` and ``build/views/lna_CORNER.s2p``), which are built and
+not committed.
 
 The first plot sets the model (dashed) over the transistors (solid) at the four corners: S21
 and S11 from the sp testbench and NF from the noise testbench, all on the extracted core. At
@@ -546,7 +786,11 @@ Long records
 ============
 
 Two records are too long for CI. They run as make targets on the extracted core at typ, and
-each names its own run.
+each names its own run. Both were made before the gain-switched variant and not rerun since.
+``make yield`` met every limit in all 200 mismatch samples (S21 13.81 dB at least), and ``make
+linearity`` gave an input 1 dB compression point of -13.46 dBm and an IIP3 of -7.49 dBm at
+6 GHz. Their testbenches now instantiate ``lna``. With the gain step in place, as in
+``lna_gs``, the gain would be up to 1.4 dB lower at the band's upper edge.
 
 .. include:: yield.rst
 
@@ -595,30 +839,156 @@ Layout
 ======
 
 Two blocks are drawn, and each is signed off on its own: DRC in the kit's KLayout deck, LVS
-with Magic and netgen, and one row of its own.
-
-The core (M1, M2, the mirror device MB, Rf, Cf and the five switches of the sleep and fast
-start) is the subcircuit ``lna_core`` (G BIAS X D IREF ENB FAST FASTB VDD VSS: M1's gate, the
-filtered bias node, the cascode node, M2's drain, the IREF pin, the controls and the supplies),
-checked by ``signoff run signoff/lna_core.toml`` with its transconductance into 50 ohm at
-6 GHz. Its run in the CI run named under Electrical characteristics ended SIGNOFF PASS with a
-core of 229 by 52 um (11,987 um² from Magic, ``lna_core.area_um2``) and 258 fF of extracted
-wiring capacitance. The switches sit between MB and Rf, and their control lines run along the
-lower edge to the right-hand edge, away from G, X and D.
-
-The gain step (a 10 pF MIM in two units, a 34 um rppd and an 80 um NMOS switch in 2.5 um
-fingers) is the subcircuit ``lna_step`` (OUT LG VSS), checked by ``signoff run
-signoff/lna_step.toml``, 76 by 103 um (7,850 um²). Its row, at most 60 fF added at OUT with
-the switch off, is not met: the extraction gives 159 to 162 fF, most of it the MIM's bottom
-plate and the wide switch, seen through the MIM. The design failures give the attempts, and
-the row stands in the pending list.
+with Magic and netgen, and one row of its own. ``layout/lna_core.py`` draws the core and
+``layout/lna_step.py`` the gain step. Each places the kit's PCells and wires them with plain
+shapes into ``build/gds/`` (``make gds``, pictures by ``make plots``), with the drawing
+primitives and the PCell loader shared in ``layout/kit.py``.
 
 The transformers, the load inductor, the notch and the MIM capacitors outside the two blocks
 are lumped parts with a stated Q and are not drawn, so their area is in neither figure. The
-control drivers are not drawn yet and are simulated from their schematic.
+control drivers (``ip/ctrl_driver.sp``) are not drawn yet, and every testbench simulates them
+from their schematic, with 10 fF on each control route.
+
+Core block
+----------
+
+The core (M1, M2, the mirror device MB, Rf, Cf and the five switches of the sleep and the fast
+start) is the subcircuit ``lna_core``, which both top levels contain. M1's twelve instances
+form one row with a dummy finger at each end. MB sits in the middle of that row, as the three
+middle fingers of a 9-finger diffusion with three dummy fingers on each side, so the 1:36
+mirror sees the same neighbourhood as M1. Every dummy has its gate, source and drain on one net,
+which LVS drops. The dummies left of MB are at VSS and those on its right are at MG (the mirror
+node), because an odd finger count leaves MG on MB's right-hand strip.
+
+M2 sits directly above M1, and X is a set of short vertical straps between the rows. In M2's
+row the sources keep the lower five contacts of each strip and the drains the upper four, so no
+D strip faces an X strip. The drains go up on Metal2 only, over the VDD bar on Metal1, to a
+Metal2 and Metal3 strap beyond the gate ends, and D leaves that strap on Metal3 and Metal4. The
+G bus runs along the far side of M1's row on Metal2.
+
+M1's sources run down on Metal1 into a ptap crossbar under the row, 4 um wide on Metal1 and
+3 um wide on Metal2 and Metal3, with a VSS label over it at every M1 instance. Rf is six
+straight 25 um rhigh segments and Cf two equal MIM units. BIAS leaves from Cf's top plates on a
+12 um TopMetal1 strap, and the Metal3 line from Rf to Cf carries only DC. The kit's NoMetFiller
+layer keeps metal fill off the rows and the RF routes. The kit's other nofill layers are not
+drawn, because Magic reads them as obstructions, which erase the transistors (Activ) or change
+the extracted capacitance (GatPoly and the metals). The filler rules keep active and poly fill
+1.1 um from the devices in any case.
+
+The five switches sit between MB and Rf's near end: the 60 um IREF switch (XSI) hanging from
+the mirror node's line, the transmission gate across Rf below it, and the two pull-downs, each
+PMOS in its own NWell with its own ntap. Their control lines (ENB on Metal2, FAST on Metal4 and
+FASTB on Metal5) run along the lower edge to the labels at the right-hand edge, so nothing of
+theirs crosses or runs beside G, X or D.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Port
+     - Metal
+     - Place
+   * - G
+     - Metal2
+     - lower edge
+   * - IREF
+     - Metal2
+     - lower edge
+   * - BIAS
+     - TopMetal1
+     - lower edge, under the gap between Cf's units
+   * - X
+     - Metal2
+     - left edge
+   * - VDD
+     - Metal2
+     - left edge
+   * - D
+     - Metal4
+     - upper edge
+   * - VSS
+     - Metal3
+     - twelve labels along the crossbar
+   * - ENB, FAST, FASTB
+     - Metal2, Metal4, Metal5
+     - right edge
+
+``tests/test_layout.py`` computes the series resistances from the drawn squares and vias with
+the maximum sheet, contact and via resistances of the SG13G2 Process Specification (Rev. 1.2,
+sections 2.13 and 2.14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Path
+     - Computed
+     - Limit
+   * - M1's sources to the VSS labels (strips and contacts 0.116, Via1 and Via2 0.047, along
+       the crossbar 0.0005)
+     - 0.164 ohm
+     - 0.2 ohm
+   * - BIAS pin to Cf's top plates
+     - 0.008 ohm
+     - 0.5 ohm
+
+``signoff run signoff/lna_core.toml`` checks the core alone, with its transconductance into
+50 ohm at 6 GHz as its row (``bench/core.sp``, at least 60 mS at every corner). In the CI run
+named under Electrical characteristics it ended SIGNOFF PASS, with a core of 229 by 52 um
+(11,987 um² from Magic, ``lna_core.area_um2``), 258 fF of extracted wiring capacitance
+(``lna_core.wiring_fF``), and a transconductance of 65.7 mS at slow_hot and 83.9 mS at typ.
+The planted source-strap fault fails its LVS. In the extraction of the same layout
+(``signoff extract signoff/lna_core.toml lna_core``) the wiring holds 40.8 fF on G, 55.2 fF on
+X, 18.7 fF on D and 42.5 fF on BIAS, 3.8 fF of it between D and X. The switches added 0.1 fF on
+G and 3.5 fF on BIAS, 2.5 fF of that from the control lines.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core
 
+Gain step block
+---------------
+
+The gain step, in ``lna_gs`` only, is the subcircuit ``lna_step``: a 10 pF MIM in two units
+whose top plate faces OUT, a 34 um rppd and an 80 um NMOS switch in 32 fingers of 2.5 um,
+76 by 103 um (7,850 um²). ``tests/test_layout.py`` counts 0.336 ohm from OUT to VSS through its
+straps and vias, and 0.381 ohm more in the switch's own contacts. ``signoff run
+signoff/lna_step.toml`` checks it alone with ``bench/step.sp``, whose one row holds the
+capacitance that the step adds at OUT when off to 60 fF. DRC and LVS pass, and the row is not
+met: the extraction gives 159 to 162 fF (161.6 fF at slow_hot), most of it the MIM's bottom
+plate and the wide switch, seen through the MIM. The design failures give the attempts, and the
+row stands in ``signoff/pending``.
+
 .. image:: lna_step_layout.png
    :alt: layout of lna_step, the two MIM units above the rppd and the switch
+
+Verification runs
+=================
+
+``.ci/run`` installs make and git and calls ``make setup`` and ``make test``. ``make setup``
+installs the Python packages with pip where they are missing, and once everything is installed
+it takes well under a second. The run named under Electrical characteristics, in a fresh clone
+with an empty HOME and PYTHONDONTWRITEBYTECODE unset, took 84.9 CPU-minutes (5,030 s of user
+and 66 s of system time, from ``/usr/bin/time``) and 14.6 minutes on 8 cores, against a budget
+of 55 CPU-minutes for the amplifier and 35 more for the gain-switched variant. In it the
+``wake`` testbench with the logic took about 260 CPU-seconds a corner and the flow about 85.
+``tran`` and the low-gain kick solve their transients with KLU.
+
+``make sim`` runs every testbench but the low-gain kick (which runs at fast_cold alone) once at
+the typical corner on the extracted blocks and ends with one table of every row. ``make
+iref-ends`` runs the ends of IREF's tolerance at slow_cold. ``make crossings`` runs one
+``signoff sim`` for each corner that CI leaves out and each testbench, then writes
+``doc/crossings.rst`` from the tables that signoff leaves in ``build/crossings/``. ``make -j 2
+crossings`` runs two at a time, and ``CROSSINGS=fast_hot CROSSING_BENCHES="sp stab"`` narrows
+them. ``python3 -m measure.crossings`` rebuilds the record from those folders without running
+again. ``python3 -m measure.post BENCH`` turns one testbench's data into its figures, and
+``python3 -m measure.wake_bench`` is the ``wake`` command testbench.
+
+Besides the testbenches, ``bench/`` holds the package, the mixer input, the reference current,
+the control levels and the IREF trim that every testbench shares (``trim.sp``). Under
+``bench/logic/`` are the logic's Icarus testbenches, its reference model and its sleep
+testbench at transistor level. ``sizing/`` holds the gm/ID tables from ngspice (``gmid.py``)
+and the device sizes (``size_lna.py``). ``signoff/`` holds ``lna.toml`` with the locked limits
+that it includes, ``lna_core.toml``, ``lna_step.toml`` and the pending list. ``crossings/`` and
+``records/`` hold the configurations of the corners that CI leaves out and of the long records.
+``flow/`` holds the stock flow's settings, constraints and script, and the writer of the
+logic's SPICE netlist.
