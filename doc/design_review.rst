@@ -540,3 +540,86 @@ finding of high or medium severity was made. The three of low severity follow.
        first input counts as a change from unknown, and READY reads 0 V from time zero.
      - ``logic_unknown_outputs``, and READY in ``wake.dat`` of the ``wake`` testbench
 
+Review of the two top levels
+----------------------------
+
+Switched off, the gain step took 1.4 dB of S21 at 8 GHz at slow_hot, so the product was split
+into ``lna``, without the step, and ``lna_gs``, with it (datasheet, section Top levels), and the
+control drivers are to be drawn. The change, as the architecture plan gives it in its sections
+"The gain step's cost, and two top levels" and "Control drivers, drawn", was checked against
+the specification, the plan, the locked limits and the built files by reading and hand
+calculation, with no simulation. It gave five findings, and the plan now carries each fix.
+Figures called estimates come from lumped networks. The covering runs are those of the split
+design, and its first whole sign-off run is still to be made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 38
+     - Once ``ctrl_driver`` is drawn, every testbench with a deck simulates its extraction. The
+       ``wake`` testbench (cell key ``lna_core`` and ``lna_step``) and the model's deck writer
+       replace only the files on their own fixed lists, so the sleep and wake figures would
+       come from the drivers' schematic while labelled as extracted. The model's writer also
+       stops unless ``sp.sp`` includes ``ip/lna_step.sp``, which the ``sp`` testbench of ``lna``
+       no longer does. Moved onto ``lna_gs``, the drivers' testbench would read the amplifier's
+       14.4 mA beside its static-current row of 1 uA.
+     - medium
+     - Every command testbench names in its cell key each drawn block that its deck holds,
+       replaces exactly those, and stops if one that it names is missing. The drivers'
+       testbench stays on ``ctrl_driver`` alone.
+     - the ``wake`` testbench's cell key (``lna_core``, ``lna_step``) and the ``model``
+       testbench in the whole ``signoff run``, and the case of ``tests/test_wake_bench.py``
+       that refuses a deck missing a named block
+   * - 39
+     - The two top levels share every lumped part. At the match S21 scales with
+       Rin/(Rs + Rin), so a retune for the S11 of ``lna`` that lowers Rin by 10% costs about
+       0.47 dB at every frequency, more than the 0.14 dB that ``lna_gs`` has at slow_hot. The
+       pending S11 crossings also carried the figures of the circuit with the step (-7.57 and
+       -7.98 dB) in place of those of ``lna`` (-7.40 and -7.88 dB).
+     - medium
+     - Every retune of a shared part is judged on ``gs_s21_min_db`` at slow_hot too, or
+       ``lna_gs`` gets its own values for the parts that move. The pending list carries the
+       crossing figures of ``lna``. Until the crossings are rerun, ``signoff/pending`` gives
+       both.
+     - ``gs_s21_min_db`` in the whole ``signoff run``, and the crossings rerun on both top
+       levels
+   * - 40
+     - The cost of the split in CI was counted in analyses. A deck holds one amplifier and one
+       reference trimmed through its own source, so ``stab``, ``noise`` and ``loop`` on
+       ``lna_gs`` are three more decks a corner, each with 4 to 5 operating points of the
+       trim. That is about 4 to 5 CPU-minutes, not two short AC runs.
+     - medium
+     - The cost is counted in decks. The small-signal runs of ``lna_gs`` go into one deck
+       each (``stab_gs``, ``noise_gs`` and ``loop_gs``), which holds both gains, and
+       ``.ci/run`` is timed again on a fresh clone. Row 31 holds the time measured before the
+       split.
+     - ``.ci/run`` under ``/usr/bin/time`` on a fresh clone
+   * - 41
+     - ``lg`` swept 2 to 11 GHz, so S21 at 1.575 GHz with the mixer was not on its grid, and
+       no loop row judged ``lna_gs`` in high gain. With 150 fF at D and the step's 160 fF at
+       OUT, a lumped estimate raises the primaries' share of M2's current from 0.85 to 0.93 at
+       14 GHz and turns its phase by 10 to 12 degrees, so the loop rows of ``lna`` do not
+       bound ``lna_gs``.
+     - low
+     - The high-gain sweep of ``lg`` takes the grid of ``sp`` (0.5 to 20 GHz, with the mixer),
+       and ``loop_gs`` runs high gain as well as low gain, for ``gs_t1`` and ``gs_t2``.
+     - ``gs_notch_db``, ``gs_t1`` and ``gs_t2`` at every corner
+   * - 42
+     - The breakdown of the step's off-state capacitance did not add up, because 73, 35 and
+       12 fF make 120 fF, not 160 fF. The floor given for a step with a MIM (80 to 100 fF) lay
+       below the recorded attempts (125 to 139 fF). At the NMOS's own 0.55 fF/um, a PMOS step
+       of 150 to 200 um from OUT to VDD comes to 110 to 135 fF with its landing and wiring, so
+       it may save little.
+     - low
+     - The breakdown counts the devices' own junction and overlap capacitance, about 40 to
+       50 fF for the 80 um switch, and the rppd's body. The PMOS step is estimated the same
+       way, from the kit's junction and overlap capacitance at the width that gives the step,
+       and is drawn only if the estimate is at least 30 fF below the present step.
+     - the PMOS step's estimate in the design failures (section Gain step off-state
+       capacitance), and ``step_off_ff`` on the extraction of any step that is redrawn
