@@ -67,7 +67,7 @@ with the corner in parentheses. The `lna_gs` column comes from the whole `signof
 `.ci/run` made in a fresh clone of the commit "Add the review of the control logic to the
 design review, and say when READY is valid", which ended SIGNOFF PASS. That run's amplifier
 held the gain step at OUT, so it is `lna_gs`. The `lna` column comes from the whole
-`signoff run signoff/lna.toml` of the commit @LNA@. Both simulate the extracted layout of the
+`signoff run signoff/lna.toml` of the commit "Split the product into two top levels, lna without the gain step and lna_gs with it, give lna_gs its own stability, noise and loop testbenches and high-gain rows, and have command benches replace exactly the drawn blocks of their cell key", made outside CI on the same machine (it ended SIGNOFF FAIL only on the S11 margin row, which is pending). Both simulate the extracted layout of the
 core, and `lna_gs` that of the gain step too (Magic's capacitance extraction, the kit's RF
 transistors finger by finger), with the lumped parts and the control drivers' schematic around
 them. Rows marked
@@ -76,25 +76,25 @@ the typical figures, the control logic's rows and the notes on each row.
 
 | Row | Limit | lna | lna_gs |
 |---|---|---|---|
-| S21, least from 3.5 to 8 GHz | at least 10 dB | @LNA@ | 10.14 dB (slow_hot) |
-| S11, greatest from 3.5 to 8 GHz | at most -8 dB | @LNA@ | -8.94 dB (slow_hot) |
-| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | @LNA@ | 3.55 dB (slow_hot) |
-| L1 rejection | at least 20 dB | @LNA@ | 33.49 dB (slow_hot) |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | @LNA@ | 1.54 (fast_cold) |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | @LNA@ | 0.87 (fast_cold) |
-| T1 return ratio at its 180 degree crossing | at most 0.5 | @LNA@ | 0.13 (fast_cold) |
-| T2 return ratio, greatest | at most 0.5 | @LNA@ | 0.43 (fast_cold) |
-| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | @LNA@ | 31.01 dB (fast_cold) |
-| Power, idle after power-up | at most 20 mW at typ | @LNA@ | 17.27 mW (typ) |
-| 6 GHz tone gain after power-up | at least 10 dB | @LNA@ | 11.73 dB (slow_hot) |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | @LNA@ | -92.8 dB (slow_cold) |
-| S21 in 20 mismatch samples at typ | at least 10 dB | @LNA@ | 12.68 dB (sample 18) |
-| Model S21 at 6 GHz less the transistors' (model) | within 1 dB | @LNA@ | 0.09 dB (typ) |
-| Model S21 at 6 GHz (model) | at least 10 dB | @LNA@ | 12.41 dB (slow_hot) |
-| S21 to 9.25 GHz (stretch) | at least 10 dB | @LNA@ | 8.59 dB, missed (slow_hot) |
-| NF (stretch) | at most 4.0 dB | @LNA@ | 3.55 dB (slow_hot) |
-| Pulse ringing after the main lobe (stretch, model) | no limit | @LNA@ | -28.3 dB (fast_cold) |
-| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | @LNA@ | 142 ps (fast_cold) |
+| S21, least from 3.5 to 8 GHz | at least 10 dB | 11.53 dB (slow_hot) | 10.14 dB (slow_hot) |
+| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -9.06 dB (slow_hot) | -8.94 dB (slow_hot) |
+| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.57 dB (slow_hot) | 3.55 dB (slow_hot) |
+| L1 rejection | at least 20 dB | 35.00 dB (slow_hot) | 33.49 dB (slow_hot) |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.45 (fast_cold) | 1.54 (fast_cold) |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.88 (fast_cold) | 0.87 (fast_cold) |
+| T1 return ratio at its 180 degree crossing | at most 0.5 | 0.13 (fast_cold) | 0.13 (fast_cold) |
+| T2 return ratio, greatest | at most 0.5 | 0.43 (fast_cold) | 0.43 (fast_cold) |
+| Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 31.01 dB (fast_cold) | 31.01 dB (fast_cold) |
+| Power, idle after power-up | at most 20 mW at typ | 17.27 mW (typ) | 17.27 mW (typ) |
+| 6 GHz tone gain after power-up | at least 10 dB | 12.58 dB (slow_hot) | 11.73 dB (slow_hot) |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | -94.0 dB (slow_cold) | -92.8 dB (slow_cold) |
+| S21 in 20 mismatch samples at typ | at least 10 dB | 13.86 dB (sample 18) | 12.68 dB (sample 18) |
+| Model S21 at 6 GHz less the transistors' (model) | within 1 dB | 0.05 dB (slow_hot) | 0.09 dB (typ) |
+| Model S21 at 6 GHz (model) | at least 10 dB | 12.67 dB (slow_hot) | 12.41 dB (slow_hot) |
+| S21 to 9.25 GHz (stretch) | at least 10 dB | 10.15 dB (slow_hot) | 8.59 dB, missed (slow_hot) |
+| NF (stretch) | at most 4.0 dB | 3.57 dB (slow_hot) | 3.55 dB (slow_hot) |
+| Pulse ringing after the main lobe (stretch, model) | no limit | -28.6 dB (fast_cold) | -28.3 dB (fast_cold) |
+| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 139 ps (fast_cold) | 142 ps (fast_cold) |
 | Gain step, least and greatest from 3.5 to 8 GHz | 8 to 12 dB | n/a | 8.26 dB (slow_hot), 11.22 dB (fast_cold) |
 | S11 in low gain | at most -8 dB | n/a | -9.60 dB (slow_hot) |
 | NF in low gain | at most 8 dB | n/a | 7.02 dB (slow_hot) |
@@ -109,13 +109,13 @@ the typical figures, the control logic's rows and the notes on each row.
 | READY after the supply current has settled | at least 0 us | bounded by lna_gs | 1.05 us (slow_cold) |
 | BIAS against the awake point as FAST falls | at most 1.6 mV | bounded by lna_gs | 0.38 mV (fast_cold) |
 | Step on BIAS from FAST's fall | at most 0.5 mV | bounded by lna_gs | 0.11 mV (fast_cold) |
-| Control driver's static current | at most 1 uA | @LNA@ | 7.5 nA (fast_cold) |
-| Control driver's outputs from their rails | at most 0.1 V | @LNA@ | 11 uV (fast_cold) |
-| Control driver's output with DVDD at 0 V | at most 0.1 V | @LNA@ | 0.1 uV (slow_hot) |
+| Control driver's static current | at most 1 uA | 7.5 nA (fast_cold) | 7.5 nA (fast_cold) |
+| Control driver's outputs from their rails | at most 0.1 V | 11 uV (fast_cold) | 11 uV (fast_cold) |
+| Control driver's output with DVDD at 0 V | at most 0.1 V | 0.1 uV (slow_hot) | 0.1 uV (slow_hot) |
 
 The sleep and wake rows run on `lna_gs` alone, because its sleep current bounds that of `lna`,
 which has one driver less and no step. The `lna_gs` run met every binding row and the NF
-stretch row, and caught all four planted faults.
+stretch row, and caught all four planted faults. The `lna` run met every row but the S11 margin target and both stretch rows.
 
 ## Use
 
