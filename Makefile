@@ -85,10 +85,10 @@ signoff: gds
 		signoff run $$config || exit 1; \
 	done
 
-# the ends of IREF's tolerance at slow_cold, outside CI
+# the ends of IREF's tolerance at slow_cold on both top levels, outside CI
 iref-ends: tables gds
-	@for bench in sp stab noise psrr; do \
-		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.418m,0.462m || exit 1; \
+	@for bench in sp stab noise psrr lg stab_gs noise_gs; do \
+		signoff sim signoff/lna.toml $$bench --corner slow_cold --samples 0 --at irefnom=0.418m,0.462m --out build/records/iref_ends/$$bench || exit 1; \
 	done
 
 # The crossings outside CI, one signoff sim a crossing and bench, then the record in

@@ -733,12 +733,12 @@ core's pins. Then it simulates the blocks alone at that point:
 - the extracted core as a five-port at G, BIAS, X, D and VDD, whose port admittances come from AC
   runs and whose port noise currents, with their correlations, come from 25 noise runs;
 - the mixer input as a two-port at its input and drain;
-- the extracted gain step, switched off, as a one-port at the output node;
 - every MIM capacitor and rppd resistor of the IP, for its value at the corner.
 
-The model serves high gain only. The control drivers and the control levels only hold the
-switches' gates, so they are left out of its network, and the core and gain-step blocks are
-simulated with their gates tied as in high gain.
+The model serves ``lna`` only, whose testbenches (``sp`` and ``stab``) it reads. It does not
+model ``lna_gs`` in either gain yet. The control drivers and the control levels only hold the
+switches' gates, so they are left out of its network, and the core block is simulated with its
+gates tied as when awake.
 
 The model is a netlist reader and a nodal solver, not a set of the design's own relations. It
 reads the IP's and the testbenches' netlists and turns each inductor, transformer, bond wire and
@@ -746,8 +746,10 @@ pad into the admittance of its subcircuit's elements, so a change of a value in 
 the model too. The network is wired from the same netlists and solved by nodal analysis for S21,
 S11 and the noise factor into the mixer, and for K with 50 ohm at RFOUT.
 
-At 6 GHz the model's S21 lies within 0.09 dB of the transistors' at every corner (model
-testbench on the extracted core, in the sign-off run named under Electrical characteristics).
+At 6 GHz the model's S21 on ``lna`` lies within 0.05 dB of the transistors' at every corner
+(model testbench on the extracted core, in the sign-off run of ``lna`` named in the README's
+Results). With the gain step in place it was within 0.09 dB (the sign-off run named under
+Electrical characteristics).
 The table below compares the whole curves at the four corners, from the runs of the Typical
 curves below: the model's S21 and S11 against the sp testbench, its NF against the noise
 testbench and its K against the stab testbench. The model row of the characteristics table

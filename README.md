@@ -67,7 +67,7 @@ with the corner in parentheses. The `lna_gs` column comes from the whole `signof
 `.ci/run` made in a fresh clone of the commit "Add the review of the control logic to the
 design review, and say when READY is valid", which ended SIGNOFF PASS. That run's amplifier
 held the gain step at OUT, so it is `lna_gs`. The `lna` column comes from the whole
-`signoff run signoff/lna.toml` of the commit "Split the product into two top levels, lna without the gain step and lna_gs with it, give lna_gs its own stability, noise and loop testbenches and high-gain rows, and have command benches replace exactly the drawn blocks of their cell key", made outside CI on the same machine (it ended SIGNOFF FAIL only on the S11 margin row, which is pending). Both simulate the extracted layout of the
+`signoff run signoff/lna.toml` of the commit "Split the product into two top levels, ...", made outside CI, which failed only the S11 margin row, now pending. Both simulate the extracted layout of the
 core, and `lna_gs` that of the gain step too (Magic's capacitance extraction, the kit's RF
 transistors finger by finger), with the lumped parts and the control drivers' schematic around
 them. Rows marked
@@ -115,7 +115,7 @@ the typical figures, the control logic's rows and the notes on each row.
 
 The sleep and wake rows run on `lna_gs` alone, because its sleep current bounds that of `lna`,
 which has one driver less and no step. The `lna_gs` run met every binding row and the NF
-stretch row, and caught all four planted faults. The `lna` run met every row but the S11 margin target and both stretch rows.
+stretch row, and caught all four planted faults. The `lna` run met every row and both stretch rows but the S11 margin target.
 
 ## Use
 
