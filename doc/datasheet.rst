@@ -346,8 +346,12 @@ two supplies are signed off.
      - bcs
 
 The ends of IREF's tolerance (0.418 and 0.462 mA) were run at slow_cold on the extracted core
-before the gain switching was added (``make iref-ends``): S21 is 13.87 and 13.98 dB, S11
--9.62 and -9.77 dB, NF 2.06 dB, K 1.47 and 1.48 and the supply rejection 36.4 and 36.6 dB.
+and gain step, on both top levels (``make iref-ends``, after the split into two top levels).
+For ``lna``, S21 is 13.86 and 13.98 dB, S11 -9.62 and -9.78 dB, NF 2.06 dB, K 1.47 and 1.48
+and the supply rejection 36.7 and 36.9 dB. For ``lna_gs`` in high gain, S21 is 12.61 and
+12.73 dB, S11 -9.48 and -9.64 dB, NF 2.15 dB, L1's rejection 36.1 and 35.4 dB and K 1.55 and
+1.57. In low gain the step is 8.68 to 10.20 dB, S11 -10.19 and -10.37 dB, NF 4.66 and 4.61 dB
+and K 7.13 and 7.03, and asleep S21 is -24.7 dB at both ends. Every row holds at both ends.
 
 Note that the corners outside sign-off are not all met. The crossings of the passives were
 last run with the gain step in place, for ``sp`` and ``lg`` alone (``signoff sim

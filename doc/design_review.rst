@@ -123,9 +123,10 @@ Cases from the second check
      - Every testbench trims the reference gate at its corner to the nominal IREF (0.44 mA
        since the margin pass), and the post refuses a run whose IREF is more than 1% off.
        IREF's tolerance is stated as 5%. At slow_cold on the extracted core with 0.418 and
-       0.462 mA (``make iref-ends`` on the retuned design), S21 is 13.87 and 13.98 dB, S11
-       -9.62 and -9.77 dB, NF 2.06 dB at both, K 1.47 and 1.48 and the supply rejection 36.4
-       and 36.6 dB.
+       0.462 mA (``make iref-ends`` after the split into two top levels), ``lna`` gives S21 of
+       13.86 and 13.98 dB, S11 -9.62 and -9.78 dB, NF 2.06 dB at both, K 1.47 and 1.48 and
+       the supply rejection 36.7 and 36.9 dB, and ``lna_gs`` meets every one of its rows at
+       both ends (datasheet, Operating conditions).
      - every testbench's op check, ``tests/test_measure_post.py``, ``make iref-ends``
    * - 14
      - The diagram puts Cout outside RFOUT while the port table puts it inside, so a mixer
