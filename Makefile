@@ -135,7 +135,9 @@ gain-change: tables gds
 
 # compression and intercept at 6 GHz outside CI, recorded in doc/linearity.rst
 linearity: tables gds
-	-signoff sim records/lna.toml linearity --corner typ --samples 0 --at pin=-40,-37.5,-35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0 --out build/records/linearity -j 3
+	-signoff sim records/lna.toml linearity --corner typ --samples 0 --at pin=-40,-37.5,-35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0 --out build/records/linearity/lna -j 2
+	-signoff sim records/lna.toml linearity_gs --corner typ --samples 0 --at pin=-40,-37.5,-35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0 --at lg=0 --out build/records/linearity/lna_gs_high -j 2
+	-signoff sim records/lna.toml linearity_gs --corner typ --samples 0 --at pin=-40,-37.5,-35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0 --at lg=1 --out build/records/linearity/lna_gs_low -j 2
 	$(PYTHON) -m measure.records linearity build/records/linearity
 
 clean:

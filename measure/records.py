@@ -26,9 +26,47 @@ SAMPLES = 200
 YIELD_ROWS = ("s21", "s11", "notch")
 YIELD_COMMAND = f"signoff sim signoff/lna.toml sp --corner typ --samples {SAMPLES} --out build/records/yield -j 3"
 
-POWERS = tuple(-40 + 2.5 * step for step in range(17))
-LINEARITY_COMMAND = ("signoff sim records/lna.toml linearity --corner typ --samples 0 --at pin="
-                     + ",".join(f"{power:g}" for power in POWERS) + " --out build/records/linearity -j 3")
+LINEARITY_FOLDER = "build/records/linearity"
+LG_NAMES = ("vlg", "vdvdd")
+LG_TOLERANCE = 0.05
+
+
+@dataclass(frozen=True)
+class Case:
+    """One amplifier and gain mode of the linearity record, with its own run folder."""
+
+    name: str
+    title: str
+    bench: str
+    powers: tuple
+    lg: object = None
+
+    @property
+    def cells(self):
+        return ("lna_core",) if self.lg is None else ("lna_core", "lna_step")
+
+    @property
+    def folder(self):
+        return f"{LINEARITY_FOLDER}/{self.name}"
+
+    @property
+    def command(self):
+        mode = "" if self.lg is None else f" --at lg={self.lg}"
+        return (f"signoff sim records/lna.toml {self.bench} --corner typ --samples 0 --at pin="
+                + ",".join(f"{power:g}" for power in self.powers) + f"{mode} --out {self.folder} -j 2")
+
+
+def powers_up_to(top):
+    return tuple(-40 + 2.5 * step for step in range(round((top + 40) / 2.5) + 1))
+
+
+# Low gain compresses by 5 dB at 0 dBm on the extracted core, so its sweep needs no extension.
+CASES = (
+    Case("lna", "lna", "linearity", powers_up_to(0)),
+    Case("lna_gs_high", "lna_gs in high gain", "linearity_gs", powers_up_to(0), lg=0),
+    Case("lna_gs_low", "lna_gs in low gain", "linearity_gs", powers_up_to(0), lg=1),
+)
+LINEARITY_COMMAND = f"python3 -m measure.records linearity {LINEARITY_FOLDER}"
 
 # the measured window and its pacing
 WINDOW = 5e-9
@@ -40,7 +78,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"(?P<name>\w+) = (?P<value>{NUMBER})")
 SEED_LINE = re.compile(r"\.option seed=(?P<seed>\d+)\s*")
 TRAN_TIME_LINE = re.compile(rf"Transient analysis time = (?P<value>{NUMBER})")
-RUN_FOLDER = re.compile(rf"typ_pin_(?P<pin>{NUMBER})")
+RUN_FOLDER = re.compile(rf"typ(?P<settings>(?:_[a-z]+_{NUMBER})+)")
+RUN_SETTING = re.compile(rf"_(?P<name>[a-z]+)_(?P<value>{NUMBER})")
+CELL_LINE = re.compile(r"\* (?P<cell>lna_\w+), (?P<how>.+)")
+CELL_PARTS = {"lna_core": "core", "lna_step": "gain step"}
 
 
 def note(text):
@@ -351,10 +392,15 @@ def tone_point(op, single, twotone):
     return Point(pin, gain, dbm(amplitude, rload), *levels)
 
 
-def tone_run(folder):
+def tone_run(folder, lg=None):
+    """One run's point. A run of lna_gs (lg 0 or 1) must show LG at that level of DVDD."""
     folder = Path(folder)
-    op = operating_point(folder, "linearity",
-                         ("isupply", "pin", "vtone", "ftone", "flow", "fhigh", "rsource", "rload"))
+    names = ("isupply", "pin", "vtone", "ftone", "flow", "fhigh", "rsource", "rload")
+    op = operating_point(folder, "linearity", names + (() if lg is None else LG_NAMES))
+    if lg is not None:
+        level = lg * op["vdvdd"]
+        if not abs(op["vlg"] - level) <= LG_TOLERANCE * op["vdvdd"]:
+            raise MeasureError(f"LG is at {op['vlg']:.3f} V, where lg={lg:g} sets it to {level:.3f} V")
     single = read_table(folder / "single.dat", "time", real=("vout",))
     twotone = read_table(folder / "twotone.dat", "time", real=("vout",))
     point = tone_point(op, single, twotone)
@@ -396,41 +442,187 @@ def intercept(pin, fundamental, im3, tolerance=SLOPE_TOLERANCE):
     return float(iip3), float(pin[index]), float(slopes[index])
 
 
-def linearity_runs(folder):
-    runs = Path(folder) / "spec" / "linearity"
-    if not runs.is_dir():
-        raise MeasureError(f"{runs} is missing, so the run left no results")
-    return sorted(path for path in runs.iterdir() if path.is_dir())
-
-
-def folder_power(name):
-    # signoff names each run after its corner and its --at setting, as typ_pin_-37.5
+def folder_settings(name):
+    """The --at settings that signoff put in a run's folder name, as typ_lg_1.0_pin_-37.5."""
     match = RUN_FOLDER.fullmatch(name)
-    return None if match is None else round(float(match["pin"]), 6)
+    if match is None:
+        return None
+    return {setting["name"]: round(float(setting["value"]), 6)
+            for setting in RUN_SETTING.finditer(match["settings"])}
 
 
-def read_linearity(folder, powers=POWERS):
-    points, failures, netlists, seen = [], [], [], set()
-    for run in linearity_runs(folder):
-        seen.add(folder_power(run.name))
+def read_cells(folder, cells):
+    """How signoff netlisted each drawn block of a run, from the notes in its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"cells.spice is missing in {folder}, so the netlist is unknown")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = CELL_LINE.fullmatch(line.strip())
+        if match:
+            found[match["cell"]] = match["how"]
+    if set(found) != set(cells):
+        raise MeasureError(f"cells.spice in {folder} holds {', '.join(sorted(found)) or 'no block'}, "
+                           f"where the amplifier has {', '.join(cells)}")
+    kinds = []
+    for cell in cells:
+        if found[cell] == "extracted by Magic":
+            kinds.append("extracted")
+        elif "schematic" in found[cell]:
+            kinds.append("schematic")
+        else:
+            raise MeasureError(f"cells.spice in {folder} names {cell} as '{found[cell]}'")
+    parts = [CELL_PARTS[cell] for cell in cells]
+    if len(set(kinds)) == 1:
+        return f"{kinds[0]} " + " and ".join(parts)
+    return " and ".join(f"{kind} {part}" for kind, part in zip(kinds, parts))
+
+
+@dataclass
+class Outcome:
+    case: Case
+    points: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+    netlist: str = ""
+    figures: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+    p1db: float = None
+    iip3: float = None
+
+
+def read_case(root, case):
+    outcome = Outcome(case)
+    runs = Path(root) / case.name / "spec" / case.bench
+    if not runs.is_dir():
+        outcome.problems.append(f"{runs} is missing, so the case has no runs")
+        return outcome
+
+    # Take each run only where its folder's settings are this case's.
+    wanted = {"pin"} | ({"lg"} if case.lg is not None else set())
+    netlists, seen = [], set()
+    for run in sorted(path for path in runs.iterdir() if path.is_dir()):
+        settings = folder_settings(run.name)
+        if settings is None or set(settings) != wanted:
+            outcome.failures.append((run.name, f"the folder's name is not that of a run of {case.title}"))
+            continue
+        if case.lg is not None and settings["lg"] != case.lg:
+            reason = f"the run has lg={settings['lg']:g}, where {case.title} takes lg={case.lg}"
+            outcome.failures.append((run.name, reason))
+            continue
+        if settings["pin"] not in {round(power, 6) for power in case.powers}:
+            outcome.failures.append((run.name, f"{settings['pin']:g} dBm is not in the sweep of {case.title}"))
+            continue
+        seen.add(settings["pin"])
         try:
-            netlists.append(read_netlist(run))
-            point = tone_run(run)
+            netlists.append(read_cells(run, case.cells))
+            point = tone_run(run, case.lg)
         except MeasureError as error:
-            failures.append((run.name, str(error)))
+            outcome.failures.append((run.name, str(error)))
             continue
-        if folder_power(run.name) != round(point.pin, 6):
-            failures.append((run.name, f"the run's op.dat gives {point.pin:g} dBm"))
+        if settings["pin"] != round(point.pin, 6):
+            outcome.failures.append((run.name, f"the run's op.dat gives {point.pin:g} dBm"))
             continue
-        points.append(point)
-    for power in powers:
+        outcome.points.append(point)
+    for power in case.powers:
         if round(power, 6) not in seen:
-            failures.append((f"pin={power:g}", "no run at this power"))
-    points.sort(key=lambda point: point.pin)
-    return points, failures, netlists
+            outcome.failures.append((f"pin={power:g}", "no run at this power"))
+    outcome.points.sort(key=lambda point: point.pin)
+    if netlists:
+        try:
+            outcome.netlist = one_netlist(netlists)
+        except MeasureError as error:
+            outcome.problems.append(str(error))
+    return outcome
 
 
-def write_linearity(path, points, failures, netlist, figures, problems):
+def measure_case(outcome):
+    points = outcome.points
+    if not points:
+        if not outcome.problems:
+            outcome.problems.append("no run gave a point")
+        return outcome
+    outcome.figures.append(("Gain at the lowest power", f"{points[0].gain:.2f} dB at {points[0].pin:g} dBm"))
+    pin = [point.pin for point in points]
+    try:
+        outcome.p1db = compression_point(pin, [point.gain for point in points])
+        outcome.figures.append(("Input 1 dB compression point", f"{outcome.p1db:.2f} dBm"))
+    except MeasureError as error:
+        outcome.problems.append(f"P1dB, {error}")
+    try:
+        outcome.iip3, at, slope = intercept(pin, [point.fundamental for point in points],
+                                            [point.im3 for point in points])
+        outcome.figures.append(("IIP3", f"{outcome.iip3:.2f} dBm"))
+        outcome.figures.append(("IM3 slope at the extrapolated point", f"{slope:.2f} dB/dB from {at:g} dBm"))
+    except MeasureError as error:
+        outcome.problems.append(f"IIP3, {error}")
+    seconds_each = [sum(point.tran_seconds) for point in points if point.tran_seconds]
+    if seconds_each:
+        outcome.figures.append(("ngspice transient time per power",
+                                f"{min(seconds_each):.0f} to {max(seconds_each):.0f} s"))
+    return outcome
+
+
+def power_text(power):
+    return f"{power:+g}" if power > 0 else f"{power:g}"
+
+
+def power_range(case):
+    return f"{power_text(case.powers[0])} to {power_text(case.powers[-1])}"
+
+
+def sweep_text(case):
+    steps = {round(step, 6) for step in np.diff(case.powers)}
+    if len(steps) == 1:
+        return f"from {power_range(case)} dBm in {steps.pop():g} dB steps"
+    return "at " + ", ".join(power_text(power) for power in case.powers) + " dBm"
+
+
+def summary_row(outcome):
+    case, points = outcome.case, outcome.points
+    gain = f"{points[0].gain:.2f}" if points else "none"
+    p1db = "not measured" if outcome.p1db is None else f"{outcome.p1db:.2f}"
+    iip3 = "not measured" if outcome.iip3 is None else f"{outcome.iip3:.2f}"
+    count = len(outcome.problems) + len(outcome.failures)
+    status = f"{count} {'problem' if count == 1 else 'problems'}, listed below" if count else "measured"
+    return [case.title, "none" if case.lg is None else ("DVDD" if case.lg else "0"),
+            power_range(case), gain, p1db, iip3, status]
+
+
+def case_section(outcome):
+    case = outcome.case
+    text = [case.title, "~" * len(case.title), ""]
+    source = f" on the {outcome.netlist}" if outcome.netlist else ""
+    mode = "" if case.lg is None else f" with LG at {'DVDD' if case.lg else '0'}"
+    text += wrap(
+        f"These are runs of {case.title.split()[0]}{mode} in bench/{case.bench}.sp{source} at the "
+        f"typical corner, {sweep_text(case)}. They were made by this command::")
+    text += [f"   {case.command}", ""]
+    if case.powers[-1] > 0:
+        text += wrap(f"The powers go on to {power_text(case.powers[-1])} dBm, above the 0 dBm of the other cases, "
+                     "so that the compression point lies inside the sweep.")
+    if outcome.figures:
+        text += list_table(["Figure", "Value"], [[name, value] for name, value in outcome.figures], [40, 20])
+    for problem in outcome.problems:
+        text += [f"Not measured: {problem}.", ""]
+
+    if outcome.points:
+        heading = f"Tones of {case.title}"
+        text += [heading, "^" * len(heading), ""]
+        rows = [[f"{point.pin:g}", f"{point.gain:.2f}", f"{point.pout:.2f}", f"{point.fundamental:.2f}",
+                 f"{point.im3_low:.2f}", f"{point.im3_high:.2f}",
+                 " and ".join(f"{value:.0f}" for value in point.tran_seconds) or "not read"]
+                for point in outcome.points]
+        text += list_table(["Input (dBm)", "Gain (dB)", "Output (dBm)", "Two-tone output (dBm)",
+                            "IM3 at 5.4 GHz (dBm)", "IM3 at 6.6 GHz (dBm)", "Transients (s)"],
+                           rows, [10, 10, 10, 14, 14, 14, 12])
+    if outcome.failures:
+        heading = f"Failed runs of {case.title}"
+        text += [heading, "^" * len(heading), ""]
+        text += list_table(["Run", "Reason"], [[name, reason] for name, reason in outcome.failures], [20, 60])
+    return text
+
+
+def write_linearity(path, outcomes):
     text = [
         ".. Generated by python3 -m measure.records linearity (measure/records.py). Do not edit.",
         "",
@@ -440,83 +632,67 @@ def write_linearity(path, points, failures, netlist, figures, problems):
     ]
     text += wrap(
         "The compression and third-order intercept at 6 GHz come from transients of the whole amplifier "
-        f"on the {netlist} at the typical corner (tt, 1.2 V, 27 C), with the package, the 50 ohm source "
-        "on the board, and the mixer input loaded by 50 ohm at its drain. Each input power is one run of "
-        "bench/linearity.sp, which starts from the operating point, runs a single 6 GHz tone, and then "
-        "runs two equal tones at 5.8 and 6.2 GHz, whose third-order products fall at 5.4 and 6.6 GHz. "
-        "The input power is the available power of each tone. The runs were made by this command::")
-    text += [f"   {LINEARITY_COMMAND}", ""]
+        "at the typical corner (tt, 1.2 V, 27 C), with the package, the 50 ohm source on the board, and "
+        "the mixer input loaded by 50 ohm at its drain. They are recorded for lna, and for lna_gs in "
+        "high gain (LG at 0) and in low gain (LG at DVDD). Each input power is one run, which starts from "
+        "the operating point, runs a single 6 GHz tone, and then runs two equal tones at 5.8 and 6.2 GHz, "
+        "whose third-order products fall at 5.4 and 6.6 GHz. The input power is the available power of "
+        "each tone. Each case's sweep is chosen so that its compression point lies inside it, and a case "
+        "whose gain stays within 1 dB up to the top of its sweep is reported as not measured.")
+    rows = [summary_row(outcome) for outcome in outcomes]
+    if all(outcome.p1db is not None and outcome.case.powers[-1] <= 0 for outcome in outcomes):
+        text += wrap("Every case, low gain included, compresses by 1 dB at or below 0 dBm, so no sweep "
+                     "was extended upward.")
+    text += list_table(["Case", "LG", "Input powers (dBm)", "Gain at the lowest power (dB)",
+                        "P1dB (dBm)", "IIP3 (dBm)", "Status"], rows, [18, 8, 14, 14, 12, 12, 22])
     text += wrap(
         f"Every amplitude is a DFT over the last {WINDOW * 1e9:g} ns of a run, which hold a whole number of "
         f"periods of every tone, after {SETTLE * 1e9:g} ns of settling and with the time step held at "
         f"{MAX_STEP * 1e12:g} ps or less. The input 1 dB compression point is interpolated where the "
         "single-tone gain falls 1 dB below its value at the lowest power. IIP3 is extrapolated from the "
         "lowest power at which the greater IM3 product rises with a slope within "
-        f"{SLOPE_TOLERANCE:g} dB/dB of 3 up to the next power. Note that the bias filter's time constant is "
-        "microseconds, so a run of nanoseconds sees the compression before the bias has moved. You "
-        "regenerate this page with ``make linearity``.")
-    text += list_table(["Figure", "Value"], [[name, value] for name, value in figures], [40, 20])
-    for problem in problems:
-        text += [f"Not measured: {problem}.", ""]
-
-    text += ["Tones", "~~~~~", ""]
-    rows = [[f"{point.pin:g}", f"{point.gain:.2f}", f"{point.pout:.2f}", f"{point.fundamental:.2f}",
-             f"{point.im3_low:.2f}", f"{point.im3_high:.2f}",
-             " and ".join(f"{value:.0f}" for value in point.tran_seconds) or "not read"] for point in points]
-    text += ["Each row is one run. The two-tone output is the mean of the two tones at the output, and the",
-             "last column gives ngspice's transient time of the single-tone and two-tone runs.", ""]
-    text += list_table(["Input (dBm)", "Gain (dB)", "Output (dBm)", "Two-tone output (dBm)",
-                        "IM3 at 5.4 GHz (dBm)", "IM3 at 6.6 GHz (dBm)", "Transients (s)"],
-                       rows, [10, 10, 10, 14, 14, 14, 12])
-    if failures:
-        text += ["Failed runs", "~~~~~~~~~~~", ""]
-        text += list_table(["Run", "Reason"], [[name, reason] for name, reason in failures], [20, 60])
+        f"{SLOPE_TOLERANCE:g} dB/dB of 3 up to the next power. The bias filter's time constant is "
+        "microseconds, so a run of nanoseconds sees the compression before the bias has moved. In the tone "
+        "tables each row is one run, the two-tone output is the mean of the two tones at the output, and "
+        "the last column gives ngspice's transient time of the single-tone and two-tone runs. Each case "
+        "has its own command below, and this page is written from their runs by "
+        f"``{LINEARITY_COMMAND}``. You regenerate it with ``make linearity``.")
+    for outcome in outcomes:
+        text += case_section(outcome)
     Path(path).write_text("\n".join(text).rstrip() + "\n")
 
 
-def record_linearity(folder, path=LINEARITY_RECORD, powers=POWERS):
-    try:
-        points, failures, netlists = read_linearity(folder, powers)
-        netlist = one_netlist(netlists)
-    except MeasureError as error:
-        write_failure(path, "linearity", "Linearity", LINEARITY_COMMAND, error)
-        raise
-    figures, problems = [], []
-    if points:
-        figures.append(("Gain at the lowest power", f"{points[0].gain:.2f} dB at {points[0].pin:g} dBm"))
-    pin = [point.pin for point in points]
-    try:
-        p1db = compression_point(pin, [point.gain for point in points])
-        figures.append(("Input 1 dB compression point", f"{p1db:.2f} dBm"))
-    except MeasureError as error:
-        problems.append(f"P1dB, {error}")
-    try:
-        iip3, at, slope = intercept(pin, [point.fundamental for point in points], [point.im3 for point in points])
-        figures.append(("IIP3", f"{iip3:.2f} dBm"))
-        figures.append(("IM3 slope at the extrapolated point", f"{slope:.2f} dB/dB from {at:g} dBm"))
-    except MeasureError as error:
-        problems.append(f"IIP3, {error}")
-    seconds_each = [sum(point.tran_seconds) for point in points if point.tran_seconds]
-    if seconds_each:
-        figures.append(("ngspice transient time per power", f"{min(seconds_each):.0f} to {max(seconds_each):.0f} s"))
-    write_linearity(path, points, failures, netlist, figures, problems)
-    for name, value in figures:
-        note(f"{name}: {value}")
-    for problem in problems:
-        note(f"not measured: {problem}")
-    for name, reason in failures:
-        note(f"{name} failed: {reason}")
-    note(f"wrote {path}")
-    return problems + [f"{name}: {reason}" for name, reason in failures]
+def record_linearity(root, path=LINEARITY_RECORD, cases=CASES):
+    outcomes = [measure_case(read_case(root, case)) for case in cases]
+    write_linearity(path, outcomes)
+    problems = []
+    for outcome in outcomes:
+        title = outcome.case.title
+        for name, value in outcome.figures:
+            note(f"{title}: {name}: {value}")
+        for problem in outcome.problems:
+            note(f"{title}: not measured: {problem}")
+        for name, reason in outcome.failures:
+            note(f"{title}: {name} failed: {reason}")
+        problems += [f"{title}: {problem}" for problem in outcome.problems]
+        problems += [f"{title}: {name}: {reason}" for name, reason in outcome.failures]
+    note(f"wrote {path}, {len(problems)} problems")
+    return problems
 
 
 # Commands
 
-def tones():
+def tones(amplifier):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise MeasureError("SIGNOFF_DIR does not name the run's folder")
-    point = tone_run(folder)
+    lg = None
+    if amplifier == "lna_gs":
+        setting = os.environ.get("SIGNOFF_LG")
+        if setting not in ("0", "0.0", "1", "1.0"):
+            raise MeasureError(f"SIGNOFF_LG is {setting!r}, so give the run --at lg=0 or --at lg=1")
+        lg = round(float(setting))
+    point = tone_run(folder, lg)
     figures = [("pin_dbm", point.pin), ("gain_db", point.gain), ("pout_dbm", point.pout),
                ("fund_low_dbm", point.fund_low), ("fund_high_dbm", point.fund_high),
                ("im3_low_dbm", point.im3_low), ("im3_high_dbm", point.im3_high)]
@@ -528,10 +704,10 @@ def tones():
 
 
 def main(arguments):
-    usage = "usage: python3 -m measure.records {yield FOLDER | linearity FOLDER | tones}"
+    usage = "usage: python3 -m measure.records {yield FOLDER | linearity FOLDER | tones lna | tones lna_gs}"
     try:
-        if arguments[:1] == ["tones"] and len(arguments) == 1:
-            for name, value in tones():
+        if len(arguments) == 2 and arguments[0] == "tones" and arguments[1] in ("lna", "lna_gs"):
+            for name, value in tones(arguments[1]):
                 print(f"{name} = {value!r}")
             return 0
         if len(arguments) == 2 and arguments[0] == "yield":

@@ -24,10 +24,10 @@ FIGURES = ("s21_min_db", "s11_max_db", "s21_min_9g25_db", "s21_1575_db", "notch_
 
 # Cubic amplifier
 
-def cubic_a3():
-    # Choose a3 so that the two-tone intercept lies at IIP3_DBM, from (3/4) a3 V^3 = a1 V.
-    vtone_squared = 8 * RSOURCE * 1e-3 * 10 ** (IIP3_DBM / 10)
-    return -4 / 3 * A1 / vtone_squared
+def cubic_a3(a1=A1, iip3=IIP3_DBM):
+    # Choose a3 so that the two-tone intercept lies at iip3, from (3/4) a3 V^3 = a1 V.
+    vtone_squared = 8 * RSOURCE * 1e-3 * 10 ** (iip3 / 10)
+    return -4 / 3 * a1 / vtone_squared
 
 
 def hand_p1db():
@@ -39,8 +39,8 @@ def vtone_of(pin):
     return math.sqrt(8 * RSOURCE * 1e-3 * 10 ** (pin / 10))
 
 
-def cubic(x):
-    return 0.9 + A1 * x + cubic_a3() * x ** 3
+def cubic(x, a1=A1, iip3=IIP3_DBM):
+    return 0.9 + a1 * x + cubic_a3(a1, iip3) * x ** 3
 
 
 def op_of(pin):
@@ -48,12 +48,13 @@ def op_of(pin):
             "ftone": 6e9, "flow": 5.8e9, "fhigh": 6.2e9, "rsource": RSOURCE, "rload": RLOAD}
 
 
-def waves(pin, floor=0.0):
+def waves(pin, floor=0.0, a1=A1, iip3=IIP3_DBM):
     time = np.arange(round(STOP / STEP) + 1) * STEP
     vtone = vtone_of(pin)
-    single = cubic(vtone * np.sin(2 * np.pi * 6e9 * time + 0.3))
+    single = cubic(vtone * np.sin(2 * np.pi * 6e9 * time + 0.3), a1, iip3)
     both = vtone * (np.sin(2 * np.pi * 5.8e9 * time) + np.sin(2 * np.pi * 6.2e9 * time + 1.1))
-    twotone = cubic(both) + floor * np.sin(2 * np.pi * 5.4e9 * time + 0.7) + floor * np.sin(2 * np.pi * 6.6e9 * time)
+    twotone = (cubic(both, a1, iip3) + floor * np.sin(2 * np.pi * 5.4e9 * time + 0.7)
+               + floor * np.sin(2 * np.pi * 6.6e9 * time))
     return {"time": time, "vout": single}, {"time": time, "vout": twotone}
 
 
@@ -123,15 +124,45 @@ def test_coarse_step_raises():
         records.tone_point(op_of(-30), coarse, twotone)
 
 
-def write_run(folder, pin, leave_out=()):
+# Linearity cases
+
+POWERS = (-40.0, -30.0, -20.0, -15.0, -10.0, -5.0, 0.0)
+CASES = (records.Case("lna", "lna", "linearity", POWERS),
+         records.Case("lna_gs_high", "lna_gs in high gain", "linearity_gs", POWERS, lg=0),
+         records.Case("lna_gs_low", "lna_gs in low gain", "linearity_gs", POWERS, lg=1))
+
+
+def write_run(folder, pin, leave_out=(), lg=None, level=None, a1=A1, iip3=IIP3_DBM):
+    """A run folder as signoff and the deck leave it. level sets LG apart from lg."""
     folder.mkdir(parents=True)
-    single, twotone = waves(pin)
-    write_scalars(folder / "op.dat", op_of(pin))
+    single, twotone = waves(pin, a1=a1, iip3=iip3)
+    op = op_of(pin)
+    if lg is not None:
+        op |= {"vlg": 1.2 * (lg if level is None else level), "vdvdd": 1.2}
+    write_scalars(folder / "op.dat", op)
     if "single.dat" not in leave_out:
         write_table(folder / "single.dat", "time", single)
     if "twotone.dat" not in leave_out:
         write_table(folder / "twotone.dat", "time", twotone)
-    (folder / "cells.spice").write_text("* The cells of bench linearity\n* lna_core, extracted by Magic\n")
+    notes = ["* lna_core, extracted by Magic"] + ["* lna_step, extracted by Magic"] * (lg is not None)
+    (folder / "cells.spice").write_text("* The cells of bench linearity\n" + "\n".join(notes) + "\n")
+
+
+def run_name(pin, lg=None):
+    return f"typ_pin_{pin:.1f}" if lg is None else f"typ_lg_{lg:.1f}_pin_{pin:.1f}"
+
+
+def write_case(root, case, powers=None, lg=None, **shape):
+    lg = case.lg if lg is None else lg
+    runs = root / case.name / "spec" / case.bench
+    for pin in case.powers if powers is None else powers:
+        write_run(runs / run_name(pin, lg), pin, lg=lg, **shape)
+    return runs
+
+
+def outcomes_of(root, cases=CASES):
+    return {outcome.case.name: outcome for outcome in
+            (records.measure_case(records.read_case(root, case)) for case in cases)}
 
 
 def test_run_folder_gives_its_point(tmp_path):
@@ -148,19 +179,107 @@ def test_missing_data_file_raises(tmp_path):
         records.tone_run(tmp_path / "run")
 
 
+def test_folder_names_give_the_settings():
+    assert records.folder_settings("typ_pin_-37.5") == {"pin": -37.5}
+    assert records.folder_settings("typ_lg_1.0_pin_-40.0") == {"lg": 1.0, "pin": -40.0}
+    assert records.folder_settings("slow_hot_pin_-40.0") is None
+
+
 def test_missing_run_is_listed(tmp_path):
-    runs = tmp_path / "spec" / "linearity"
-    for pin in (-40, -35):
-        write_run(runs / f"typ_pin_{pin}", pin)
-    write_run(runs / "typ_pin_-30", -30, leave_out=("single.dat",))
+    runs = write_case(tmp_path, CASES[0], powers=(-40, -30, -20, -15, -10))
+    write_run(runs / run_name(-5), -5, leave_out=("single.dat",))
+    outcome = outcomes_of(tmp_path, CASES[:1])["lna"]
+    failures = dict(outcome.failures)
+    print(failures)
+    assert "single.dat is missing" in failures[run_name(-5)]
+    assert failures["pin=0"] == "no run at this power"
+    assert outcome.p1db == pytest.approx(hand_p1db(), abs=0.3)
+
+
+def test_record_of_three_cases(tmp_path):
+    for case in CASES:
+        write_case(tmp_path, case)
     record = tmp_path / "linearity.rst"
-    problems = records.record_linearity(tmp_path, path=record, powers=(-40, -35, -30, -25))
+    problems = records.record_linearity(tmp_path, path=record, cases=CASES)
+    text = record.read_text()
+    print("\n".join(problems) or "no problems")
+    assert problems == []
+    assert text.startswith(".. Generated by")
+    for case in CASES:
+        assert f"{case.title}\n{'~' * len(case.title)}" in text
+        assert case.command in text
+    assert "extracted core and gain step at the typical corner" in " ".join(text.split())
+    for outcome in outcomes_of(tmp_path).values():
+        assert outcome.p1db == pytest.approx(hand_p1db(), abs=0.3)
+        assert f"{outcome.p1db:.2f}" in text and f"{outcome.iip3:.2f}" in text
+
+
+def test_missing_case_fails(tmp_path):
+    for case in CASES[:2]:
+        write_case(tmp_path, case)
+    record = tmp_path / "linearity.rst"
+    problems = records.record_linearity(tmp_path, path=record, cases=CASES)
     text = record.read_text()
     print("\n".join(problems))
-    assert any("single.dat is missing" in problem for problem in problems)
-    assert any("pin=-25" in problem and "no run" in problem for problem in problems)
-    assert text.startswith(".. Generated by")
-    assert "Failed runs" in text
+    assert problems and all(problem.startswith("lna_gs in low gain: ") for problem in problems)
+    assert "is missing, so the case has no runs" in text
+    assert "Not measured" in text
+
+
+def test_case_without_compression_fails(tmp_path):
+    write_case(tmp_path, CASES[2], powers=(-40, -30, -20), iip3=20.0)
+    case = records.Case("lna_gs_low", "lna_gs in low gain", "linearity_gs", (-40.0, -30.0, -20.0), lg=1)
+    problems = records.record_linearity(tmp_path, path=tmp_path / "linearity.rst", cases=(case,))
+    print("\n".join(problems))
+    assert any("P1dB" in problem and "stays within 1 dB" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("high, low", [(-5.0, 5.0), (5.0, -5.0)])
+def test_modes_are_not_mixed_up(tmp_path, high, low):
+    write_case(tmp_path, CASES[0], a1=2.0, iip3=0.0)
+    write_case(tmp_path, CASES[1], a1=3.0, iip3=high)
+    write_case(tmp_path, CASES[2], a1=1.0, iip3=low)
+    outcomes = outcomes_of(tmp_path)
+    for name, outcome in outcomes.items():
+        print(f"{name}: gain {outcome.points[0].gain:.2f} dB, P1dB {outcome.p1db:.2f} dBm, "
+              f"IIP3 {outcome.iip3:.2f} dBm")
+    assert outcomes["lna"].iip3 == pytest.approx(0.0, abs=0.1)
+    assert outcomes["lna_gs_high"].iip3 == pytest.approx(high, abs=0.1)
+    assert outcomes["lna_gs_low"].iip3 == pytest.approx(low, abs=0.1)
+    assert outcomes["lna_gs_high"].p1db == pytest.approx(high - 9.64, abs=0.4)
+    assert outcomes["lna_gs_low"].p1db == pytest.approx(low - 9.64, abs=0.4)
+    assert outcomes["lna_gs_high"].points[0].gain == pytest.approx(20 * math.log10(6.0), abs=0.05)
+    assert outcomes["lna_gs_low"].points[0].gain == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_run_of_the_other_mode_is_refused(tmp_path):
+    runs = write_case(tmp_path, CASES[2], powers=(-40.0, -30.0, -15.0, -10.0, -5.0, 0.0))
+    write_run(runs / run_name(-35.0, 0), -35.0, lg=0)
+    write_run(runs / run_name(-20.0, 1), -20.0, lg=1, level=0)
+    write_run(runs / run_name(-12.5), -12.5)
+    failures = dict(outcomes_of(tmp_path, CASES[2:])["lna_gs_low"].failures)
+    print(failures)
+    assert "takes lg=1" in failures[run_name(-35.0, 0)]
+    assert "LG is at 0.000 V" in failures[run_name(-20.0, 1)]
+    assert "not that of a run" in failures[run_name(-12.5)]
+
+
+def test_run_of_the_other_amplifier_is_refused(tmp_path):
+    runs = write_case(tmp_path, CASES[0], powers=(-40.0, -30.0))
+    write_run(runs / "gs" / run_name(-20.0), -20.0, lg=0)
+    (runs / "gs" / run_name(-20.0)).rename(runs / run_name(-20.0))
+    failures = dict(outcomes_of(tmp_path, CASES[:1])["lna"].failures)
+    print(failures)
+    assert "lna_step" in failures[run_name(-20.0)]
+
+
+def test_makefile_runs_every_case():
+    makefile = (REPO / "Makefile").read_text()
+    recipe = makefile[makefile.index("\nlinearity:"):].split("\n\n", 1)[0]
+    for case in records.CASES:
+        print(f"make linearity: {case.command}")
+        assert f"\t-{case.command}\n" in recipe
+    assert "-m measure.records linearity " + records.LINEARITY_FOLDER in recipe
 
 
 # Yield
