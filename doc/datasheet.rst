@@ -792,11 +792,13 @@ Long records
 ============
 
 Two records are too long for CI. They run as make targets on the extracted core at typ, and
-each names its own run. Both were made before the gain-switched variant and not rerun since.
-``make yield`` met every limit in all 200 mismatch samples (S21 13.81 dB at least), and ``make
-linearity`` gave an input 1 dB compression point of -13.46 dBm and an IIP3 of -7.49 dBm at
-6 GHz. Their testbenches now instantiate ``lna``. With the gain step in place, as in
-``lna_gs``, the gain would be up to 1.4 dB lower at the band's upper edge.
+each names its own run. ``make yield`` runs ``lna``'s sp testbench in 200 mismatch samples
+(@YIELD@). ``make linearity`` runs each top level and gain at 6 GHz, after the split into two
+top levels. ``lna`` compresses by 1 dB at an input of -13.45 dBm and has an IIP3 of -7.50 dBm.
+``lna_gs`` gives -13.36 dBm and -7.63 dBm in high gain, and -6.71 dBm and +1.11 dBm in low
+gain, where the gain at 6 GHz is 3.5 dB. The input stage sets the compression in both gains,
+so the low-gain mode moves the compression point up by about 6.7 dB, less than its 10.6 dB
+step at 6 GHz.
 
 .. include:: yield.rst
 

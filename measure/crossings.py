@@ -41,10 +41,11 @@ class Line:
 def read_config(path):
     config = tomllib.loads((REPO / path).read_text())
     included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
+    # signoff lists an included file's rows before the file's own
+    for name in reversed([included] if isinstance(included, str) else included):
         inner = read_config(name)
         for key in ("spec", "corner", "bench"):
-            config.setdefault(key, []).extend(inner.get(key, []))
+            config[key] = inner.get(key, []) + config.get(key, [])
     return config
 
 
@@ -181,7 +182,9 @@ def write_record(corners, benches, results, path=RECORD):
         "",
         "The testbenches tran, sp, stab, noise, psrr and loop hold lna, the amplifier without the",
         "gain step, and lg, stab_gs, noise_gs and loop_gs hold lna_gs, the gain-switched amplifier,",
-        "in high gain and in low gain.",
+        "in high gain and in low gain. The margin rows of lna (S21 of 11 dB, S11 of -9.5 dB, NF of",
+        "4.0 dB, K of 1.2) are targets at the four sign-off corners, so their misses at a crossing",
+        "are listed here but ask for no mending, where every binding row must hold.",
         "",
         "You regenerate this page with ``make crossings``, which runs ``signoff sim`` once for every",
         "bench and crossing with no mismatch samples (``make -j`` runs several at a time) and then",

@@ -217,3 +217,12 @@ def test_corner_names_and_unknown_names(capsys):
     assert names[0] == "fast_hot" and len(names) == len(crossings.own_corners())
     assert crossings.main(["no_such_crossing"]) == 2
     assert crossings.main(["--benches", "no_such_bench", "fast_hot"]) == 2
+
+
+def test_included_rows_come_before_the_file_own(tmp_path, monkeypatch):
+    # signoff's table lists the locked rows of the included file first, then the project's own
+    (tmp_path / "inner.toml").write_text('[[spec]]\nname = "s21"\nfigure = "sp.s21_min_db"\nmin = 10\n')
+    (tmp_path / "outer.toml").write_text('include = "inner.toml"\n[[spec]]\nname = "margin_s21"\nfigure = "sp.s21_min_db"\nmin = 11\n')
+    monkeypatch.setattr(crossings, "REPO", tmp_path)
+    config = crossings.read_config("outer.toml")
+    assert [row["name"] for row in crossings.bench_rows(config, "sp")] == ["s21", "margin_s21"]
