@@ -353,18 +353,16 @@ and the supply rejection 36.7 and 36.9 dB. For ``lna_gs`` in high gain, S21 is 1
 1.57. In low gain the step is 8.68 to 10.20 dB, S11 -10.19 and -10.37 dB, NF 4.66 and 4.61 dB
 and K 7.13 and 7.03, and asleep S21 is -24.7 dB at both ends. Every row holds at both ends.
 
-Note that the corners outside sign-off are not all met. The crossings of the passives were
-last run with the gain step in place, for ``sp`` and ``lg`` alone (``signoff sim
-crossings/lna.toml sp lg --samples 0 --out build/crossings_variant -j 2``, extracted core and
-gain step), so their figures are those of ``lna_gs``. S21 falls to 9.68 dB at slow_hot with the
-couplings 10% high and the inductors, Q and MIMs 10% low, to 9.89 dB with every passive 10%
-low, and to 9.98 dB with the inductors and Q high and the couplings and MIMs low. With that
-last set S11 rises to -7.57 dB at slow_hot and -7.98 dB at slow_cold, within 0.2 dB of the
-figures before the gain step (-7.40 and -7.88 dB, which ``lna`` is expected to give), and the
-gain step falls to 7.90 dB at slow_hot. The other rows of the two testbenches hold at every
-crossing. The Crossings record holds every figure of all six testbenches from before the
-variant, and the other four testbenches were not rerun at the crossings. The crossings are
-still to be run on each top level. The design failures explain what is left.
+Note that the corners outside sign-off are not all met. ``make crossings`` ran every testbench
+of both top levels at the thirteen crossings after the split (extracted core and gain step), and
+the Crossings record holds every figure. On ``lna`` every S21 and NF crossing holds (S21 10.40 dB
+and NF 4.76 dB at worst, both at slow_hot with the couplings 10% high and the inductors, Q and
+MIMs 10% low), and S11 misses at slow_hot and slow_cold with the inductors and Q high and the
+couplings and MIMs low (-7.40 and -7.88 dB). On ``lna_gs`` the gain step's capacitance takes
+high-gain S21 at slow_hot to 9.68, 9.89 and 9.98 dB at three crossings, S11 to -7.57 and
+-7.98 dB at the same two crossings as ``lna``, the gain step to 7.90 dB and the low-gain NF to
+8.03 dB. Each miss stands in ``signoff/pending`` with its figure, and the design failures
+explain what is left.
 
 Electrical characteristics
 ==========================

@@ -51,28 +51,27 @@ mixer's source connects to it directly.
 
 The control logic `lna_ctrl` (`rtl/lna_ctrl.sv`) makes EN, FAST and LG from the
 microcontroller's requests and its 32 MHz clock, and drives either top level. On `lna` its LG
-output is left open. The datasheet describes it and the blocks' own ports.
+output is left open.
 
 | Mode | EN | FAST | LG | What the circuit does |
 |---|---|---|---|---|
 | asleep | 0 | 0 | 0 | IREF's switch open, the mirror gate and BIAS at VSS, M1 and M2 off |
 | waking | 1 | 1 | either | a transmission gate across Rf charges Cf in tens of ns |
 | high gain | 1 | 0 | 0 | the specification's rows |
-| low gain (lna_gs) | 1 | 0 | 1 | the step's switch on, about 14 ohm from OUT to VSS (12 to 17 ohm over the corners) |
+| low gain (lna_gs) | 1 | 0 | 1 | the step's switch on, about 14 ohm from OUT to VSS |
 
 ## Results
 
 Each figure is the worst over the four sign-off corners (typ, slow_hot, slow_cold, fast_cold),
-with the corner in parentheses. The `lna_gs` column comes from the whole `signoff run` that
-`.ci/run` made in a fresh clone of the commit "Add the review of the control logic to the
-design review, and say when READY is valid", which ended SIGNOFF PASS. That run's amplifier
-held the gain step at OUT, so it is `lna_gs`. The `lna` column comes from the whole
-`signoff run signoff/lna.toml` of the commit "Split the product into two top levels, ...", made outside CI, which failed only the S11 margin row, now pending. Both simulate the extracted layout of the
-core, and `lna_gs` that of the gain step too (Magic's capacitance extraction, the kit's RF
-transistors finger by finger), with the lumped parts and the control drivers' schematic around
-them. Rows marked
-"model" come from the Python model of that extracted circuit in high gain. The datasheet gives
-the typical figures, the control logic's rows and the notes on each row.
+with the corner in parentheses, on the extracted layout of the core and of the gain step
+(Magic's capacitance extraction, the kit's RF transistors finger by finger) with the lumped
+parts and the drivers' schematic around them. Rows marked "model" come from the Python model
+of that circuit. The `lna` column comes from `signoff run signoff/lna.toml` on the commit
+"Split the product into two top levels, ...", made outside CI, which failed only the S11
+margin row, now pending. The `lna_gs` column comes from the CI run of the commit "Add the review
+of the control logic to the design review, and say when READY is valid" (SIGNOFF PASS), whose
+amplifier held the step, and its high-gain rows from both runs alike. The datasheet gives the
+typical figures, the logic's rows and the notes on each row.
 
 | Row | Limit | lna | lna_gs |
 |---|---|---|---|
@@ -114,8 +113,7 @@ the typical figures, the control logic's rows and the notes on each row.
 | Control driver's output with DVDD at 0 V | at most 0.1 V | 0.1 uV (slow_hot) | 0.1 uV (slow_hot) |
 
 The sleep and wake rows run on `lna_gs` alone, because its sleep current bounds that of `lna`,
-which has one driver less and no step. The `lna_gs` run met every binding row and the NF
-stretch row, and caught all four planted faults. The `lna` run met every row and both stretch rows but the S11 margin target.
+which has one driver less and no step. Both runs caught all four planted faults.
 
 ## Use
 
@@ -159,14 +157,14 @@ run of the `lna_gs` column it took 84.9 CPU-minutes (`/usr/bin/time`, fresh clon
 
 ## Open items
 
-Every binding row is met at the four sign-off corners by `lna_gs`. `signoff/pending` lists what
-is not met yet:
+Every binding row is met at the four sign-off corners by both top levels. `signoff/pending`
+lists what is not met yet:
 
-- The `lna` column waits for the first sign-off run of the split design.
-- The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF.
-- The margin targets (S21 of 11 dB, S11 of -9.5 dB at every corner) now judge `lna`. `lna_gs`
-  reaches 10.14 dB and -8.94 dB at slow_hot, which meet the specification.
-- The crossings of the passives miss S21 (9.68 dB at worst), S11 (-7.57 dB) and the gain step
-  (7.90 dB) at the slow corners with the step in place. They must be rerun on both top levels.
+- S11 of `lna` reaches -9.06 dB at slow_hot, against the -9.5 dB margin target.
+- The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF. Three recorded
+  attempts show it out of reach (`doc/attempts/`).
+- At the crossings of the passives (`make crossings`), S11 misses on both top levels with the
+  inductors high and the couplings low (-7.40 dB on `lna`), and `lna_gs` misses S21 in high
+  gain (9.68 dB at worst), its gain step (7.90 dB) and its low-gain NF (8.03 dB) at slow_hot.
 - `lna` is not run asleep, so its isolation asleep has no figure. `lg` runs on `lna_gs` only.
-- The control drivers are not drawn, and every testbench simulates them from their schematic.
+- The model serves `lna` only, and the control drivers are not drawn.
