@@ -789,14 +789,14 @@ at worst (fast_cold), and the group delay varies by 129 ps at typ and 142 ps at 
 Long records
 ============
 
-Two records are too long for CI. They run as make targets on the extracted core at typ, and
-each names its own run. ``make yield`` runs ``lna``'s sp testbench in 200 mismatch samples
-(@YIELD@). ``make linearity`` runs each top level and gain at 6 GHz, after the split into two
-top levels. ``lna`` compresses by 1 dB at an input of -13.45 dBm and has an IIP3 of -7.50 dBm.
-``lna_gs`` gives -13.36 dBm and -7.63 dBm in high gain, and -6.71 dBm and +1.11 dBm in low
-gain, where the gain at 6 GHz is 3.5 dB. The input stage sets the compression in both gains,
-so the low-gain mode moves the compression point up by about 6.7 dB, less than its 10.6 dB
-step at 6 GHz.
+Two records are too long for CI. They run as make targets on the extracted core at typ, and each
+names its own run. ``make yield`` runs ``lna``'s sp testbench in 200 mismatch samples after the
+split, and every limit held in all 200 (S21 13.79 dB at least). ``make linearity`` runs each top
+level and gain at 6 GHz, after the split into two top levels. ``lna`` compresses by 1 dB at an
+input of -13.45 dBm and has an IIP3 of -7.50 dBm. ``lna_gs`` gives -13.36 dBm and -7.63 dBm in
+high gain, and -6.71 dBm and +1.11 dBm in low gain, where the gain at 6 GHz is 3.5 dB. The input
+stage sets the compression in both gains, so the low-gain mode moves the compression point up by
+about 6.7 dB, less than its 10.6 dB step at 6 GHz.
 
 .. include:: yield.rst
 

@@ -76,7 +76,7 @@ SLOPE_TOLERANCE = 0.1
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"(?P<name>\w+) = (?P<value>{NUMBER})")
-SEED_LINE = re.compile(r"\.option seed=(?P<seed>\d+)\s*")
+SEED_LINE = re.compile(r"\.options? (?:.* )?seed=(?P<seed>\d+)(?: .*)?\s*")
 TRAN_TIME_LINE = re.compile(rf"Transient analysis time = (?P<value>{NUMBER})")
 RUN_FOLDER = re.compile(rf"typ(?P<settings>(?:_[a-z]+_{NUMBER})+)")
 RUN_SETTING = re.compile(rf"_(?P<name>[a-z]+)_(?P<value>{NUMBER})")

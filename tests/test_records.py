@@ -386,3 +386,15 @@ def test_values_that_disagree_fail_the_sample(tmp_path):
     samples, _ = records.read_samples(tmp_path, 1)
     print(samples[0].problem)
     assert "values.csv" in samples[0].problem
+
+
+@pytest.mark.parametrize("line, seed", [(".option seed=17 gminsteps=0", 17), (".option gminsteps=0 seed=4", 4), (".option seed=9", 9)])
+def test_seed_is_read_beside_other_options(tmp_path, line, seed):
+    (tmp_path / "run.sp").write_text(f"* run at tt, 1.2 V, 27 C\n{line}\n.temp 27\n")
+    assert records.read_seed(tmp_path) == seed
+
+
+def test_run_without_seed_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.option gminsteps=0\n.temp 27\n")
+    with pytest.raises(MeasureError, match="sets no seed"):
+        records.read_seed(tmp_path)
