@@ -661,3 +661,16 @@ outputs, which is X where any of them is X or Z. Its next run counted two unknow
 because it released RST_N with the requests still unknown, when an output may rightly follow
 an unknown request. The requests now become known one cycle before the release, and stay
 unknown through the reset itself.
+
+Records that stopped reading the new runs
+-----------------------------------------
+
+After the split into two top levels, ``make crossings`` failed every row of ``sp``, ``stab``
+and ``noise`` with "table.md holds ... in its place". The record listed a file's own rows
+before those of the file it includes, while signoff lists the included (locked) rows first,
+and the margin rows of ``lna`` were the first project rows on those testbenches. The record
+now puts the included rows first, and a test holds the order. ``make yield`` then failed with
+"run.sp sets no seed" on every sample: signoff writes ``gminsteps=0`` on the same ``.option``
+line as the seed since that option went into ``signoff/lna.toml``, and the record read the
+seed only from a line of its own. It now reads the seed among other options, with tests for
+both orders. Neither record had run since those changes.
