@@ -551,7 +551,8 @@ control drivers are to be drawn. The change, as the architecture plan gives it i
 the specification, the plan, the locked limits and the built files by reading and hand
 calculation, with no simulation. It gave five findings, and the plan now carries each fix.
 Figures called estimates come from lumped networks. The covering runs are those of the split
-design, and its first whole sign-off run is still to be made.
+design: its whole sign-off run, ``make crossings`` on both top levels and the CI run named in
+row 40.
 
 .. list-table::
    :header-rows: 1
@@ -585,9 +586,9 @@ design, and its first whole sign-off run is still to be made.
        -7.98 dB) in place of those of ``lna`` (-7.40 and -7.88 dB).
      - medium
      - Every retune of a shared part is judged on ``gs_s21_min_db`` at slow_hot too, or
-       ``lna_gs`` gets its own values for the parts that move. The pending list carries the
-       crossing figures of ``lna``. Until the crossings are rerun, ``signoff/pending`` gives
-       both.
+       ``lna_gs`` gets its own values for the parts that move. No shared part was retuned, so
+       ``lna_gs`` keeps 10.14 dB at slow_hot. The crossings were rerun on both top levels,
+       and ``signoff/pending`` carries each one's own figures (``lna`` -7.40 and -7.88 dB).
      - ``gs_s21_min_db`` in the whole ``signoff run``, and the crossings rerun on both top
        levels
    * - 40
@@ -621,6 +622,8 @@ design, and its first whole sign-off run is still to be made.
      - The breakdown counts the devices' own junction and overlap capacitance, about 40 to
        50 fF for the 80 um switch, and the rppd's body. The PMOS step is estimated the same
        way, from the kit's junction and overlap capacitance at the width that gives the step,
-       and is drawn only if the estimate is at least 30 fF below the present step.
+       and is drawn only if the estimate is at least 30 fF below the present step. The
+       estimate gave 137 to 162 fF with a step spanning 8.5 to 15.5 dB over the corners, so
+       it was not drawn, and the step's row stands out of reach after three attempts.
      - the PMOS step's estimate in the design failures (section Gain step off-state
        capacitance), and ``step_off_ff`` on the extraction of any step that is redrawn
