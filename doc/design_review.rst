@@ -601,7 +601,8 @@ row 40.
        each (``stab_gs``, ``noise_gs`` and ``loop_gs``), which holds both gains, and
        ``.ci/run`` is timed again on a fresh clone. Row 31 holds the time measured before the
        split.
-     - ``.ci/run`` under ``/usr/bin/time`` on a fresh clone
+     - ``.ci/run`` under ``/usr/bin/time`` on a fresh clone: 80.2 CPU-minutes after the
+       split, against the budget of 90
    * - 41
      - ``lg`` swept 2 to 11 GHz, so S21 at 1.575 GHz with the mixer was not on its grid, and
        no loop row judged ``lna_gs`` in high gain. With 150 fF at D and the step's 160 fF at
