@@ -196,6 +196,11 @@ def test_configuration_crosses_every_corner():
         assert (low["cap"], high["cap"]) == ("bcs", "wcs")
         scales = ("scale_l", "scale_k", "scale_q")
         assert {low["params"][key] for key in scales} == {0.9} and {high["params"][key] for key in scales} == {1.1}
+    # the kit's resistors high against fast, cold transistors, with every lumped part high
+    crossing = corners["fast_cold_res_high_passives_high"]
+    assert (crossing["process"], crossing["temp"], crossing["vdd"]) == ("ff", -40, 1.32)
+    assert (crossing["res"], crossing["cap"], crossing["hbt"]) == ("wcs", "wcs", "wcs")
+    assert {crossing["params"][key] for key in ("scale_l", "scale_k", "scale_q")} == {1.1}
     for corner in corners.values():
         assert set(corner.get("params", {})) <= {"dvdd", "scale_l", "scale_k", "scale_q"}
     config = crossings.read_config(crossings.CONFIG)
