@@ -155,7 +155,7 @@ of Cout, so the mixer's source connects to RFOUT directly and needs no series ca
                                                                    D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
                                                                        (81 ohm       |        |
                                                                         across Lp2)  |       lna_gs only: gain step (10 pF, rppd, switch on LG) -- VSS
-                                                                                     Lload || 250 ohm -- VDD
+                                                                                     Lload || 210 ohm (rsil) -- VDD
 
 Ports
 =====
@@ -346,7 +346,8 @@ two supplies are signed off.
      - bcs
 
 The ends of IREF's tolerance (0.418 and 0.462 mA) were run at slow_cold on the extracted core
-and gain step, on both top levels (``make iref-ends``, after the split into two top levels).
+and gain step, on both top levels (``make iref-ends``, after the split into two top levels and
+before the load's damping became an rsil; not rerun since).
 For ``lna``, S21 is 13.86 and 13.98 dB, S11 -9.62 and -9.78 dB, NF 2.06 dB, K 1.47 and 1.48
 and the supply rejection 36.7 and 36.9 dB. For ``lna_gs`` in high gain, S21 is 12.61 and
 12.73 dB, S11 -9.48 and -9.64 dB, NF 2.15 dB, L1's rejection 36.1 and 35.4 dB and K 1.55 and
@@ -354,15 +355,18 @@ and the supply rejection 36.7 and 36.9 dB. For ``lna_gs`` in high gain, S21 is 1
 and K 7.13 and 7.03, and asleep S21 is -24.7 dB at both ends. Every row holds at both ends.
 
 Note that the corners outside sign-off are not all met. ``make crossings`` ran every testbench
-of both top levels at the thirteen crossings after the split (extracted core and gain step), and
-the Crossings record holds every figure. On ``lna`` every S21 and NF crossing holds (S21 10.40 dB
-and NF 4.76 dB at worst, both at slow_hot with the couplings 10% high and the inductors, Q and
-MIMs 10% low), and S11 misses at slow_hot and slow_cold with the inductors and Q high and the
-couplings and MIMs low (-7.40 and -7.88 dB). On ``lna_gs`` the gain step's capacitance takes
-high-gain S21 at slow_hot to 9.68, 9.89 and 9.98 dB at three crossings, S11 to -7.57 and
--7.98 dB at the same two crossings as ``lna``, the gain step to 7.90 dB and the low-gain NF to
-8.03 dB. Each miss stands in ``signoff/pending`` with its figure, and the design failures
-explain what is left.
+of both top levels at the fourteen crossings (extracted core and gain step), and the Crossings
+record holds every figure. The kit's resistors sit at the transistors' own corner (wcs with ss,
+bcs with ff, typical at fast_hot) at every crossing but fast_cold_res_high_passives_high, which
+puts them at wcs against fast, cold transistors with every other passive high. K is least
+there: 1.10 on ``lna`` and 1.17 on ``lna_gs`` in high gain. On ``lna`` every S21 and NF crossing
+holds (S21 10.44 dB and NF 4.75 dB at worst, both at slow_hot with the couplings 10% high and
+the inductors, Q and MIMs 10% low), and S11 misses at slow_hot and slow_cold with the inductors
+and Q high and the couplings and MIMs low (-7.39 and -7.99 dB). On ``lna_gs`` the gain step's
+capacitance takes high-gain S21 at slow_hot to 9.69, 9.89 and 9.98 dB at three crossings, S11
+to -7.56 dB at slow_hot with the inductors high and the couplings low, the gain step to
+7.90 dB and the low-gain NF to 8.03 dB. Each miss stands in ``signoff/pending`` with its
+figure, and the design failures explain what is left.
 
 Electrical characteristics
 ==========================
@@ -737,7 +741,7 @@ core's pins. Then it simulates the blocks alone at that point:
 - the extracted core as a five-port at G, BIAS, X, D and VDD, whose port admittances come from AC
   runs and whose port noise currents, with their correlations, come from 25 noise runs;
 - the mixer input as a two-port at its input and drain;
-- every MIM capacitor and rppd resistor of the IP, for its value at the corner.
+- every MIM capacitor and poly resistor (rppd, rsil) of the IP, for its value at the corner.
 
 The model serves ``lna`` only, whose testbenches (``sp`` and ``stab``) it reads. It does not
 model ``lna_gs`` in either gain yet. The control drivers and the control levels only hold the
@@ -792,7 +796,8 @@ Long records
 ============
 
 Two records are too long for CI. They run as make targets on the extracted core at typ, and each
-names its own run. ``make yield`` runs ``lna``'s sp testbench in 200 mismatch samples after the
+names its own run. Both, and the gain change below, were run before the load's damping became
+an rsil, and were not rerun after it. ``make yield`` runs ``lna``'s sp testbench in 200 mismatch samples after the
 split, and every limit held in all 200 (S21 13.79 dB at least). ``make linearity`` runs each top
 level and gain at 6 GHz, after the split into two top levels. ``lna`` compresses by 1 dB at an
 input of -13.45 dBm and has an IIP3 of -7.50 dBm. ``lna_gs`` gives -13.36 dBm and -7.63 dBm in

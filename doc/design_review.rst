@@ -628,3 +628,9 @@ row 40.
        it was not drawn, and the step's row stands out of reach after three attempts.
      - the PMOS step's estimate in the design failures (section Gain step off-state
        capacitance), and ``step_off_ff`` on the extraction of any step that is redrawn
+   * - 43
+     - Crossings kept the resistors at the transistors' corner, so the damping rppds at wcs
+       against fast, cold transistors gave K 0.89.
+     - medium
+     - The load's damping is an rsil, lower when cold; that crossing stays.
+     - ``stab.k_min`` at fast_cold_res_high_passives_high in ``make crossings``

@@ -674,3 +674,33 @@ now puts the included rows first, and a test holds the order. ``make yield`` the
 line as the seed since that option went into ``signoff/lna.toml``, and the record read the
 seed only from a line of its own. It now reads the seed among other options, with tests for
 both orders. Neither record had run since those changes.
+
+K below 1 with the resistors high against fast, cold transistors
+----------------------------------------------------------------
+
+The crossings kept the kit's resistors at the transistors' own corner, so the two damping
+rppds (252 ohm across the load, 81 ohm across Lp2) never sat at wcs against ff. At ff, -40 C,
+1.32 V with res, cap and hbt at wcs and every lumped part 10% high, the stab testbench gave K
+of 0.893 at 11.0 GHz on ``lna`` (extracted core, ``signoff sim crossings/lna.toml stab
+--corner fast_cold_res_high_passives_high``). The rppd's sheet is 22% higher at wcs than at
+bcs, and with both resistors at their bcs length K was 1.04. That crossing now stays in
+``crossings/lna.toml``.
+
+Shorter rppds cost gain: both 20% shorter gave K 1.04 for 0.26 dB less S21 at that crossing
+(stab testbench), and ``lna_gs`` had 0.14 dB of high-gain S21 to spare at slow_hot. The rsil's
++3100 ppm/K lowers its resistance by a fifth at -40 C, where the gain is highest, and raises
+it at 85 C, where S21 is least. Its trials were copies of the sign-off runs' decks with the
+resistors edited (extracted core), at the sign-off corners and the listed crossings:
+
+* Both resistors as rsil of the same value: K 1.01, and S11 of ``lna`` at slow_cold with L
+  high and k low 0.12 dB worse (-7.76 dB), a listed miss worsened by over a tenth. Lp2's rsil
+  alone left K at 0.90. Not kept.
+* The load's alone at 252 ohm: K 1.00.
+* The load's at 203 ohm (w 1 um, l 28 um), the first attempt through ``make crossings``: K
+  1.13, but high-gain S21 of ``lna_gs`` at slow_hot_passives_high fell from 10.02 to
+  9.99 dB, a row that held. Not kept.
+* The load's at 211 ohm (l 29.5 um), kept: ``make crossings`` gives K 1.098 on ``lna`` and
+  1.17 on ``lna_gs`` in high gain at the new crossing, the least of every crossing. Every row
+  that held still holds, and every listed miss moved by 0.01 dB or less or improved: S11 at
+  slow_cold with L high and k low is -7.99 dB on ``lna`` and -8.07 dB on ``lna_gs``, which
+  now meets it.

@@ -11,7 +11,7 @@ from .parts import (
     inductor_part,
     mim_part,
     resistor_part,
-    rppd_part,
+    poly_resistor_part,
     transformer_part,
 )
 from .spice import NetlistError, logical_lines, parse_line, read_subckts, value
@@ -28,7 +28,8 @@ DESIGN_FILES = (
     "bench/reference.sp",
     "bench/controls.sp",
 )
-KIT_PARTS = ("cap_cmim", "rppd")
+POLY_RESISTORS = ("rppd", "rsil")
+KIT_PARTS = ("cap_cmim",) + POLY_RESISTORS
 HIERARCHY = ("lna", "lna_open", "notch", "package")
 
 # The reference is a current source, open at RF, and the core block takes IREF itself. The
@@ -212,8 +213,8 @@ def build(design, frequency, temp, kit, core, mixer):
             )
         elif kind == "cap_cmim":
             network.add(mim_part(name, nodes, frequency, temp, **kit[name]))
-        elif kind == "rppd":
-            network.add(rppd_part(name, nodes, frequency, temp, **kit[name]))
+        elif kind in POLY_RESISTORS:
+            network.add(poly_resistor_part(name, nodes, frequency, temp, **kit[name]))
         elif kind == "c":
             network.add(capacitor_part(name, nodes, instance.params["value"], temp, frequency))
         elif kind == "r":

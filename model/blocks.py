@@ -323,7 +323,7 @@ PART_HZ = 1e9
 
 
 def simulate_kit_parts(setting, parts):
-    """Values of the MIM capacitors and rppd resistors at the corner, from the kit's models."""
+    """Values of the MIM capacitors and poly resistors (rppd, rsil) at the corner, from the kit's models."""
     lines = ["SPANLO kit parts", f".include {setting.header}", ".options sparse"]
     readouts = []
     for number, (name, kind, params) in enumerate(parts):
@@ -331,15 +331,15 @@ def simulate_kit_parts(setting, parts):
         if kind == "cap_cmim":
             lines += [f"Va{number} a{number} 0 dc 0 ac 1", f"X{number} a{number} 0 cap_cmim {size}"]
             readouts.append(f"ya{number}")
-        elif kind == "rppd":
-            lines += [f"Va{number} a{number} 0 dc 0 ac 1", f"Vb{number} b{number} 0 dc 0 ac 0", f"X{number} a{number} b{number} 0 rppd {size}"]
+        elif kind in ("rppd", "rsil"):
+            lines += [f"Va{number} a{number} 0 dc 0 ac 1", f"Vb{number} b{number} 0 dc 0 ac 0", f"X{number} a{number} b{number} 0 {kind} {size}"]
             readouts += [f"ya{number}", f"yb{number}"]
         else:
             raise SimulationError(f"{name}: no kit part {kind}")
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"ac lin 3 {PART_HZ:g} {3 * PART_HZ:g}"]
     for number, (name, kind, params) in enumerate(parts):
         control.append(f"let ya{number} = -i(Va{number})")
-        if kind == "rppd":
+        if kind != "cap_cmim":
             control.append(f"let yb{number} = -i(Vb{number})")
     control += [f"wrdata parts.dat {' '.join(readouts)}", ".endc", ".end"]
     run(setting, "parts", "\n".join(lines + control) + "\n")

@@ -130,7 +130,8 @@ def mim_part(name, nodes, frequency, temp, resistance, capacitance):
     return passive(name, nodes, two_terminal(admittance), temp)
 
 
-def rppd_part(name, nodes, frequency, temp, resistance, end_capacitance):
+def poly_resistor_part(name, nodes, frequency, temp, resistance, end_capacitance):
+    # rppd or rsil: the resistance between its ends and a capacitance from each end to the substrate
     a, b, substrate = nodes
     pieces = [
         (a, b, np.full(len(frequency), 1 / resistance, complex)),

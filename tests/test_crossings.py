@@ -186,6 +186,18 @@ def test_record_lists_misses_and_failures(tmp_path):
     assert "table.md is missing" in text
 
 
+def test_record_names_the_crossing_with_the_least_k():
+    def stab(value):
+        return [crossings.Line("k", "k_min", f"{value} ", "at least 1", "met on the extracted core")]
+    results = {("fast_hot", "stab"): stab(2.35), ("cold", "stab"): stab(1.098182),
+               ("broken", "stab"): [crossings.Line("k", "k_min", "none", "at least 1", "failed: no line", failed=True)]}
+    corners = [{"name": name} for name in ("fast_hot", "cold", "broken")]
+    sentence = crossings.least_k(corners, results)
+    print(f"record: {sentence}")
+    assert sentence == "K of lna (stab.k_min) is least at cold, 1.098."
+    assert "not named" in crossings.least_k(corners, {})
+
+
 def test_configuration_crosses_every_corner():
     corners = {corner["name"]: corner for corner in crossings.own_corners()}
     print(f"crossings: {', '.join(corners)}")

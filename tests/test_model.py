@@ -205,10 +205,14 @@ def stand_in_blocks(count):
     )
 
 
+# the kit's sheet resistances at typ, in ohm a square
+SHEET = {"rppd": 260.0, "rsil": 7.0}
+
+
 def kit_values(design):
     return {
         name: ({"resistance": 0.055, "capacitance": 1.5e-15 * params["w"] * params["l"] * 1e12} if kind == "cap_cmim"
-               else {"resistance": 260.0 * params["l"] / params["w"], "end_capacitance": 1e-15})
+               else {"resistance": SHEET[kind] * params["l"] / params["w"], "end_capacitance": 1e-15})
         for name, kind, params in kit_parts(design)
     }
 
@@ -224,7 +228,7 @@ def test_design_files_give_every_part_equations():
     design = read_design(REPO, "bench/sp.sp")
     parts = kit_parts(design)
     print(f"kit parts: {', '.join(name for name, _, _ in parts)}")
-    assert {kind for _, kind, _ in parts} == {"cap_cmim", "rppd"}
+    assert {kind for _, kind, _ in parts} == {"cap_cmim", "rppd", "rsil"}
     s21 = model_s21(REPO, FREQUENCY[::40])
     assert np.isfinite(s21).all()
 

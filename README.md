@@ -31,7 +31,7 @@ port 1 -- Lbond --+------ RFIN --- Cin ---+------ G ------------+
                                                                 D -- Lp2 -- Lp1 --+-- OUT -- Cout -- RFOUT -- mixer input
                                                                     (81 ohm       |        |
                                                                      across Lp2)  |       lna_gs only: gain step (10 pF, rppd, switch on LG) -- VSS
-                                                                                  Lload || 250 ohm -- VDD
+                                                                                  Lload || 210 ohm (rsil) -- VDD
 ```
 
 The package (Lbond, Cpad) is outside the IP. RFOUT is on the mixer side of Cout, so the
@@ -163,8 +163,9 @@ lists what is not met yet:
 - S11 of `lna` reaches -9.06 dB at slow_hot, against the -9.5 dB margin target.
 - The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF. Three recorded
   attempts show it out of reach (`doc/attempts/`).
-- At the crossings of the passives (`make crossings`), S11 misses on both top levels with the
-  inductors high and the couplings low (-7.40 dB on `lna`), and `lna_gs` misses S21 in high
-  gain (9.68 dB at worst), its gain step (7.90 dB) and its low-gain NF (8.03 dB) at slow_hot.
+- At the crossings of the passives (`make crossings`), S11 misses with the inductors high and
+  the couplings low (-7.39 dB on `lna` at slow_hot, -7.99 dB at slow_cold; -7.56 dB on `lna_gs`
+  at slow_hot), and `lna_gs` misses S21 in high gain (9.69 dB at worst), its gain step
+  (7.90 dB) and its low-gain NF (8.03 dB) at slow_hot.
 - `lna` is not run asleep, so its isolation asleep has no figure. `lg` runs on `lna_gs` only.
 - The model serves `lna` only, and the control drivers are not drawn.
