@@ -372,12 +372,12 @@ Electrical characteristics
 ==========================
 
 Every figure in the table comes from the whole ``signoff run signoff/lna.toml`` that ``.ci/run``
-made in a fresh clone of the commit "Keep lna's S11 margin as a pending project item rather
-than a sign-off row, so that lna signs off on its rows, and regenerate the crossings record
-without it", which ended SIGNOFF PASS (every binding row, both stretch rows and the margin rows
-of ``lna`` met at the four corners, and all four planted faults caught: fast_after_ready with
-14,209 differing comparisons, mirror_ratio at 24.67 mW, t1_polarity at 0.85 and
-cascode_instances at 1.54 dB). The rows of the specification, the margin rows and the model
+made in a fresh clone of the commit "Damp the load with an rsil, whose resistance falls when
+cold, so that K stays above 1 with the resistors high against fast, cold transistors", which
+ended SIGNOFF PASS (every binding row, both stretch rows and the margin rows of ``lna`` met at
+the four corners, and all four planted faults caught: fast_after_ready with 14,209 differing
+comparisons, mirror_ratio at 24.67 mW, t1_polarity at 0.84 and cascode_instances at
+1.58 dB). The rows of the specification, the margin rows and the model
 rows are those of ``lna``, and the rows named gs, lg, sleep and wake are those of ``lna_gs``.
 The source column names what was
 simulated. The extracted core is Magic's capacitance extraction of the drawn core (M1, M2, MB,
@@ -408,11 +408,11 @@ The same run caught each planted fault on its row:
      - FAST falls only after READY rises. The RTL differed from its reference model on 14,209
        comparisons.
    * - ``t1_polarity``
-     - T1 return ratio 0.82 at fast_cold
+     - T1 return ratio 0.84 at fast_cold
    * - ``mirror_ratio``
      - idle power 24.67 mW
    * - ``cascode_instances``
-     - the model's S21 at 6 GHz 1.43 dB at slow_hot
+     - the model's S21 at 6 GHz 1.58 dB at slow_hot
 
 In the same CI run ``signoff run signoff/lna_core.toml``, the drawn core alone, ended SIGNOFF
 PASS, and ``signoff run signoff/lna_step.toml``, the gain step alone, ended SIGNOFF OPEN on its
@@ -499,12 +499,12 @@ sleep current bounds that of ``lna``, which has one driver less, and the step's 
 asleep. The isolation asleep is measured on ``lna_gs`` alone (``lg``), so ``lna`` has no
 figure for it yet.
 
-In low gain the step is 8.26 to 11.22 dB from 3.5 to 8 GHz over the four corners (9.40 to
-11.01 dB at typ), the input match is -9.60 dB or better and the noise figure 7.02 dB at most,
+In low gain the step is 8.26 to 10.83 dB from 3.5 to 8 GHz over the four corners (9.30 to
+10.83 dB at typ), the input match is -9.60 dB or better and the noise figure 7.01 dB at most,
 set mostly by the mixer's own noise behind the reduced gain. The shunt changes the current that
 the transformer primaries carry, so both loops have their own rows in low gain: T1 reaches 0.18
-and T2 0.42 at fast_cold, K stays above 7 and \|Δ\| below 0.80, and a kick in low gain at
-fast_cold decays to -95.4 dB within 10 to 40 ns. Asleep, S21 is at most -24.7 dB from 3.5 to
+and T2 0.41 at fast_cold, K stays above 7 and \|Δ\| below 0.81, and a kick in low gain at
+fast_cold decays to -104.2 dB within 10 to 40 ns. Asleep, S21 is at most -25.1 dB from 3.5 to
 8 GHz, from T1's mutual inductance and winding capacitance. All of these come from the
 sign-off run named under Electrical characteristics, on the extracted core and gain step.
 
@@ -580,10 +580,11 @@ Cost of the gain step
 
 Switched off, the gain step adds 159 to 162 fF at the output node (``step`` testbench on its
 extraction), most of it the MIM's bottom plate and the wide switch, seen through the 10 pF MIM.
-In the sign-off run named under Electrical characteristics that took 1.4 dB off S21 at 8 GHz
-at slow_hot, against the margin pass before the step was added. There the least S21 from 3.5 to
-8 GHz fell from 11.54 to 10.14 dB, the stretch row to 9.25 GHz from 10.16 to 8.59 dB, and S11
-moved from -9.06 to -8.94 dB. The specification's 10 dB and -8 dB still hold, but the margin
+In the sign-off run named under Electrical characteristics the least S21 from 3.5 to 8 GHz at
+slow_hot is 11.55 dB on ``lna`` and 10.15 dB on ``lna_gs``, and S11 -9.05 and -8.93 dB. When
+the step was added to the one amplifier there was then, the stretch row to 9.25 GHz fell from
+10.16 to 8.59 dB (the CI run that the README names for those rows of ``lna_gs``). The
+specification's 10 dB and -8 dB still hold on ``lna_gs``, but the margin
 that the design aimed for (S21 of 11 dB and S11 of -9.5 dB at every sign-off corner) does not.
 A plain 160 fF capacitor in the step's place gives the same loss within 0.1 dB, and the same
 step at RFOUT gives 10.11 dB, so the capacitance sets the loss and the place does not. The
@@ -593,7 +594,7 @@ The product was therefore split into the two top levels. ``lna`` leaves the step
 the margin targets, and ``lna_gs`` keeps it and is judged against the specification's limits.
 Both share every lumped part, so a retune of one moves the other. At the match S21 scales with
 Rin/(Rs + Rin), and a 10% lower Rin costs ``lna_gs`` about 0.47 dB at every frequency, more than
-its 0.14 dB of margin at slow_hot. A retune of a shared part must therefore also hold
+its 0.15 dB of margin at slow_hot. A retune of a shared part must therefore also hold
 ``gs_s21_min_db`` at slow_hot.
 
 Control logic
@@ -980,14 +981,17 @@ Verification runs
 ``.ci/run`` installs make and git and calls ``make setup`` and ``make test``. ``make setup``
 installs the Python packages with pip where they are missing, and once everything is installed
 it takes well under a second. The run named under Electrical characteristics, in a fresh clone
-with an empty HOME and PYTHONDONTWRITEBYTECODE unset, took 80.2 CPU-minutes (4,774 s of user
-and 40 s of system time, from ``/usr/bin/time``) and 15.0 minutes on 8 cores, against a budget
-of 90 CPU-minutes for both top levels. The same run on the commit before it, which still held
-the S11 margin as a row, took 73.4 CPU-minutes, so the two differ by about 7 CPU-minutes on the
-same testbenches. ``lna_gs``'s own ``stab_gs``, ``noise_gs`` and ``loop_gs`` decks cost about
-8 CPU-minutes of it, and ``lna``'s ``stab``, ``noise`` and ``loop`` decks lost their low-gain
-runs. The ``wake`` testbench with the logic took about 260 CPU-seconds a corner and the flow
-about 85.
+with an empty HOME and PYTHONDONTWRITEBYTECODE unset, took 164.6 CPU-minutes (9,794 s of user
+and 84 s of system time, from ``/usr/bin/time``) and 27.1 minutes on 8 cores, over the budget
+of 90 CPU-minutes for both top levels. The same ``.ci/run`` on the commit before the change,
+"Remove an empty file that a commit took in by mistake", took 178.4 CPU-minutes on the same
+machine the same day, where the previous session had measured 80.2 two commits earlier, with
+the same testbenches and only docs changed between them. Run side by side before and after the change, ``tran`` at typ took
+502 and 504 s, ``model`` 272 and 267 s and ``loop_gs`` 81 and 81 s, so the change adds no CPU
+time and the machine ran the same work about twice as slowly. The overrun stands in
+``signoff/pending``. In this run ``tran`` took 570 to 630 s a corner, ``wake`` with the logic
+370 to 450 s, ``model`` 290 to 390 s, the low-gain kick 540 s and the flow about 210 s (wall
+time of each run folder, with 8 runs at a time).
 ``tran`` and the low-gain kick solve their transients with KLU.
 
 ``make sim`` runs every testbench but the low-gain kick (which runs at fast_cold alone) once at

@@ -66,47 +66,50 @@ Each figure is the worst over the four sign-off corners (typ, slow_hot, slow_col
 with the corner in parentheses, on the extracted layout of the core and of the gain step
 (Magic's capacitance extraction, the kit's RF transistors finger by finger) with the lumped
 parts and the drivers' schematic around them. Rows marked "model" come from the Python model
-of that circuit. The `lna` column and the high-gain rows of `lna_gs` come from the whole `signoff run` that
-`.ci/run` made in a fresh clone of the commit "Keep lna's S11 margin as a pending project item
-rather than a sign-off row, ...", which ended SIGNOFF PASS. The other `lna_gs` rows come from
-the CI run of the commit "Add the review of the control logic to the design review, and say
-when READY is valid" (SIGNOFF PASS), whose amplifier held the step. The datasheet gives the
-typical figures, the logic's rows and the notes on each row.
+of that circuit. The `lna` column and every `lna_gs` row that a testbench on `lna_gs` judges
+(high gain, low gain, asleep, sleep and wake) come from the whole `signoff run` that `.ci/run`
+made in a fresh clone of the commit "Damp the load with an rsil, whose resistance falls when
+cold, ...", which ended SIGNOFF PASS. The `lna_gs` figures for supply rejection, power, tone
+gain, ringdown, mismatch, the model and the two stretch rows of S21 and NF come from the CI run
+of the commit "Add the review of the control logic to the design review, and say when READY is
+valid" (SIGNOFF PASS), whose amplifier held the step and damped its load with an rppd; those
+testbenches now hold `lna` alone. The datasheet gives the typical figures, the logic's rows and
+the notes on each row.
 
 | Row | Limit | lna | lna_gs |
 |---|---|---|---|
-| S21, least from 3.5 to 8 GHz | at least 10 dB | 11.53 dB (slow_hot) | 10.14 dB (slow_hot) |
-| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -9.06 dB (slow_hot) | -8.94 dB (slow_hot) |
-| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.57 dB (slow_hot) | 3.55 dB (slow_hot) |
-| L1 rejection | at least 20 dB | 35.00 dB (slow_hot) | 33.49 dB (slow_hot) |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.45 (fast_cold) | 1.54 (fast_cold) |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.88 (fast_cold) | 0.87 (fast_cold) |
+| S21, least from 3.5 to 8 GHz | at least 10 dB | 11.55 dB (slow_hot) | 10.15 dB (slow_hot) |
+| S11, greatest from 3.5 to 8 GHz | at most -8 dB | -9.05 dB (slow_hot) | -8.93 dB (slow_hot) |
+| NF, greatest from 3.5 to 8 GHz | at most 5.0 dB | 3.57 dB (slow_hot) | 3.54 dB (slow_hot) |
+| L1 rejection | at least 20 dB | 34.95 dB (slow_hot) | 33.43 dB (slow_hot) |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 1.77 (slow_cold) | 1.84 (slow_cold) |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.87 (fast_cold) | 0.87 (fast_cold) |
 | T1 return ratio at its 180 degree crossing | at most 0.5 | 0.13 (fast_cold) | 0.13 (fast_cold) |
-| T2 return ratio, greatest | at most 0.5 | 0.43 (fast_cold) | 0.43 (fast_cold) |
+| T2 return ratio, greatest | at most 0.5 | 0.41 (fast_cold) | 0.42 (fast_cold) |
 | Supply rejection at M1's gate, 1 to 100 MHz | at least 25 dB | 31.01 dB (fast_cold) | 31.01 dB (fast_cold) |
 | Power, idle after power-up | at most 20 mW at typ | 17.27 mW (typ) | 17.27 mW (typ) |
-| 6 GHz tone gain after power-up | at least 10 dB | 12.58 dB (slow_hot) | 11.73 dB (slow_hot) |
-| Ringdown 10 to 40 ns after a kick | at most -20 dB | -94.0 dB (slow_cold) | -92.8 dB (slow_cold) |
-| S21 in 20 mismatch samples at typ | at least 10 dB | 13.86 dB (sample 18) | 12.68 dB (sample 18) |
-| Model S21 at 6 GHz less the transistors' (model) | within 1 dB | 0.05 dB (slow_hot) | 0.09 dB (typ) |
-| Model S21 at 6 GHz (model) | at least 10 dB | 12.67 dB (slow_hot) | 12.41 dB (slow_hot) |
-| S21 to 9.25 GHz (stretch) | at least 10 dB | 10.15 dB (slow_hot) | 8.59 dB, missed (slow_hot) |
+| 6 GHz tone gain after power-up | at least 10 dB | 12.61 dB (slow_hot) | 11.73 dB (slow_hot) |
+| Ringdown 10 to 40 ns after a kick | at most -20 dB | -96.7 dB (slow_cold) | -92.8 dB (slow_cold) |
+| S21 in 20 mismatch samples at typ | at least 10 dB | 13.61 dB (sample 18) | 12.68 dB (sample 18) |
+| Model S21 at 6 GHz less the transistors' (model) | within 1 dB | 0.05 dB (fast_cold) | 0.09 dB (typ) |
+| Model S21 at 6 GHz (model) | at least 10 dB | 12.70 dB (slow_hot) | 12.41 dB (slow_hot) |
+| S21 to 9.25 GHz (stretch) | at least 10 dB | 10.16 dB (slow_hot) | 8.59 dB, missed (slow_hot) |
 | NF (stretch) | at most 4.0 dB | 3.57 dB (slow_hot) | 3.55 dB (slow_hot) |
-| Pulse ringing after the main lobe (stretch, model) | no limit | -28.6 dB (fast_cold) | -28.3 dB (fast_cold) |
-| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 139 ps (fast_cold) | 142 ps (fast_cold) |
-| Gain step, least and greatest from 3.5 to 8 GHz | 8 to 12 dB | n/a | 8.26 dB (slow_hot), 11.22 dB (fast_cold) |
+| Pulse ringing after the main lobe (stretch, model) | no limit | -28.7 dB (fast_cold) | -28.3 dB (fast_cold) |
+| Group-delay variation, 3.5 to 8 GHz (stretch, model) | no limit | 138 ps (fast_cold) | 142 ps (fast_cold) |
+| Gain step, least and greatest from 3.5 to 8 GHz | 8 to 12 dB | n/a | 8.26 dB (slow_hot), 10.83 dB (typ) |
 | S11 in low gain | at most -8 dB | n/a | -9.60 dB (slow_hot) |
-| NF in low gain | at most 8 dB | n/a | 7.02 dB (slow_hot) |
-| K and \|Delta\| in low gain | above 1, below 1 | n/a | 7.07 (slow_cold), 0.80 (fast_cold) |
-| T1 and T2 in low gain | at most 0.5 | n/a | 0.18, 0.42 (fast_cold) |
-| Ringdown in low gain (fast_cold only) | at most -20 dB | n/a | -95.4 dB (fast_cold) |
-| S21 asleep, greatest from 3.5 to 8 GHz | at most -15 dB | not run | -24.69 dB (fast_cold) |
+| NF in low gain | at most 8 dB | n/a | 7.01 dB (slow_hot) |
+| K and \|Delta\| in low gain | above 1, below 1 | n/a | 7.17 (slow_cold), 0.81 (fast_cold) |
+| T1 and T2 in low gain | at most 0.5 | n/a | 0.18, 0.41 (fast_cold) |
+| Ringdown in low gain (fast_cold only) | at most -20 dB | n/a | -104.2 dB (fast_cold) |
+| S21 asleep, greatest from 3.5 to 8 GHz | at most -15 dB | not run | -25.11 dB (slow_cold) |
 | Supply current asleep, with the logic | at most 10 uA (3 uA at typ) | bounded by lna_gs | 0.87 uA (slow_hot), 0.78 uA (typ) |
 | Supply current with DVDD at 0 V | at most 10 uA | bounded by lna_gs | 0.28 uA (slow_hot) |
 | Wake, supply current within 1% after EN_REQ rises | at most 2 us | bounded by lna_gs | 0.29 us (slow_cold) |
 | READY after EN_REQ rises | at most 2 us | bounded by lna_gs | 1.34 us (every corner) |
 | READY after the supply current has settled | at least 0 us | bounded by lna_gs | 1.05 us (slow_cold) |
-| BIAS against the awake point as FAST falls | at most 1.6 mV | bounded by lna_gs | 0.38 mV (fast_cold) |
+| BIAS against the awake point as FAST falls | at most 1.6 mV | bounded by lna_gs | 0.33 mV (slow_hot) |
 | Step on BIAS from FAST's fall | at most 0.5 mV | bounded by lna_gs | 0.11 mV (fast_cold) |
 | Control driver's static current | at most 1 uA | 7.5 nA (fast_cold) | 7.5 nA (fast_cold) |
 | Control driver's outputs from their rails | at most 0.1 V | 11 uV (fast_cold) | 11 uV (fast_cold) |
@@ -138,8 +141,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make logic`, `make flow`, `make logic-netlist` | the logic's Icarus testbenches, its routing, and its transistor-level netlist into `ip/` |
 
 CI runs `.ci/run`, which installs make and git and calls `make setup` and `make test`. In the
-run of the `lna` column it took 80.2 CPU-minutes (`/usr/bin/time`, fresh clone, empty HOME) and
-15.0 minutes on 8 cores, against a budget of 90.
+run of the `lna` column it took 164.6 CPU-minutes (`/usr/bin/time`, fresh clone, empty HOME) and
+27.1 minutes on 8 cores, over the budget of 90. The last commit before the change took 178.4
+on the same machine that day, where the same testbenches took 80.2 in an earlier session, so the
+machine's speed set the overrun; it stands in `signoff/pending`.
 
 ## Files
 
@@ -160,7 +165,7 @@ run of the `lna` column it took 80.2 CPU-minutes (`/usr/bin/time`, fresh clone, 
 Every binding row is met at the four sign-off corners by both top levels. `signoff/pending`
 lists what is not met yet:
 
-- S11 of `lna` reaches -9.06 dB at slow_hot, against the -9.5 dB margin target.
+- S11 of `lna` reaches -9.05 dB at slow_hot, against the -9.5 dB margin target.
 - The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF. Three recorded
   attempts show it out of reach (`doc/attempts/`).
 - At the crossings of the passives (`make crossings`), S11 misses with the inductors high and
