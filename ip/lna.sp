@@ -45,8 +45,8 @@ XCOUT OUT RFOUT cap_cmim w=48.31u l=48.31u
 * Damp the load with about 210 ohm because the bare current-source output leaves |S22| near 1,
 * and with T1's reverse path K falls below 1. Silicided poly, whose +3100 ppm/K lowers the
 * resistance by a fifth at -40 C, where the transistors' gain and the loops are strongest, and
-* raises it at 85 C, where S21 is least. 1 um carries the 0.7 mA of Lload's drop at a third of
-* the kit's 2 mA/um.
+* raises it at 85 C, where S21 is least. 1 um carries the current of Lload's DC drop (about
+* 0.14 V across 145 ohm at the least, under 1 mA) at under half of the kit's 2 mA/um.
 XRDAMP VDD OUT VSS rsil w=1u l=29.5u
 
 * supply decoupling
