@@ -6,12 +6,13 @@ import numpy as np
 
 from .network import GROUND, Network
 from .parts import (
+    POLY_RESISTORS,
     Stamp,
     capacitor_part,
     inductor_part,
     mim_part,
-    resistor_part,
     poly_resistor_part,
+    resistor_part,
     transformer_part,
 )
 from .spice import NetlistError, logical_lines, parse_line, read_subckts, value
@@ -28,7 +29,6 @@ DESIGN_FILES = (
     "bench/reference.sp",
     "bench/controls.sp",
 )
-POLY_RESISTORS = ("rppd", "rsil")
 KIT_PARTS = ("cap_cmim",) + POLY_RESISTORS
 HIERARCHY = ("lna", "lna_open", "notch", "package")
 

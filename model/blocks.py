@@ -10,6 +10,8 @@ import numpy as np
 
 from measure.data import read_scalars, read_table
 
+from .parts import POLY_RESISTORS
+
 # the model's grid, the same as the S-parameter bench's, with 1.575 and 6 GHz on it
 SWEEP = "lin 781 0.5g 20g"
 
@@ -331,7 +333,7 @@ def simulate_kit_parts(setting, parts):
         if kind == "cap_cmim":
             lines += [f"Va{number} a{number} 0 dc 0 ac 1", f"X{number} a{number} 0 cap_cmim {size}"]
             readouts.append(f"ya{number}")
-        elif kind in ("rppd", "rsil"):
+        elif kind in POLY_RESISTORS:
             lines += [f"Va{number} a{number} 0 dc 0 ac 1", f"Vb{number} b{number} 0 dc 0 ac 0", f"X{number} a{number} b{number} 0 {kind} {size}"]
             readouts += [f"ya{number}", f"yb{number}"]
         else:

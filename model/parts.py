@@ -130,6 +130,10 @@ def mim_part(name, nodes, frequency, temp, resistance, capacitance):
     return passive(name, nodes, two_terminal(admittance), temp)
 
 
+# the kit's poly resistors, which the model takes alike
+POLY_RESISTORS = ("rppd", "rsil")
+
+
 def poly_resistor_part(name, nodes, frequency, temp, resistance, end_capacitance):
     # rppd or rsil: the resistance between its ends and a capacitance from each end to the substrate
     a, b, substrate = nodes
