@@ -168,7 +168,7 @@ lists what is not met yet:
 - S11 of `lna` reaches -9.05 dB at slow_hot, against the -9.5 dB margin target.
 - The gain step adds 161.6 fF at OUT when off, against its own row's 60 fF. Three recorded
   attempts show it out of reach (`doc/attempts/`).
-- At the crossings of the passives (`make crossings`), S11 misses with the inductors high and
+- At the crossings of the passives (`make crossings`, extracted core and gain step), S11 misses with the inductors high and
   the couplings low (-7.39 dB on `lna` at slow_hot, -7.99 dB at slow_cold; -7.56 dB on `lna_gs`
   at slow_hot), and `lna_gs` misses S21 in high gain (9.69 dB at worst), its gain step
   (7.90 dB) and its low-gain NF (8.03 dB) at slow_hot.
